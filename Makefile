@@ -1,0 +1,41 @@
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF := signoff run signoff/tsfe.toml
+CELLS := qsense
+LISMAT := $(wildcard lismat/*.tcl lismat/klayout/*.py)
+N ?= 500
+
+.PHONY: all cells drc lvs pex check test signoff mc clean $(CELLS:%=%.gds)
+
+all: cells
+
+cells: $(CELLS:%=build/gds/%.gds)
+
+$(CELLS:%=%.gds): %.gds: build/gds/%.gds
+
+# one magic session draws every cell
+$(CELLS:%=build/gds/%.gds) &: $(LISMAT) blocks/tsfe/cells.tcl
+	mkdir -p build/gds
+	$(MAGIC) blocks/tsfe/cells.tcl </dev/null > build/cells.log 2>&1 || { tail -n 30 build/cells.log; exit 1; }
+
+drc lvs pex: cells
+	$(SIGNOFF) --only $@
+
+check:
+	tclsh tests/all.tcl
+
+signoff: cells
+	$(SIGNOFF)
+
+test: cells
+	tclsh tests/all.tcl
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	$(SIGNOFF)
+
+mc:
+	@echo "make mc: the dc bench of tsfe is not built yet (signoff/pending: lismat:study:mc500)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+Design review table
+===================
+
+Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Only step 1 is built so far (the package skeleton and ``lismat::hbt_array`` with the cell qsense), so no simulation of the block tsfe has been run and no finding is fully covered.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - An opened outer HBT unit or a shorted ``rptat`` segment only scales I_PTAT, and the one-point calibration removes it (0.30 C and 0.68 C at typical against the 2 C row). LVS cannot see the short.
+     - serious
+     - Both faults stay planted against ``temp_error`` and are listed as misses if they pass. Both are also planted against ``own_iptat_nominal`` (PTAT output at typical and 27 C within 3 % of the hand figure), and the opened unit against ``lvs``. The design stays at the ratio of best slope.
+     - Partly, for the opened unit only. The fault ``hbt_outer_unit_open`` (``tests/faults/hbt_outer_unit_open.patch``) is planted in qsense and caught by ``lvs:qsense``. The same patch planted against ``own_qsense_dvbe`` moves the Vbe difference by about -6.4 % (ln 7 against ln 8) and is caught only at -40 C (-5.24 % against the -5 % bound at the fast corner, signoff faults run of this change), so that row is a thin catch. The shorted segment, ``own_iptat_nominal`` and the ``temp_error`` entries are not covered yet. Step 4 (every planted fault run through the readout at schematic level) and step 8 (every fault of the table) will cover them.
+   * - DR2
+     - An offset at the input of A1 adds Vos/R to I_PTAT (4.7 % per 2 mV at -40 C, 3.0 % at 90 C), which calibration cannot remove. 2 mV gives 3.06 C while both offset rows pass.
+     - serious
+     - The systematic offset of A1 plus its finite-gain error stays within 0.3 mV at every corner, temperature and supply end (at least 66 dB of DC gain), with a random sigma near 0.5 mV. A2 keeps the 2 mV of the specification.
+     - Not covered yet. Step 4 (the schematic, with A1's systematic offset checked against 0.3 mV), step 5 (the ``dc`` bench printing the nominal ``ptat_vos_mv`` at every corner, with an own row on it) and step 6 (the temperature error rows, the mismatch stretch row among them).
+   * - DR3
+     - Once I_CTAT exceeds 2 I_PTAT the loop stops counting and returns 0 as a valid reading (ratio 1.1 with A1 10 mV off, at -40 C).
+     - serious
+     - The loop refuses 0 and 512 counts as clipped. The design keeps N(-40 C) at or above 32 and N(90 C) at or below 480 at every corner. The offset study applies its offsets with the polarity that raises the PTAT current.
+     - Not covered yet. Step 6 (the readout loop, with a test at each end) and step 7 (the offset study).
+   * - DR4
+     - An injector that never releases is also present in the DC solution the start-up bench compares with. ``settle_pct`` reads 0 % while 100 nA into ``ptat_a`` moves the calibrated error by -2.0 C at 90 C.
+     - serious
+     - The injector gate is labelled ``su_gate``, and the ``dc`` bench prints its off margin (``su_gate_margin_mv``) at every corner, temperature and supply end. Its leakage at the fast corner, 90 C and 1.32 V must stay below 0.05 % of I_PTAT (an off lv NMOS of 0.5/1 um leaks about 6 nA there).
+     - Not covered yet. Step 4 (the schematic with its start-up circuit and the injector leakage bench) and step 5 (the ``dc`` bench on the extracted netlist).
+   * - DR5
+     - A temperature sweep that stops at -20 C with "timestep too small" leaves two rows, and the readout reports +0.43 C as a pass.
+     - serious
+     - One operating point is run per temperature. The ``tempsense`` command exits non-zero unless all 14 points are present and each PTAT output is above half the hand figure.
+     - Not covered yet. Step 6 (the readout loop and the tempsense bench), with a test on a truncated table and one with a missing hand figure.
+   * - DR6
+     - Four mirror devices at 0.25 % each give exactly the 0.5 % limit, and a 40-sample sigma that scatters by about 11 % fails at one of the 18 points more often than not.
+     - serious
+     - Each device is sized for a current sigma of 0.18 % at -40 C (about 130 um2 for a PMOS unit).
+     - Not covered yet. Step 4 (the sizing script and its sigma hand figures) and step 5 (``mirror_sigma_ptat`` and ``mirror_sigma_ctat`` on the extracted netlist at every corner and temperature).
+   * - DR7
+     - At the fast corner and 90 C the seven unit legs draw 18.4 uA. With 4 uA of amplifiers and 0.3 uA of start-up the block reaches 24.1 uA before any cascode bias, and 25.4 uA at a ratio of 1.2.
+     - serious
+     - The budget is set at that corner. Amplifiers, bias, cascodes and start-up together get at most 5.5 uA, and the CTAT to PTAT ratio stays at 1.1 or below. Nine ``rptat`` segments free about 2 uA if more is needed.
+     - Not covered yet. Step 4 (the supply current hand figure of the sizing script) and step 5 (the ``supply_current`` row from the ``dc`` bench).
+   * - DR8
+     - The amplifier pair has no pSD tie within 20 um (rule LU.b), the ntap ring is not one, and the bulk port has no labelled metal. ``ain`` and ``ain_ring`` fail DRC and LVS on the first run.
+     - serious
+     - ``diffpair`` draws its own labelled ptap tie inside the ring. Taps follow the device type (ntap for PMOS, ptap for NMOS).
+     - Not covered yet. Step 3 (``mirror``, ``diffpair`` and ``guard_ring``), with DRC and LVS of ``ain``, ``ain_ring`` and ``mn``.
+   * - DR9
+     - The CTAT loop has about twelve times the gain of the PTAT loop, and A2 cannot copy the compensation of A1.
+     - minor
+     - Each amplifier gets its own compensation, and each loop a stability bench at every corner.
+     - Not covered yet. Step 4 (the schematic, with the stability of both loops).
+   * - DR10
+     - Four single-unit devices in ``abba`` order cannot share one centroid.
+     - minor
+     - ``abba`` splits every device into two fingers placed mirror-symmetric (A B C D D C B A). The client's exact call is a test.
+     - Not covered yet. Step 3 (``mirror`` and its tests) and step 8 (the layout check of centroid order).
+   * - DR11
+     - Cascoding only the sourced PMOS outputs leaves about 0.5 V of drain difference to the leg that feeds the sink bank, worth about 0.6 % of mirror error.
+     - minor
+     - Every device of one current sees the same drain voltage, either all cascoded or all uncascoded with matched drains.
+     - Not covered yet. Step 4 (the schematic) and step 5 (the ``mirror_error`` row from the ``dc`` bench).
+   * - DR12
+     - The start-up bench guards against a dead block with the hand figure alone and has nothing to compare with when the figure is missing.
+     - minor
+     - An absolute floor of 0.5 uA is added, and the bench fails when the hand figure is missing.
+     - Not covered yet. Step 5 (the ``startup`` bench on the extracted netlist).
+   * - DR13
+     - The start-up row ramps only to 1.2 V and never to the ends of the supply range.
+     - minor
+     - The crossing study runs the start-up bench at the slow corner, -40 C and 1.14 V, and at the fast corner, 90 C and 1.32 V. Case R2.2 extends this to every corner and temperature.
+     - Not covered yet. Step 9 (the crossing study) and ``own_startup_vdd_ends`` of case R2.2.
+   * - DR14
+     - Conversion starts 20 us after the ramp, where a 1 % residual in I_PTAT is worth up to 1.8 C.
+     - minor
+     - The start-up bench prints the mean PTAT error over the conversion window. Case R2.1 puts a limit on its effect.
+     - Not covered yet. Step 5 (the ``startup`` bench) and ``own_temp_error_transient`` of case R2.1.
+   * - DR15
+     - Three record errors: ``ptat_a`` was called an emitter node, two lab records did not match their decks, and the CTAT squares were quoted as 1,300 against 1,200 in the deck.
+     - minor
+     - Corrected in the plan and the lab notes.
+     - No test applies. The sizing script of step 4 derives the ``rctat`` squares again from the kit's models.
+   * - DR16
+     - The CI estimate leaves out the 560 operating points of the mismatch stretch row and the whole-block rebuild for every fault against a spec row.
+     - minor
+     - The first recorded full run sets the figures.
+     - Not covered yet. The first full CI run after step 6 (the tempsense bench) and step 8 (every fault of the table) records them.
+   * - DR17
+     - ``mean_ua`` leaves out the leakage of the supply switch.
+     - minor
+     - The switch belongs to the chip, not to the block, and the datasheet says so.
+     - Not covered yet. Step 9 (the crossing study, ``make mc N=500`` and the datasheet).
+
+Second review (issue 5)
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - A start-up tail that passes the start-up row (I_PTAT 0.9 % off 20 us after the ramp, slow corner, 90 C) adds about 1.3 C to the reading, which ``tempsense`` does not see because it reads settled DC currents.
+     - not graded in the second review
+     - The four transient output currents of the conversion window are fed to the readout loop, at -40 C for calibration and at the other temperatures. The resulting error is held to 2 C in the own row ``own_temp_error_transient``.
+     - Not built yet. ``own_temp_error_transient`` stands on the pending list. Nothing has been simulated for this case because the block does not exist. Step 5 (the ``startup`` bench) and step 6 (the readout loop and the tempsense bench) will cover it.
+   * - R2.2
+     - Start-up is simulated only with ramps to 1.2 V. The ``dc`` bench reaches 1.14 V as a DC solution, which can find the running state where a ramp from zero would stall or settle too late.
+     - not graded in the second review
+     - The start-up bench also runs with ramps to 1.14 V and 1.32 V at every corner and temperature, held to the 1 % of the ``startup`` row in the own row ``own_startup_vdd_ends``.
+     - Not built yet. ``own_startup_vdd_ends`` stands on the pending list. Nothing has been simulated for this case because the block does not exist. Step 5 (the ``dc`` and ``startup`` benches on the extracted netlist) will cover it.

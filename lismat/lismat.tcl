@@ -1,0 +1,30 @@
+namespace eval lismat {
+    variable root [file dirname [file normalize [info script]]]
+    variable kit ihp-sg13g2
+    variable outdir [file join [pwd] build gds]
+}
+
+# kit check
+if {![info exists ::env(PDK)] || $::env(PDK) ne $::lismat::kit} {
+    set found [expr {[info exists ::env(PDK)] ? "'$::env(PDK)'" : "unset"}]
+    error "lismat: PDK is $found, but lismat draws for $::lismat::kit only; set PDK=$::lismat::kit and start magic with that kit's rc file"
+}
+if {[info commands ::tech] ne "" && [tech name] ne $::lismat::kit} {
+    error "lismat: magic has technology '[tech name]' loaded, not $::lismat::kit; start magic with the rc file of $::lismat::kit"
+}
+
+source [file join $::lismat::root options.tcl]
+source [file join $::lismat::root place.tcl]
+source [file join $::lismat::root netlist.tcl]
+source [file join $::lismat::root draw.tcl]
+source [file join $::lismat::root hbt_array.tcl]
+
+proc lismat::output {{dir ""}} {
+    variable outdir
+    if {$dir ne ""} {
+        set outdir [file normalize $dir]
+    }
+    return $outdir
+}
+
+package provide lismat 0.1

@@ -1,0 +1,39 @@
+# lismat
+
+lismat is a Magic Tcl library of matched layout primitives for the IHP SG13G2 PDK: npn13G2 arrays, rppd arrays, current mirrors, differential pairs and guard rings. Each primitive call draws one cell and writes its SPICE subcircuit from the call's parameters, so that LVS compares the layout with an independent netlist.
+
+tsfe is the first block built with it. It holds the PTAT and CTAT current references of a current-mode temperature sensor for a 1.2 V supply, after the Schottky-reference sensor of Cahoon's thesis (Low-Voltage CMOS Temperature Sensor Design Using Schottky Diode-Based References, chapters 4 and 5), with diode-connected npn13G2 units in place of the Schottky diode. A behavioural first-order current-mode sigma-delta loop in Tcl reads the four output currents of the extracted block.
+
+So far the package and the npn13G2 array `qsense` are built. Every other cell, bench and study of tsfe is listed in `signoff/pending`.
+
+## Setting up
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Magic, KLayout with its Python module, ngspice, netgen, tclsh with tcltest, and `signoff`, the sign-off command of this machine. `signoff` judges DRC, LVS, extraction and every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still on the pending list.
+
+Build every view (the datasheet of tsfe is added with the block):
+
+    make
+
+Pass the tests (this is what CI runs, through `.ci/run`):
+
+    make test
+
+## Using the primitives in Magic
+
+Start Magic with the kit's rc file and load the package with one line:
+
+    PDK=ihp-sg13g2 magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    % source lismat/lismat.tcl
+    % lismat::hbt_array qsense -dev npn13G2 -ratio 1:8 -pattern centroid3x3 -guard ptap
+
+Cells and netlists go to `build/gds` below the folder Magic was started in, or wherever `lismat::output DIR` points. The reference manual is `doc/lismat.rst`.
+
+## Other targets
+
+| target | what it does |
+|---|---|
+| `make qsense.gds` | draws the cell (into `build/gds/qsense.gds` and `qsense.spice`) |
+| `make drc lvs pex` | `signoff run signoff/tsfe.toml --only` that check |
+| `make check` | the project's own tcltest suites |
+| `make signoff` | the whole sign-off run |
+| `make mc N=500` | not available yet: the `dc` bench of tsfe is not built |
