@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF := signoff run signoff/tsfe.toml
-CELLS := qsense
+CELLS := qsense rptat rctat rref
 LISMAT := $(wildcard lismat/*.tcl lismat/klayout/*.py)
 N ?= 500
 
@@ -16,7 +16,7 @@ cells: $(CELLS:%=build/gds/%.gds)
 $(CELLS:%=%.gds): %.gds: build/gds/%.gds
 
 # one magic session draws every cell
-$(CELLS:%=build/gds/%.gds) &: $(LISMAT) blocks/tsfe/cells.tcl
+$(CELLS:%=build/gds/%.gds) &: $(LISMAT) blocks/tsfe/cells.tcl blocks/tsfe/monitor_1u.tcl
 	mkdir -p build/gds
 	$(MAGIC) blocks/tsfe/cells.tcl </dev/null > build/cells.log 2>&1 || { tail -n 30 build/cells.log; exit 1; }
 

@@ -68,10 +68,17 @@ proc lismat::draw::place {cell x y {orient ""}} {
     return $use
 }
 
+# GDS of a cell, with the kit's layers that magic leaves out added by KLayout
 proc lismat::draw::write_gds {cell path} {
     magic::load $cell
+    file delete $path
     magic::gds write $path
     if {![file exists $path]} {
         error "lismat: magic wrote no GDS for $cell at $path"
+    }
+    set script [file join $::lismat::root klayout gds_fix.py]
+    if {[catch {exec klayout -zz -rd path=$path -r $script 2>@1} text]} {
+        file delete $path
+        error "lismat: the GDS fix-up of $cell failed: $text"
     }
 }

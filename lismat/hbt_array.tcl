@@ -75,8 +75,15 @@ proc lismat::hbt_unit {device} {
     set script [file join $::lismat::root klayout pcell_unit.py]
     set kit_klayout [file join $::env(PDK_ROOT) $::lismat::kit libs.tech klayout]
     set parameters [dict get $hbt_devices $device pcell]
-    if {[catch {exec env KLAYOUT_PATH=$kit_klayout klayout -zz -rd device=$device -rd cell=$cell \
-            -rd out=$path -rd params=$parameters -r $script 2>@1} text]} {
+
+    # The kit's PCell library writes preprocessed modules under fixed names
+    # in the temporary folder, so parallel runs need a folder each.
+    set temporary [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lismat_[pid]_[expr {int(rand() * 1e9)}]]
+    file mkdir $temporary
+    set failed [catch {exec env KLAYOUT_PATH=$kit_klayout TMPDIR=$temporary klayout -zz -rd device=$device \
+            -rd cell=$cell -rd out=$path -rd params=$parameters -r $script 2>@1} text]
+    file delete -force $temporary
+    if {$failed} {
         error "lismat: the PCell of $device failed in klayout: $text"
     }
     set info {}

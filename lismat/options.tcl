@@ -1,7 +1,7 @@
 namespace eval lismat {}
 
 # Parse "-name value" pairs against a spec of {option type default} rows.
-# Types: word, number (a real number above zero), count (an integer of at
+# Types: word, text (one word of any form), number (a real number above zero), count (an integer of at
 # least zero), ratio (positive integers joined by ':'), or a list of the
 # allowed words. A default of {} makes the option required.
 proc lismat::parse_options {command spec arguments} {
@@ -43,6 +43,11 @@ proc lismat::check_value {command name type value} {
         word {
             if {![regexp {^[A-Za-z_][A-Za-z0-9_.-]*$} $value]} {
                 error "$command: $name expects a name, got '$value'"
+            }
+        }
+        text {
+            if {![regexp {^\S+$} $value]} {
+                error "$command: $name expects one word, got '$value'"
             }
         }
         number {

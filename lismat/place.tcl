@@ -136,10 +136,13 @@ proc lismat::place::check_centroid {rows columns ratio placement} {
         error "check_centroid: [dict size $taken] units fill a ${rows}x$columns array"
     }
     foreach entry [centroids $rows $columns $placement] {
-        lassign $entry group count row_offset column_offset
+        set group [lindex $entry 0]
         if {$group < 0 || $group >= [llength $ratio]} {
             error "check_centroid: group $group is not in ratio [join $ratio :]"
         }
+    }
+    foreach entry [centroids $rows $columns $placement] {
+        lassign $entry group count row_offset column_offset
         if {$count != [lindex $ratio $group]} {
             error "check_centroid: group $group has $count units, ratio [join $ratio :] asks for [lindex $ratio $group]"
         }

@@ -1,45 +1,8 @@
 package require tcltest
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join $root build tests hbt_array]
-file delete -force $scratch
-file mkdir $scratch
-set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-
-# Run one call in a fresh magic with its own output folder; returns
-# {status message files}, where files lists what the call wrote.
-proc run_call {name call {kit ihp-sg13g2}} {
-    global root scratch magicrc
-    set folder [file join $scratch $name]
-    file mkdir $folder
-    set script [file join $scratch $name.tcl]
-    set channel [open $script w]
-    puts $channel [string map [list @ROOT@ $root @OUT@ $folder @CALL@ $call] {
-        if {[catch {
-            source @ROOT@/lismat/lismat.tcl
-            lismat::output @OUT@
-            @CALL@
-        } message]} {
-            puts "lismat-result error $message"
-            exit 1
-        }
-        puts "lismat-result ok"
-        exit 0
-    }]
-    close $channel
-    set status [catch {exec env PDK=$kit magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1} output]
-    set message ""
-    regexp -line {^lismat-result (.*)$} $output -> message
-    set files [lsort [glob -nocomplain -directory $folder -tails * */*]]
-    return [list $status $message $files]
-}
-
-proc spice_lines {path} {
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    return $lines
-}
+source [file join $root tests magic_call.tcl]
+set scratch [scratch_folder hbt_array]
 
 test client_call {the client's call writes the cell and its netlist} -body {
     lassign [run_call client {lismat::hbt_array qsense -dev npn13G2 -ratio 1:8 -pattern centroid3x3 -guard ptap}] status message files
