@@ -19,7 +19,7 @@ Design review of the plan
      - An opened outer HBT unit or a shorted ``rptat`` segment only scales I_PTAT, and the one-point calibration removes it (0.30 C and 0.68 C at typical against the 2 C row). LVS cannot see the short.
      - serious
      - Both faults stay planted against ``temp_error`` and are listed as misses if they pass. Both are also planted against ``own_iptat_nominal`` (PTAT output at typical and 27 C within 3 % of the hand figure), and the opened unit against ``lvs``. The design stays at the ratio of best slope.
-     - Partly, for the opened unit only. The fault ``hbt_outer_unit_open`` (``tests/faults/hbt_outer_unit_open.patch``) is planted in qsense and caught by ``lvs:qsense``. The same patch planted against ``own_qsense_dvbe`` moves the Vbe difference by about -6.4 % (ln 7 against ln 8) and is caught only at -40 C (-5.24 % against the -5 % bound at the fast corner, signoff faults run of this change), so that row is a thin catch. The shorted segment, ``own_iptat_nominal`` and the ``temp_error`` entries are not covered yet. Step 4 (every planted fault run through the readout at schematic level) and step 8 (every fault of the table) will cover them.
+     - Partly, for the opened unit only. The fault ``hbt_outer_unit_open`` (``tests/faults/hbt_outer_unit_open.patch``) is planted in qsense and caught by ``lvs:qsense``. The same patch planted against ``own_qsense_dvbe`` moves the Vbe difference by about -6.4 % (ln 7 against ln 8) and is caught only at -40 C (-5.24 % against the -5 % bound at the fast corner, signoff faults run of this change), so that row is a thin catch. The shorted segment (``rppd_segment_shorted``) is planted in rptat and rref and caught by ``own_res_ref_ratio`` (14.3 %) and, against the finding, also by ``lvs:rref``, because sign-off compares the merged length of series segments (84 um against 96 um). The entries against ``own_iptat_nominal`` and ``temp_error`` are not covered yet. Step 4 (every planted fault run through the readout at schematic level) and step 8 (every fault of the table) will cover them.
    * - DR2
      - An offset at the input of A1 adds Vos/R to I_PTAT (4.7 % per 2 mV at -40 C, 3.0 % at 90 C), which calibration cannot remove. 2 mV gives 3.06 C while both offset rows pass.
      - serious

@@ -4,7 +4,7 @@ lismat is a Magic Tcl library of matched layout primitives for the IHP SG13G2 PD
 
 tsfe is the first block built with it. It holds the PTAT and CTAT current references of a current-mode temperature sensor for a 1.2 V supply, after the Schottky-reference sensor of Cahoon's thesis (Low-Voltage CMOS Temperature Sensor Design Using Schottky Diode-Based References, chapters 4 and 5), with diode-connected npn13G2 units in place of the Schottky diode. A behavioural first-order current-mode sigma-delta loop in Tcl reads the four output currents of the extracted block.
 
-So far the package and the npn13G2 array `qsense` are built. Every other cell, bench and study of tsfe is listed in `signoff/pending`.
+So far the package, the npn13G2 array `qsense` and the rppd arrays `rptat`, `rctat` and `rref` are built. Every other cell, bench and study of tsfe is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -25,6 +25,7 @@ Start Magic with the kit's rc file and load the package with one line:
     PDK=ihp-sg13g2 magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
     % source lismat/lismat.tcl
     % lismat::hbt_array qsense -dev npn13G2 -ratio 1:8 -pattern centroid3x3 -guard ptap
+    % lismat::res_array rptat -dev rppd -w 1.0 -l 12 -segments 8 -dummies 2
 
 Cells and netlists go to `build/gds` below the folder Magic was started in, or wherever `lismat::output DIR` points. The reference manual is `doc/lismat.rst`.
 
@@ -32,7 +33,7 @@ Cells and netlists go to `build/gds` below the folder Magic was started in, or w
 
 | target | what it does |
 |---|---|
-| `make qsense.gds` | draws the cell (into `build/gds/qsense.gds` and `qsense.spice`) |
+| `make qsense.gds` | draws that cell (and the other cells of the block, in one Magic run) into `build/gds` |
 | `make drc lvs pex` | `signoff run signoff/tsfe.toml --only` that check |
 | `make check` | the project's own tcltest suites |
 | `make signoff` | the whole sign-off run |
