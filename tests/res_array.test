@@ -43,6 +43,26 @@ test interleaved {8:20 interleaves two resistors with their own ends} -body {
         [llength [lsearch -all -regexp $lines {^XRD}]]
 } -result {0 ok {{.subckt rpair A1 A2 B1 B2 VSS}} 8 20 2}
 
+proc gds_fix {path} {
+    global root
+    set status [catch {exec klayout -zz -rd path=$path -r [file join $root lismat klayout gds_fix.py] 2>@1} output]
+    return [list $status [regexp -inline {lismat: error: [^\n]*|Unable to open file|unknown format} $output]]
+}
+
+test fix_missing_file {the GDS fix-up fails on a missing file} -body {
+    gds_fix [file join $scratch no_such.gds]
+} -result {1 {{Unable to open file}}}
+
+test fix_garbled_file {the GDS fix-up fails on a file that is no GDS} -body {
+    file copy -force [file join $root tests cases garbled_gds.txt] [file join $scratch garbled.gds]
+    gds_fix [file join $scratch garbled.gds]
+} -result {1 {{unknown format}}}
+
+test fix_bare_body {the GDS fix-up fails on a resistor body with no implant around it} -body {
+    exec klayout -zz -rd path=[file join $scratch bare.gds] -r [file join $root tests cases bare_polyres.py]
+    lindex [gds_fix [file join $scratch bare.gds]] 0
+} -result 1
+
 foreach {name call expected} {
     segments_zero {lismat::res_array rptat -dev rppd -w 1.0 -l 12 -segments 0 -dummies 2}
         {*-segments expects a count above zero*got '0'*}
