@@ -20,13 +20,7 @@ proc lismat::hbt_array {name args} {
     # everything is checked before the first file is written
     cell_name $command $name
     set options [parse_options $command $spec $args]
-    set device [dict get $options dev]
-    if {![dict exists $hbt_devices $device]} {
-        if {$device in $kit_hbts} {
-            error "$command: $device is an HBT of $::lismat::kit, but hbt_array draws only [join [dict keys $hbt_devices] {, }]"
-        }
-        error "$command: device '$device' is not an HBT of $::lismat::kit; hbt_array draws [join [dict keys $hbt_devices] {, }]"
-    }
+    set device [check_device $command "an HBT" [dict get $options dev] [dict keys $hbt_devices] $kit_hbts]
     set ratio [dict get $options ratio]
     if {[llength $ratio] > 4} {
         error "$command: ratio [join $ratio :] has [llength $ratio] groups; hbt_array routes at most 4"

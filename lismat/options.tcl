@@ -94,3 +94,15 @@ proc lismat::cell_name {command name} {
     }
     return $name
 }
+
+# A device the primitive draws, or an error that says whether the kit has it
+proc lismat::check_device {command kind device drawn kit_devices} {
+    if {$device in $drawn} {
+        return $device
+    }
+    set primitive [namespace tail $command]
+    if {$device in $kit_devices} {
+        error "$command: $device is $kind of $::lismat::kit, but $primitive draws only [join $drawn {, }]"
+    }
+    error "$command: device '$device' is not $kind of $::lismat::kit; $primitive draws [join $drawn {, }]"
+}

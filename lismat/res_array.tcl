@@ -22,15 +22,9 @@ proc lismat::res_array {name args} {
     # everything is checked before the first file is written
     cell_name $command $name
     set options [parse_options $command $spec $args]
-    set device [dict get $options dev]
-    if {![dict exists $res_devices $device]} {
-        if {$device in $kit_resistors} {
-            error "$command: $device is a resistor of $::lismat::kit, but res_array draws only [join [dict keys $res_devices] {, }]"
-        }
-        error "$command: device '$device' is not a resistor of $::lismat::kit; res_array draws [join [dict keys $res_devices] {, }]"
-    }
-    set width [dict get $options w]
-    set length [dict get $options l]
+    set device [check_device $command "a resistor" [dict get $options dev] [dict keys $res_devices] $kit_resistors]
+    set width [format %g [dict get $options w]]
+    set length [format %g [dict get $options l]]
     foreach {option value limit} [list -w $width wmin -l $length lmin] {
         set minimum [dict get $res_devices $device $limit]
         if {$value < $minimum} {

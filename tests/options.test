@@ -87,4 +87,20 @@ test cell_name {a cell name must start with a letter} -body {
     lismat::cell_name call 9cell
 } -returnCodes error -match glob -result {call: '9cell' is not a valid cell name*}
 
+namespace eval lismat {
+    variable kit ihp-sg13g2
+}
+
+test device_drawn {a device the primitive draws passes} -body {
+    lismat::check_device lismat::res_array "a resistor" rppd {rppd} {rppd rhigh}
+} -result rppd
+
+test device_of_kit {a kit device the primitive does not draw is refused} -body {
+    lismat::check_device lismat::res_array "a resistor" rhigh {rppd} {rppd rhigh}
+} -returnCodes error -result {lismat::res_array: rhigh is a resistor of ihp-sg13g2, but res_array draws only rppd}
+
+test device_unknown {a device the kit does not have is refused} -body {
+    lismat::check_device lismat::hbt_array "an HBT" nodevice {npn13G2} {npn13G2 npn13G2V}
+} -returnCodes error -result {lismat::hbt_array: device 'nodevice' is not an HBT of ihp-sg13g2; hbt_array draws npn13G2}
+
 cleanupTests

@@ -12,8 +12,8 @@ test client_call {the client's call writes the cell and its netlist} -body {
 test client_netlist {eight segments in series from A1 to A2 and four dummies on VSS} -body {
     set lines [spice_lines [file join $scratch client rptat.spice]]
     list [lsearch -inline -all $lines .subckt*] \
-        [llength [lsearch -all -regexp $lines {^XRA\d+ \S+ \S+ VSS rppd w=1.0u l=12u$}]] \
-        [llength [lsearch -all -regexp $lines {^XRD\d+ VSS VSS VSS rppd w=1.0u l=12u$}]] \
+        [llength [lsearch -all -regexp $lines {^XRA\d+ \S+ \S+ VSS rppd w=1u l=12u$}]] \
+        [llength [lsearch -all -regexp $lines {^XRD\d+ VSS VSS VSS rppd w=1u l=12u$}]] \
         [lindex [split [lindex $lines [lsearch -regexp $lines {^XRA1 }]]] 1] \
         [lindex [split [lindex $lines [lsearch -regexp $lines {^XRA8 }]]] 2]
 } -result {{{.subckt rptat A1 A2 VSS}} 8 4 A1 A2}
