@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Only step 1 is built so far (the package skeleton and ``lismat::hbt_array`` with the cell qsense), so no simulation of the block tsfe has been run and no finding is fully covered.
+Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 and 2 are built so far (the package skeleton, ``lismat::hbt_array`` with the cell qsense, and ``lismat::res_array`` with rptat, rctat and rref), so no simulation of the block tsfe has been run and no finding is fully covered.
 
 Design review of the plan
 -------------------------
