@@ -218,7 +218,7 @@ The bench ``benches/res.sp`` biases the extracted arrays as the references will:
 
 A constant error of the resistor ratio scales the CTAT to PTAT current ratio, which the one-point calibration of the readout removes, so the sigma bound is there to catch a broken interleave rather than to budget the temperature error.
 
-.. list-table:: Resistances on the extracted netlists (``signoff sim signoff/tsfe.toml res`` at commit b68cab7)
+.. list-table:: Resistances on the extracted netlists (``signoff sim signoff/tsfe.toml res`` at commit b68cab7; the run at fb59ffd gave the same figures)
    :header-rows: 1
 
    * - Corner
@@ -262,6 +262,6 @@ A constant error of the resistor ratio scales the CTAT to PTAT current ratio, wh
      - 287.46
      - -7.86
 
-The ratio of the two resistors stays within 0.00013 % of the drawn 12.5 at every corner and temperature, in the separate arrays and in rref alike. Over 40 mismatch samples at tt and 27 C the ratio of rref has a sigma of 0.20 %, which comes almost entirely from the 96 squares of the PTAT resistor (its own sigma is 0.18 %, against 0.06 % for the CTAT resistor).
+The ratio of the two resistors stays within 0.00013 % of the drawn 12.5 at every corner and temperature, in the separate arrays and in rref alike. Over 40 mismatch samples at tt and 27 C (``signoff sim signoff/tsfe.toml res --samples 40`` at commit fb59ffd) the ratio of rref has a sigma of 0.20 %, which comes almost entirely from the 96 squares of the PTAT resistor (its own sigma is 0.18 %, against 0.06 % for the CTAT resistor).
 
 The planted fault ``rppd_segment_shorted`` draws Metal1 across the first PTAT segment. It moves the ratio of rref by 14.3 % (``own_res_ref_ratio``), and LVS also refuses it, because sign-off merges the series segments and compares their total length (84 um in the layout against 96 um in the netlist).

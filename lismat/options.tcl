@@ -1,9 +1,10 @@
 namespace eval lismat {}
 
 # Parse "-name value" pairs against a spec of {option type default} rows.
-# Types: word, text (one word of any form), number (a real number above zero), count (an integer of at
-# least zero), ratio (positive integers joined by ':'), or a list of the
-# allowed words. A default of {} makes the option required.
+# Types: word, text (one word of any form), number (a real number above
+# zero), count (an integer of at least zero), ratio (positive integers
+# joined by ':'), or a list of the allowed words. A default of {} makes the
+# option required.
 proc lismat::parse_options {command spec arguments} {
     set known {}
     set result {}
