@@ -34,6 +34,14 @@ proc lismat::draw::tap_ring {type x1 y1 x2 y2 width} {
     ring metal1 $x1 $y1 $x2 $y2 $width
 }
 
+# tap with contacts and Metal1 over one box, contacts inset as in tap_ring
+proc lismat::draw::tap {type x1 y1 x2 y2} {
+    set inset 0.07
+    paint $type $x1 $y1 $x2 $y2
+    paint ${type}c [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    paint metal1 $x1 $y1 $x2 $y2
+}
+
 # stacked vias from metal a to metal b over one box
 proc lismat::draw::via_stack {from to x1 y1 x2 y2} {
     for {set level $from} {$level < $to} {incr level} {

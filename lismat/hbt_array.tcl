@@ -37,15 +37,18 @@ proc lismat::hbt_array {name args} {
 
     set unit [hbt_unit $device]
     set outdir [output]
-    set netlist [hbt_netlist $name $device $ports $placement]
+    set instances [hbt_instances $device $ports $placement]
+    set netlist [netlist::subcircuit $name $ports $instances lismat::hbt_array]
+    set cdl [netlist::cdl $name $ports $instances lismat::hbt_array]
     draw_hbt_array $name $unit $rows $columns $ports $placement [dict get $options guard]
 
     draw::write_gds $name [file join $outdir $name.gds]
     netlist::write [file join $outdir $name.spice] $netlist
+    netlist::write [file join $outdir $name.cdl] $cdl
     return $name
 }
 
-proc lismat::hbt_netlist {name device ports placement} {
+proc lismat::hbt_instances {device ports placement} {
     variable hbt_devices
     set parameters [dict get $hbt_devices $device spice]
     set instances {}
@@ -55,7 +58,7 @@ proc lismat::hbt_netlist {name device ports placement} {
         set net [lindex $ports $group]
         lappend instances [list Q[incr index] $device [list $net $net VSS VSS] $parameters]
     }
-    return [netlist::subcircuit $name $ports $instances lismat::hbt_array]
+    return $instances
 }
 
 # One unit from the kit's PCell, read into magic as a read-only cell.
@@ -168,6 +171,20 @@ proc lismat::draw_hbt_array {name unit rows columns ports placement guard} {
         if {$guard ne "none"} {
             foreach y [list $ring_y1 [expr {$ring_y2 - $ring_width}]] {
                 draw::via_stack 1 2 [expr {$x - $strap_half}] [expr {$y + 0.1}] [expr {$x + $strap_half}] [expr {$y + $ring_width - 0.1}]
+            }
+        }
+    }
+
+    # Without the guard ring nothing taps the substrate, and the PCell's own
+    # ring has no contacts; each strap contacts every unit ring it crosses.
+    if {$guard eq "none"} {
+        set unit_ring [expr {$inner_y1 - $outline_y1}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$column * $pitch_x}]
+            for {set row 0} {$row <= $rows} {incr row} {
+                set y [expr {$row * $pitch_y + $outline_y1}]
+                draw::tap ptap [expr {$x - $strap_half}] $y [expr {$x + $strap_half}] [expr {$y + $unit_ring}]
+                draw::via_stack 1 2 [expr {$x - $strap_half}] [expr {$y + 0.1}] [expr {$x + $strap_half}] [expr {$y + $unit_ring - 0.1}]
             }
         }
     }

@@ -48,12 +48,15 @@ proc lismat::res_array {name args} {
     lappend ports VSS
 
     set dummies [dict get $options dummies]
-    set netlist [res_netlist $name $device $width $length $segments $order $dummies $ports]
+    set instances [res_instances $device $width $length $segments $order $dummies]
+    set netlist [netlist::subcircuit $name $ports $instances lismat::res_array]
+    set cdl [netlist::cdl $name $ports $instances lismat::res_array]
     set outdir [output]
     draw_res_array $name $device $width $length $segments $order $dummies $ports [dict get $options guard]
 
     draw::write_gds $name [file join $outdir $name.gds]
     netlist::write [file join $outdir $name.spice] $netlist
+    netlist::write [file join $outdir $name.cdl] $cdl
     return $name
 }
 
@@ -108,6 +111,11 @@ proc lismat::res_chains {order dummies} {
 }
 
 proc lismat::res_netlist {name device width length segments order dummies ports} {
+    set instances [res_instances $device $width $length $segments $order $dummies]
+    return [netlist::subcircuit $name $ports $instances lismat::res_array]
+}
+
+proc lismat::res_instances {device width length segments order dummies} {
     set parameters [list w ${width}u l ${length}u]
     set instances {}
     set chains [res_chains $order $dummies]
@@ -123,7 +131,7 @@ proc lismat::res_netlist {name device width length segments order dummies ports}
     for {set index 1} {$index <= 2 * $dummies} {incr index} {
         lappend instances [list RD$index $device {VSS VSS VSS} $parameters]
     }
-    return [netlist::subcircuit $name $ports $instances lismat::res_array]
+    return $instances
 }
 
 # One segment from the kit's magic generator, without contact bars (bar 0)

@@ -4,10 +4,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests magic_call.tcl]
 set scratch [scratch_folder hbt_array]
 
-test client_call {the client's call writes the cell and its netlist} -body {
+test client_call {the client's call writes the cell and both netlists} -body {
     lassign [run_call client {lismat::hbt_array qsense -dev npn13G2 -ratio 1:8 -pattern centroid3x3 -guard ptap}] status message files
     list $status $message [lsearch -all -inline -glob $files qsense.*]
-} -result {0 ok {qsense.gds qsense.spice}}
+} -result {0 ok {qsense.cdl qsense.gds qsense.spice}}
 
 test client_netlist_ports {the netlist's ports are the two groups and VSS} -body {
     lsearch -inline -all [spice_lines [file join $scratch client qsense.spice]] .subckt*
@@ -21,6 +21,14 @@ test client_netlist_units {one unit on A and eight on B, each a diode to VSS} -b
         [llength [lsearch -all -regexp $lines { m=}]]
 } -result {1 8 9 0}
 
+test client_cdl {the CDL holds the same nine units as Q lines} -body {
+    set lines [spice_lines [file join $scratch client qsense.cdl]]
+    list [lsearch -inline -all $lines .subckt*] \
+        [llength [lsearch -all -regexp $lines {^QQ\d+ A A VSS VSS npn13G2 le=900e-9 we=70.0n m=1$}]] \
+        [llength [lsearch -all -regexp $lines {^QQ\d+ B B VSS VSS npn13G2 le=900e-9 we=70.0n m=1$}]] \
+        [llength [lsearch -all -regexp $lines {^[^*.]}]]
+} -result {{{.subckt qsense A B VSS}} 1 8 9}
+
 test other_ratio {2:7 in a 3x3 array works} -body {
     lassign [run_call ratio_2_7 {lismat::hbt_array q27 -ratio 2:7}] status message files
     set lines [spice_lines [file join $scratch ratio_2_7 q27.spice]]
@@ -33,6 +41,42 @@ test other_pattern {1:24 in a 5x5 array works} -body {
     set lines [spice_lines [file join $scratch pattern_5x5 q24.spice]]
     list $status $message [llength [lsearch -all -regexp $lines {^XQ\d+ B B VSS VSS npn13G2 }]]
 } -result {0 ok 24}
+
+# Substrate ties on the unit rings: Metal1 pieces that hold a contact on the
+# Activ of the shared rings, one where each strap crosses a ring.
+proc ring_ties {path} {
+    global scratch
+    set script [file join $scratch ring_ties.py]
+    set channel [open $script w]
+    puts $channel {
+import pya
+layout = pya.Layout()
+layout.read(path)
+top = layout.top_cell()
+def region(number):
+    return pya.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
+rings = pya.Region([polygon for polygon in region(1).each() if polygon.holes() > 0])
+ties = region(8).interacting(region(6) & rings)
+print("lismat-ties", ties.count())
+}
+    close $channel
+    set output [exec klayout -zz -rd path=$path -r $script 2>@1]
+    regexp {lismat-ties (\d+)} $output -> count
+    return $count
+}
+
+foreach {name call cell ties} {
+    guard_none_3x3 {lismat::hbt_array qn33 -ratio 1:8 -guard none} qn33 12
+    guard_none_2_7 {lismat::hbt_array qn27 -ratio 2:7 -guard none} qn27 12
+    guard_none_5x5 {lismat::hbt_array qn55 -ratio 1:24 -pattern centroid5x5 -guard none} qn55 30
+    guard_none_2x2 {lismat::hbt_array qn22 -ratio 2:2 -pattern centroid2x2 -guard none} qn22 6
+    guard_none_four {lismat::hbt_array qn4 -ratio 1:2:2:4 -guard none} qn4 12
+} {
+    test $name "without a guard ring every strap ties the unit rings it crosses: $call" -body {
+        lassign [run_call $name $call] status message files
+        list $status $message [lsearch -all -inline -glob $files $cell.*] [ring_ties [file join $scratch $name $cell.gds]]
+    } -result [list 0 ok [list $cell.cdl $cell.gds $cell.spice] $ties]
+}
 
 # bad calls stop with a clear error and leave the output folder empty
 foreach {name call expected} {
@@ -52,6 +96,8 @@ foreach {name call expected} {
         {*-guard must be one of ptap, none*}
     bad_name {lismat::hbt_array 9q -ratio 1:8}
         {*'9q' is not a valid cell name*}
+    guard_none_1_3 {lismat::hbt_array qn13 -ratio 1:3 -pattern centroid2x2 -guard none}
+        {*ratio 1:3 cannot share one centroid in a 2x2 array: 2 groups have an odd unit count*}
 } {
     test $name "refused with a clear error, nothing written: $call" -body {
         lassign [run_call $name $call] status message files

@@ -4,10 +4,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests magic_call.tcl]
 set scratch [scratch_folder res_array]
 
-test client_call {the client's call writes the cell and its netlist} -body {
+test client_call {the client's call writes the cell and both netlists} -body {
     lassign [run_call client {lismat::res_array rptat -dev rppd -w 1.0 -l 12 -segments 8 -dummies 2}] status message files
     list $status $message $files
-} -result {0 ok {rptat.gds rptat.spice}}
+} -result {0 ok {rptat.cdl rptat.gds rptat.spice}}
 
 test client_netlist {eight segments in series from A1 to A2 and four dummies on VSS} -body {
     set lines [spice_lines [file join $scratch client rptat.spice]]
@@ -17,6 +17,15 @@ test client_netlist {eight segments in series from A1 to A2 and four dummies on 
         [lindex [split [lindex $lines [lsearch -regexp $lines {^XRA1 }]]] 1] \
         [lindex [split [lindex $lines [lsearch -regexp $lines {^XRA8 }]]] 2]
 } -result {{{.subckt rptat A1 A2 VSS}} 8 4 A1 A2}
+
+test client_cdl {the CDL chains the same eight segments and leaves the dummies out} -body {
+    set lines [spice_lines [file join $scratch client rptat.cdl]]
+    list [lsearch -inline -all $lines .subckt*] \
+        [llength [lsearch -all -regexp $lines {^RRA\d+ \S+ \S+ VSS rppd w=1u l=12u b=0 m=1$}]] \
+        [llength [lsearch -all -regexp $lines {^RRD}]] \
+        [lindex [split [lindex $lines [lsearch -regexp $lines {^RRA1 }]]] 1] \
+        [lindex [split [lindex $lines [lsearch -regexp $lines {^RRA8 }]]] 2]
+} -result {{{.subckt rptat A1 A2 VSS}} 8 0 A1 A2}
 
 test client_gds_extblock {the GDS carries EXTBlock over every resistor body} -body {
     set script [file join $scratch extblock.py]

@@ -29,6 +29,14 @@ Start Magic with the kit's rc file and load the package with one line:
 
 Cells and netlists go to `build/gds` below the folder Magic was started in, or wherever `lismat::output DIR` points. The reference manual is `doc/lismat.rst`.
 
+## Running the kit's LVS deck
+
+Beside `NAME.spice`, each call writes `NAME.cdl`: the same devices in the form that the kit's KLayout LVS deck reads, with dummies whose terminals all share one net left out. It is a second view for running that deck on its own. The `.spice` netlist is the one that `signoff` compares, and signoff's LVS remains the project's sign-off. From the project's root, after `make cells`:
+
+    PDK=ihp-sg13g2 python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/rptat.gds --netlist=build/gds/rptat.cdl --topcell=rptat --run_dir=build/kitlvs/rptat
+
+The python3 must have the `klayout` module. The deck exits with 0 even when the netlists differ, so read the `Outcome` row of its summary (`Comparison mode: PASS (netlists match)`). Keep the deck's default flat mode. With `--run_mode=deep` it keeps the shorted dummy resistors in the layout, so rptat, rctat and rref do not match their `.cdl` files.
+
 ## Other targets
 
 | target | what it does |
