@@ -19,6 +19,7 @@ source [file join $::lismat::root netlist.tcl]
 source [file join $::lismat::root draw.tcl]
 source [file join $::lismat::root hbt_array.tcl]
 source [file join $::lismat::root res_array.tcl]
+source [file join $::lismat::root mirror.tcl]
 
 proc lismat::output {{dir ""}} {
     variable outdir

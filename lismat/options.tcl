@@ -2,9 +2,10 @@ namespace eval lismat {}
 
 # Parse "-name value" pairs against a spec of {option type default} rows.
 # Types: word, text (one word of any form), number (a real number above
-# zero), count (an integer of at least zero), ratio (positive integers
-# joined by ':'), or a list of the allowed words. A default of {} makes the
-# option required.
+# zero), length (a real number of zero or more), count (an integer of at
+# least zero), ratio (positive integers joined by ':'), counts (a Tcl list of
+# positive integers), or a list of the allowed words. A default of {} makes
+# the option required.
 proc lismat::parse_options {command spec arguments} {
     set known {}
     set result {}
@@ -56,6 +57,11 @@ proc lismat::check_value {command name type value} {
                 error "$command: $name expects a number above zero, got '$value'"
             }
         }
+        length {
+            if {![string is double -strict $value] || !($value >= 0) || $value eq "Inf"} {
+                error "$command: $name expects a number of zero or more, got '$value'"
+            }
+        }
         count {
             if {![string is integer -strict $value] || $value < 0} {
                 error "$command: $name expects a whole number of zero or more, got '$value'"
@@ -64,6 +70,9 @@ proc lismat::check_value {command name type value} {
         }
         ratio {
             set value [parse_ratio $command $name $value]
+        }
+        counts {
+            set value [parse_counts $command $name $value]
         }
         default {
             if {$value ni $type} {
@@ -87,6 +96,20 @@ proc lismat::parse_ratio {command name text} {
         lappend ratio [scan $part %d]
     }
     return $ratio
+}
+
+proc lismat::parse_counts {command name text} {
+    if {[catch {llength $text} size] || $size < 1} {
+        error "$command: $name expects a list of whole numbers above zero such as {1 1 1 1}, got '$text'"
+    }
+    set counts {}
+    foreach part $text {
+        if {![regexp {^[1-9][0-9]{0,2}$} $part]} {
+            error "$command: $name expects a list of whole numbers above zero such as {1 1 1 1}, got '$text'"
+        }
+        lappend counts [scan $part %d]
+    }
+    return $counts
 }
 
 proc lismat::cell_name {command name} {
