@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF := signoff run signoff/tsfe.toml
-CELLS := qsense rptat rctat rref
+CELLS := qsense rptat rctat rref mp mp_ptat mp_ctat mn_ptat mn_ctat
 LISMAT := $(wildcard lismat/*.tcl lismat/klayout/*.py)
 N ?= 500
 

@@ -12,6 +12,16 @@ if {[catch {
     lismat::res_array rptat -dev rppd -w $rppd_w -l $rppd_l -segments $rptat_segments -dummies $res_dummies
     lismat::res_array rctat -dev rppd -w $rppd_w -l $rppd_l -segments $rctat_segments -dummies $res_dummies
     lismat::res_array rref -dev rppd -w $rppd_w -l $rppd_l -segments $rptat_segments:$rctat_segments -dummies $res_dummies
+
+    lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1
+
+    # source banks: core legs, sourced output, leg into the sink bank
+    lismat::mirror mp_ptat -dev sg13_lv_pmos -w $source_w -l $source_l -ratio {1 1 1 1} -pattern abba -dummies $mirror_dummies
+    lismat::mirror mp_ctat -dev sg13_lv_pmos -w $source_w -l $source_l -ratio {1 1 1} -pattern abba -dummies $mirror_dummies
+
+    # sink banks: reference and output, cascoded
+    lismat::mirror mn_ptat -dev sg13_lv_nmos -w $sink_w -l $sink_l -ratio {1 1} -pattern abba -dummies $mirror_dummies -cascode $sink_cascode
+    lismat::mirror mn_ctat -dev sg13_lv_nmos -w $sink_w -l $sink_l -ratio {1 1} -pattern abba -dummies $mirror_dummies -cascode $sink_cascode
 } message]} {
     puts stderr "lismat: $message"
     exit 1
