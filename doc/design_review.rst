@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 and 2 are built so far (the package skeleton, ``lismat::hbt_array`` with the cell qsense, and ``lismat::res_array`` with rptat, rctat and rref), so no simulation of the block tsfe has been run and no finding is fully covered.
+Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 and 2 and the first half of step 3 are built so far (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, and ``lismat::mirror`` with mp and the banks mp_ptat, mp_ctat, mn_ptat and mn_ctat), so no simulation of the block tsfe has been run. Only DR10 is covered in full.
 
 Design review of the plan
 -------------------------
@@ -44,7 +44,7 @@ Design review of the plan
      - Four mirror devices at 0.25 % each give exactly the 0.5 % limit, and a 40-sample sigma that scatters by about 11 % fails at one of the 18 points more often than not.
      - serious
      - Each device is sized for a current sigma of 0.18 % at -40 C (about 130 um2 for a PMOS unit).
-     - Not covered yet. Step 4 (the sizing script and its sigma hand figures) and step 5 (``mirror_sigma_ptat`` and ``mirror_sigma_ctat`` on the extracted netlist at every corner and temperature).
+     - The device part is covered. The units of the banks are 8/20 (PMOS) and 8/64 (NMOS), 0.13 % and 0.16 % at -40 C by the kit's Pelgrom figures. The own rows ``own_mirror_*_sigma`` hold the ratio of every output of ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat`` to its reference at 0.3 % or less over 40 fixed-seed samples at tt, -40, 27 and 90 C (0.137 to 0.214 % in the clean-clone CI run of commit 2f99c97), and ``tests/pelgrom.test`` compares one bank's schematic sigma with the hand figure. The block part is not covered yet: step 4 (the sizing script and its sigma hand figures) and step 5 (``mirror_sigma_ptat`` and ``mirror_sigma_ctat`` on the extracted netlist at every corner and temperature).
    * - DR7
      - At the fast corner and 90 C the seven unit legs draw 18.4 uA. With 4 uA of amplifiers and 0.3 uA of start-up the block reaches 24.1 uA before any cascode bias, and 25.4 uA at a ratio of 1.2.
      - serious
@@ -64,7 +64,7 @@ Design review of the plan
      - Four single-unit devices in ``abba`` order cannot share one centroid.
      - minor
      - ``abba`` splits every device into two fingers placed mirror-symmetric (A B C D D C B A). The client's exact call is a test.
-     - Not covered yet. Step 3 (``mirror`` and its tests) and step 8 (the layout check of centroid order).
+     - Covered. ``tests/mirror.test`` runs the client's exact call and checks its rows of fingers (``client_row``: MA1 MB1 MC1 MD1 MD2 MC2 MB2 MA2), the order of ``abba`` and ``{1 2 1}``, and that two fingers swapped in either order fail the centroid check (``swapped_fails``, ``swapped_fails_other_order``, ``swapped_inner_fails``). ``mp`` passes DRC, LVS and extraction. The check of centroid order on the drawn layout comes with the layout check of step 8.
    * - DR11
      - Cascoding only the sourced PMOS outputs leaves about 0.5 V of drain difference to the leg that feeds the sink bank, worth about 0.6 % of mirror error.
      - minor
@@ -123,3 +123,26 @@ Second review (issue 5)
      - not graded in the second review
      - The start-up bench also runs with ramps to 1.14 V and 1.32 V at every corner and temperature, held to the 1 % of the ``startup`` row in the own row ``own_startup_vdd_ends``.
      - Not built yet. ``own_startup_vdd_ends`` stands on the pending list. Nothing has been simulated for this case because the block does not exist. Step 5 (the ``dc`` and ``startup`` benches on the extracted netlist) will cover it.
+
+Findings made while building
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The long thin-oxide devices of the banks leak through their gates. At the fast corner and 90 C a bank draws 0.32 % (``mp_ptat``) and 0.35 % (``mn_ptat``) of its 2 uA reference into its gates. A gate wired to the reference drain takes that current from the reference, and a schematic study of a wired 10/80 sink bank found its output 0.3 to 0.58 % low there, which alone breaks the 0.5 % of ``mirror_error``.
+     - serious
+     - Every bank of the block has its gate driven by an amplifier output or a buffer that supplies the leakage. A1 and A2 drive the source banks. The sink banks need a gate driver of their own.
+     - Partly. ``benches/mirror.sp`` drives the gates of the banks through a buffer and prints the leakage (``BANK_gate_leak_pct``). The gate drivers of the sink banks are not designed yet: step 4, with ``mirror_error`` on the schematic.
+   * - B2
+     - An ``hbt_array`` drawn with ``-guard none`` left the substrate of its units floating at every array size, because the kit's PCell draws its substrate ring without contacts.
+     - serious
+     - With ``-guard none`` every emitter strap ties each unit ring it crosses with ptap contacts, Metal1 and Via1.
+     - ``tests/hbt_array.test`` (``guard_none_*``, five sizes) counts the ties in the GDS. Sign-off's DRC and LVS of seven ``-guard none`` sizes passed in a separate configuration during the repair; no such cell is listed in ``signoff/tsfe.toml``.

@@ -16,12 +16,14 @@ Loading stops with an error when ``PDK`` names another kit or when Magic has ano
 Output
 ------
 
-``lismat::output ?DIR?`` sets or returns the output folder. The default is ``build/gds`` below the folder Magic was started in. A call writes ``NAME.gds`` and ``NAME.spice`` there. Kit PCells that a call needs are written once into ``units/`` below it and read into Magic after ``gds readonly true``, so their layers reach the GDS unchanged.
+``lismat::output ?DIR?`` sets or returns the output folder. The default is ``build/gds`` below the folder Magic was started in. A call writes ``NAME.gds``, ``NAME.spice`` and ``NAME.cdl`` there. Kit PCells that a call needs are written once into ``units/`` below it and read into Magic after ``gds readonly true``, so their layers reach the GDS unchanged.
+
+``NAME.cdl`` holds the same devices as ``NAME.spice`` in the form that the kit's KLayout LVS deck reads, after the ``lvs_format`` of the kit's xschem symbols. npn13G2 units are Q lines with collector, base, emitter and substrate and ``le``, ``we`` and ``m=1``. rppd segments are R lines with three nodes and ``w``, ``l``, ``b=0`` and ``m=1``. sg13_lv_nmos and sg13_lv_pmos fingers are M lines with ``w``, ``l``, ``ng`` and ``m=1``. A device whose terminals all sit on one net, such as a dummy resistor, is left out, because the deck drops it from the layout in its default flat mode. A model with no CDL form stops the call before anything is written. The ``.cdl`` is a second view for running the kit's deck on its own (see the README). Sign-off compares the ``.spice`` netlist.
 
 Options
 -------
 
-Every primitive takes ``-name value`` pairs. An unknown option, an option without a value, a number that does not parse or is not above zero, a negative count, a ratio that is not whole numbers above zero joined by ``:``, and a word outside an option's choices each stop the call with a message that names the option and the value. Cell names start with a letter and hold letters, digits and ``_``.
+Every primitive takes ``-name value`` pairs. An unknown option, an option without a value, a number that does not parse or is not above zero, a negative count, a ratio that is not whole numbers above zero joined by ``:`` (or, for ``mirror``, a Tcl list of them), and a word outside an option's choices each stop the call with a message that names the option and the value. Cell names start with a letter and hold letters, digits and ``_``.
 
 hbt_array
 ---------
@@ -49,7 +51,7 @@ Draws diode-connected HBT units in a common-centroid array inside a closed subst
      - ``centroidRxC`` with 1 to 9 rows and columns.
    * - ``-guard``
      - ``ptap``
-     - ``ptap`` draws a closed ring of pSD active with contacts and Metal1 around the array, 0.8 um outside the units' own substrate rings and 0.6 um wide. ``none`` leaves it out and carries the emitters on a Metal2 bar.
+     - ``ptap`` draws a closed ring of pSD active with contacts and Metal1 around the array, 0.8 um outside the units' own substrate rings and 0.6 um wide. ``none`` leaves it out and carries the emitters on a Metal2 bar. The PCell's own substrate ring has no contacts, so with ``none`` a ptap tie with contacts, Metal1 and Via1 is drawn wherever an emitter strap crosses a unit's ring, which puts every unit's substrate on ``VSS``.
 
 Placement follows the point symmetry of the array. Units are taken in pairs mirrored through the centre, nearest pairs first, and each pair goes to the group that is furthest behind its share, so every group's centroid lies exactly on the array's centre. In an odd array the centre unit goes to the one group with an odd count. A ratio whose sum differs from the array's size, or with more odd groups than there are centre units, is refused. For ``1:8`` in ``centroid3x3`` the 1x unit sits in the centre and the eight units of the 8x group surround it.
 
@@ -265,3 +267,156 @@ A constant error of the resistor ratio scales the CTAT to PTAT current ratio, wh
 The ratio of the two resistors stays within 0.00013 % of the drawn 12.5 at every corner and temperature, in the separate arrays and in rref alike. Over 40 mismatch samples at tt and 27 C (``signoff sim signoff/tsfe.toml res --samples 40`` at commit fb59ffd) the ratio of rref has a sigma of 0.20 %, which comes almost entirely from the 96 squares of the PTAT resistor (its own sigma is 0.18 %, against 0.06 % for the CTAT resistor).
 
 The planted fault ``rppd_segment_shorted`` draws Metal1 across the first PTAT segment. It moves the ratio of rref by 14.3 % (``own_res_ref_ratio``), and LVS also refuses it, because sign-off merges the series segments and compares their total length (84 um in the layout against 96 um in the netlist).
+
+mirror
+------
+
+::
+
+    lismat::mirror NAME ?-dev sg13_lv_pmos|sg13_lv_nmos? ?-w 4? ?-l 4? ?-ratio {1 1}? ?-pattern abba|ab? ?-dummies 1? ?-cascode 0?
+
+Draws one row of matched MOS devices with a common gate and a common source, with dummy fingers at both ends, inside a closed tap ring of the device's own type. The devices are drawn in plain Magic paint (active, poly and contacts) rather than with the kit's generator, so that every finger is an island of its own whose columns the primitive routes. The client's call ``lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1`` gives four 4/4 devices, drawn as eight 2/4 fingers in the order A B C D D C B A.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-dev``
+     - ``sg13_lv_pmos``
+     - ``sg13_lv_pmos`` or ``sg13_lv_nmos``. The kit's other MOS devices are refused, and so is a name the kit does not have.
+   * - ``-w``
+     - 4
+     - Width of one unit in um, the sum over its fingers. With ``abba`` each finger is ``w/2`` wide. A finger must be on the 0.005 um grid, at least the kit's 0.15 um, and at least 0.3 um so that its contact column fits.
+   * - ``-l``
+     - 4
+     - Gate length in um, on the 0.005 um grid and at least the kit's 0.13 um.
+   * - ``-ratio``
+     - ``{1 1}``
+     - Unit count of each device as a Tcl list, two to eight devices. The first device is usually the reference.
+   * - ``-pattern``
+     - ``abba``
+     - ``abba`` splits every unit into two fingers. ``ab`` draws one finger a unit and is refused when more than one device has an odd count, or any has one in a row with an even number of fingers.
+   * - ``-dummies``
+     - 1
+     - Dummy fingers at each end of the row. Gate, drain and source of every dummy are on ``S``.
+   * - ``-cascode``
+     - 0
+     - Length in um of a cascode device drawn in series above every finger, in the same island and so in the same centroid order, with the finger's width and its own gate port ``CG``. 0 draws none. The least is 1 um, which leaves room for the cascode's gate contact between the drain and source straps.
+
+Fingers are placed by the pair rule of ``hbt_array`` on a row of ``ratio x fingers per unit`` places, which fills the row from the centre outwards. The two halves are then reversed, so the first device takes the ends and every device keeps its centroid on the row's centre. ``{1 2 1}`` in ``abba`` gives A B C B B C B A.
+
+Each finger is an active island with a contact column, the gate and a second contact column. With a cascode the island holds, from the drain, the cascode gate, 0.25 um of uncontacted diffusion and the mirror gate. Drains face the ends of the row, so the two halves are mirror images, and islands sit 0.5 um apart. Mirror gates end on a poly bar above the row, contacted to a Metal1 rail. Cascode gates end on a poly bar below the row, contacted and lifted to a Metal2 track. Every source and drain column runs down on Metal1 to its Metal2 track: the source track first, then one drain track for each device in ratio order. A dummy spans the whole gate stack of a device finger. A PMOS row has an ntap ring inside an NWell that covers the cell, and an NMOS row a ptap ring. The ring lies 1 um outside the routing, so every active is a few um from a tie, well inside the 20 um of the kit's rules LU.a and LU.b.
+
+.. list-table:: Ports, in subcircuit order
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - ``DA``, ``DB`` ... ``DH``
+     - Metal2 track below the row
+     - Drain of each device in the order of ``-ratio`` (the cascode's drain where there is one)
+   * - ``G``
+     - Metal1 rail above the row
+     - Common gate
+   * - ``CG``
+     - Metal2 track below the row
+     - Cascode gate, only with ``-cascode``
+   * - ``S``
+     - Metal2 track below the row
+     - Common source and every dummy terminal
+   * - ``BULK``
+     - Metal1, lower side of the ring
+     - NWell of a PMOS row, substrate of an NMOS row
+
+The netlist holds one instance a finger (``XMA1`` and on, ``w`` of the finger, ``ng=1``) in row order. A cascoded finger adds ``XCA1`` and a node of its own between the two gates (``A_1``), because the layout has no contact there. Dummies are ``XMDUMMY1`` and on, with drain, gate and source on ``S``.
+
+Banks of tsfe
+~~~~~~~~~~~~~
+
+The banks follow ``blocks/tsfe/monitor_1u.tcl``. Every unit carries 2 uA at 27 C, and both currents leave the block as 1:1 copies of the unit.
+
+.. list-table:: Banks
+   :header-rows: 1
+
+   * - Cell
+     - Devices in ratio order
+     - Unit W/L (um)
+     - Area (um2)
+   * - ``mp``
+     - the client's call, four 4/4 devices
+     - 4/4
+     - 646.1
+   * - ``mp_ptat``
+     - core leg A (reference), core leg B, sourced output, leg into the sink bank
+     - 8/20
+     - 2,933.5
+   * - ``mp_ctat``
+     - core leg (reference), sourced output, leg into the sink bank
+     - 8/20
+     - 2,217.7
+   * - ``mn_ptat``, ``mn_ctat``
+     - reference, sunk output, each with an 8/1 cascode
+     - 8/64
+     - 4,521.8 each
+
+Units are sized for a current sigma of 0.18 % at -40 C with margin (design review, finding 6). With the kit's Pelgrom coefficients the 8/20 PMOS unit has 0.13 % and the 8/64 NMOS unit 0.16 % at -40 C. The NMOS needs four times the area of the PMOS because its threshold coefficient is 3.9 mV um against 2.2 mV um and it runs at a higher gm/ID. Each bank has one dummy finger at each end.
+
+The sink banks carry their cascodes inside the mirror row (``-cascode``) rather than as a second stacked bank, so that every cascode shares the island, centroid and drain routing of its own mirror finger. The banks are biased as a wide-swing cascode: the mirror gate sits at the reference cascode's drain and ``CG`` about 0.1 V above it. A 1 um cascode gave the widest bias window in a schematic study at tt, ss and ff and -40, 27 and 90 C, and at the fast corner and 90 C no fixed ``CG`` kept all four devices of a 10/80 sink in saturation. The block's cascode bias is designed in step 4 of the plan.
+
+The gate leakage of these long thin-oxide devices is not small. At the fast corner and 90 C the whole bank draws 0.32 % (``mp_ptat``) and 0.35 % (``mn_ptat``) of the 2 uA reference current into its gates, 0.12 % and 0.06 % at tt and 27 C. A gate wired to the reference drain takes that current from the reference and moves every output by as much. The banks of the block therefore have their gates driven by an amplifier output or a buffer, which supplies the leakage: A1 and A2 drive the source banks, and the sink banks need a gate driver of their own, which step 4 adds. The client's ``mp`` keeps its wire (0.01 % at most).
+
+Sign-off of the banks
+~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/mirror.sp`` feeds 2 uA into the reference unit of each extracted bank, holds every other drain at the reference drain voltage with a controlled source, and prints each output against the reference in % (``BANK_X_ratio_pct``) and its error (``BANK_err_pct``). The gate of every bank of the block follows the reference drain through a unity buffer, as above, and the bench prints the current that buffer delivers (``BANK_gate_leak_pct``). The sink banks have ``CG`` 0.1 V above the gate. The client's ``mp`` is diode-connected by a wire.
+
+.. list-table:: Own rows of the banks
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Where
+   * - ``own_mirror_src_ptat_err``, ``own_mirror_src_ctat_err``, ``own_mirror_snk_ptat_err``, ``own_mirror_snk_ctat_err``
+     - Systematic error of every output of the bank
+     - within 0.1 %
+     - every corner at -40, 27 and 90 C
+   * - ``own_mirror_BANK_X_sigma`` (seven rows, one for every output of the four banks)
+     - Sigma of the output against the reference over 40 fixed-seed mismatch samples
+     - at most 0.3 %
+     - tt at -40, 27 and 90 C
+   * - ``own_mirror_mp_err``, ``own_mirror_mp_b_sigma`` to ``own_mirror_mp_d_sigma``
+     - The same for the client's ``mp``
+     - stretch rows, 0.1 % and 0.3 %
+     - as above
+
+.. list-table:: Figures on the extracted banks (clean-clone CI run of commit 2f99c97 on two cores)
+   :header-rows: 1
+
+   * - Bank
+     - Largest systematic error (%)
+     - Sigma at -40 / 27 / 90 C (%)
+   * - ``mp_ptat``, outputs B, C, D
+     - 0.021 (fast, -40 C)
+     - B 0.191 / 0.178 / 0.168, C 0.176 / 0.164 / 0.154, D 0.160 / 0.147 / 0.137
+   * - ``mp_ctat``, outputs B, C
+     - 0.011 (fast, -40 C)
+     - B 0.197 / 0.183 / 0.172, C 0.205 / 0.190 / 0.178
+   * - ``mn_ptat``, output B
+     - 0.014 (fast, -40 C)
+     - 0.207 / 0.175 / 0.154
+   * - ``mn_ctat``, output B
+     - 0.014 (fast, -40 C)
+     - 0.214 / 0.181 / 0.160
+   * - ``mp`` (stretch)
+     - -0.010 (fast, 90 C)
+     - B 0.691 / 0.608 / 0.548, C 0.833 / 0.732 / 0.659, D 0.823 / 0.724 / 0.653
+
+Every row of the block's banks is met. The client's ``mp`` meets its systematic row and misses its sigma rows by a factor of two to three, as expected of 16 um2 units (the plan measured 0.67 % on one 4/4 pair at 2 uA).
+
+The hand figure of a ratio sigma is sqrt(2) times the current sigma of one device, (gm/ID A_Vt)^2 / (W L) + A_beta^2 / (W L) + (dw / W_finger)^2 + (dl / L)^2 for each finger, divided by the number of fingers. The coefficients are read from the kit's ``sg13g2_moslv_mismatch.lib`` (``sizing/pelgrom.tcl``): A_Vt = 2.2 mV um and A_beta = 0.33 % um for the lv PMOS, 3.9 mV um and 0.5 % um for the lv NMOS, and dw = 4 nm and dl = 2 nm on every instance. For ``mp_ptat`` at tt and 27 C, gm/ID of a finger is 5.53 per V (``tests/pelgrom.test``), which gives 0.173 %. Forty schematic samples in the same test gave 0.195 %, and the extracted rows above 0.147 to 0.178 %. The test fails when the schematic sigma leaves 0.7 to 1.4 times the hand figure.
+
+The planted fault ``mirror_finger_halved`` draws the first finger of device B of every mirror at half its width and leaves the netlist as it is. It is caught by ``own_mirror_src_ptat_err`` (core leg B of ``mp_ptat`` 23.8 % low at tt and 27 C, faults run of the same CI run) and by ``lvs:mp_ptat``.
