@@ -137,13 +137,7 @@ proc lismat::mirror_order {command ratio per_unit pattern} {
 
 # fails unless every device of an order has its centroid on the row's centre
 proc lismat::mirror_check_order {fingers order} {
-    set placement {}
-    set column 0
-    foreach group $order {
-        lappend placement [list $group 0 $column]
-        incr column
-    }
-    return [place::check_centroid 1 [llength $order] $fingers $placement]
+    place::check_row $fingers $order
 }
 
 # One instance for every finger, in row order. A cascoded finger has its

@@ -4,6 +4,20 @@ namespace eval lismat::netlist {}
 # {name subcircuit {nets} {parameter value ...}}. Written from the call's
 # parameters, never from the layout, so that LVS compares two sources.
 proc lismat::netlist::subcircuit {cell ports instances {origin ""}} {
+    frame netlist $cell $ports $instances $origin spice_line
+}
+
+proc lismat::netlist::spice_line {cell name model nets parameters} {
+    set words [list X$name {*}$nets $model]
+    dict for {key value} $parameters {
+        lappend words $key=$value
+    }
+    return [join $words]
+}
+
+# Header, instance lines and end of one subcircuit; the line command may
+# return "" to leave an instance out.
+proc lismat::netlist::frame {kind cell ports instances origin line_command} {
     set lines {}
     if {$origin ne ""} {
         lappend lines "* $cell, written by $origin"
@@ -13,17 +27,16 @@ proc lismat::netlist::subcircuit {cell ports instances {origin ""}} {
     foreach instance $instances {
         lassign $instance name model nets parameters
         if {[dict exists $names $name]} {
-            error "netlist $cell: instance $name is written twice"
+            error "$kind $cell: instance $name is written twice"
         }
         dict set names $name 1
         if {[dict exists $parameters m]} {
-            error "netlist $cell: instance $name has m=; repeat the instance instead"
+            error "$kind $cell: instance $name has m=; repeat the instance instead"
         }
-        set words [list X$name {*}$nets $model]
-        dict for {key value} $parameters {
-            lappend words $key=$value
+        set line [$line_command $cell $name $model $nets $parameters]
+        if {$line ne ""} {
+            lappend lines $line
         }
-        lappend lines [join $words]
     }
     lappend lines ".ends $cell"
     return [join $lines \n]\n
@@ -39,32 +52,17 @@ proc lismat::netlist::write {path text} {
 # CDL text for the kit's KLayout LVS deck, in the lvs_format of the kit's
 # xschem symbols; takes the same instances as subcircuit.
 proc lismat::netlist::cdl {cell ports instances {origin ""}} {
-    set lines {}
-    if {$origin ne ""} {
-        lappend lines "* $cell, written by $origin"
-    }
-    lappend lines ".subckt $cell [join $ports]"
-    set names {}
-    foreach instance $instances {
-        lassign $instance name model nets parameters
-        if {[dict exists $names $name]} {
-            error "cdl $cell: instance $name is written twice"
-        }
-        dict set names $name 1
-        if {[dict exists $parameters m]} {
-            error "cdl $cell: instance $name has m=; repeat the instance instead"
-        }
-        set line [cdl_line $cell $name $model $nets $parameters]
+    frame cdl $cell $ports $instances $origin cdl_device
+}
 
-        # In its default flat mode the deck drops a device with every
-        # terminal on one net from the layout, so the netlist leaves it out.
-        if {[llength [lsort -unique $nets]] == 1} {
-            continue
-        }
-        lappend lines $line
+# In its default flat mode the deck drops a device with every terminal on
+# one net from the layout, so the netlist leaves it out.
+proc lismat::netlist::cdl_device {cell name model nets parameters} {
+    set line [cdl_line $cell $name $model $nets $parameters]
+    if {[llength [lsort -unique $nets]] == 1} {
+        return ""
     }
-    lappend lines ".ends $cell"
-    return [join $lines \n]\n
+    return $line
 }
 
 proc lismat::netlist::cdl_line {cell name model nets parameters} {

@@ -155,3 +155,14 @@ proc lismat::place::check_centroid {rows columns ratio placement} {
     }
     return 1
 }
+
+# fails unless every group of a one-row order has its centroid on the row's centre
+proc lismat::place::check_row {counts order} {
+    set placement {}
+    set column 0
+    foreach group $order {
+        lappend placement [list $group 0 $column]
+        incr column
+    }
+    return [check_centroid 1 [llength $order] $counts $placement]
+}

@@ -90,13 +90,7 @@ proc lismat::res_order {command segments} {
 
 # fails unless every resistor of an order has its centroid on the row's centre
 proc lismat::res_check_order {segments order} {
-    set placement {}
-    set column 0
-    foreach group $order {
-        lappend placement [list $group 0 $column]
-        incr column
-    }
-    return [place::check_centroid 1 [llength $order] $segments $placement]
+    place::check_row $segments $order
 }
 
 # Segment positions of each resistor in row order, as {group {position ...}}
