@@ -45,7 +45,7 @@ proc lismat::hbt_array {name args} {
     draw::write_gds $name [file join $outdir $name.gds]
     netlist::write [file join $outdir $name.spice] $netlist
     netlist::write [file join $outdir $name.cdl] $cdl
-    return $name
+    return [register $name $ports VSS]
 }
 
 proc lismat::hbt_instances {device ports placement} {

@@ -2,6 +2,7 @@ namespace eval lismat {
     variable root [file dirname [file normalize [info script]]]
     variable kit ihp-sg13g2
     variable outdir [file join [pwd] build gds]
+    variable drawn {}
 }
 
 # kit check
@@ -27,6 +28,14 @@ proc lismat::output {{dir ""}} {
         set outdir [file normalize $dir]
     }
     return $outdir
+}
+
+# Remember a cell drawn in this session: its ports in subcircuit order and
+# the port that ties the substrate, or "" where the cell has no such tie.
+proc lismat::register {name ports substrate} {
+    variable drawn
+    dict set drawn $name [dict create ports $ports substrate $substrate]
+    return $name
 }
 
 package provide lismat 0.1

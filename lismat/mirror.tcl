@@ -97,7 +97,7 @@ proc lismat::mirror {name args} {
     draw::write_gds $name [file join $outdir $name.gds]
     netlist::write [file join $outdir $name.spice] $netlist
     netlist::write [file join $outdir $name.cdl] $cdl
-    return $name
+    return [register $name $ports [expr {[dict get $mos_devices $device tap] eq "ptap" ? "BULK" : ""}]]
 }
 
 proc lismat::on_grid {value} {

@@ -57,7 +57,7 @@ proc lismat::res_array {name args} {
     draw::write_gds $name [file join $outdir $name.gds]
     netlist::write [file join $outdir $name.spice] $netlist
     netlist::write [file join $outdir $name.cdl] $cdl
-    return $name
+    return [register $name $ports [expr {[dict get $options guard] eq "ptap" ? "VSS" : ""}]]
 }
 
 # "8" is one resistor of eight segments; "8:100" interleaves two
