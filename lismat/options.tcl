@@ -13,7 +13,7 @@ proc lismat::parse_options {command spec arguments} {
         lassign $row name type default
         dict set known $name $type
         if {$default ne ""} {
-            dict set result [string range $name 1 end] $default
+            dict set result [string range $name 1 end] [check_value $command $name $type $default]
         }
     }
 

@@ -29,6 +29,12 @@ test client_cdl {the CDL holds the same nine units as Q lines} -body {
         [llength [lsearch -all -regexp $lines {^[^*.]}]]
 } -result {{{.subckt qsense A B VSS}} 1 8 9}
 
+test defaults_only {a call with every option left at its default draws 1:8 in 3x3} -body {
+    lassign [run_call defaults {lismat::hbt_array qdefault}] status message files
+    set lines [spice_lines [file join $scratch defaults qdefault.spice]]
+    list $status $message [llength [lsearch -all -regexp $lines {^XQ\d+ B B VSS VSS npn13G2 }]]
+} -result {0 ok 8}
+
 test other_ratio {2:7 in a 3x3 array works} -body {
     lassign [run_call ratio_2_7 {lismat::hbt_array q27 -ratio 2:7}] status message files
     set lines [spice_lines [file join $scratch ratio_2_7 q27.spice]]

@@ -11,9 +11,13 @@ set spec {
     {-name word {}}
 }
 
-test defaults {defaults fill options not given} -body {
+test defaults {defaults fill options not given, parsed as given values are} -body {
     lismat::parse_options call $spec {-name x}
-} -result {dev npn13G2 ratio 1:8 w 1.0 dummies 2 guard ptap name x}
+} -result {dev npn13G2 ratio {1 8} w 1.0 dummies 2 guard ptap name x}
+
+test default_refused {a default that its own type refuses is an error of the spec} -body {
+    lismat::parse_options call {{-ratio ratio 1-8}} {}
+} -returnCodes error -match glob -result {call: -ratio expects a ratio such as 1:8, got '1-8'}
 
 test values {given values are parsed} -body {
     lismat::parse_options call $spec {-ratio 2:7 -w 0.5 -dummies 0 -guard none -name y}
