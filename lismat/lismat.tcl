@@ -21,6 +21,8 @@ source [file join $::lismat::root draw.tcl]
 source [file join $::lismat::root hbt_array.tcl]
 source [file join $::lismat::root res_array.tcl]
 source [file join $::lismat::root mirror.tcl]
+source [file join $::lismat::root diffpair.tcl]
+source [file join $::lismat::root guard_ring.tcl]
 
 proc lismat::output {{dir ""}} {
     variable outdir

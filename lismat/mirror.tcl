@@ -240,6 +240,21 @@ proc lismat::via_pad {centre y1 height} {
     draw::paint via1 [expr {$centre - 0.15}] [expr {$y1 + 0.05}] [expr {$centre + 0.15}] [expr {$y1 + $height - 0.05}]
 }
 
+# A dummy finger whose gate is tied below the row to a Metal1 strap over
+# both its columns; returns the columns, which go to the source track.
+proc lismat::mos_dummy {layers x width length} {
+    set shape [mos_finger $layers $x $width $length 0 left]
+    lassign [dict get $shape gate] gate_x1 gate_x2
+    draw::paint poly $gate_x1 -0.8 $gate_x2 [expr {$width + 0.18}]
+    set centre [expr {($gate_x1 + $gate_x2) / 2}]
+    draw::paint poly [expr {$centre - 0.15}] -0.8 [expr {$centre + 0.15}] -0.4
+    draw::paint pc [expr {$centre - 0.08}] -0.68 [expr {$centre + 0.08}] -0.52
+    set drain [dict get $shape drain]
+    set source [dict get $shape source]
+    draw::paint metal1 [expr {$drain - 0.13}] -0.8 [expr {$source + 0.13}] -0.4
+    return [list $drain $source]
+}
+
 proc lismat::draw_mirror {name device finger length cascode order dummies ports} {
     variable mos_devices
     variable mos_island_gap
@@ -295,15 +310,7 @@ proc lismat::draw_mirror {name device finger length cascode order dummies ports}
     }
     set dummy_length [dummy_length $length $cascode]
     foreach position $dummy_positions {
-        set x [expr {$position * $pitch}]
-        set shape [mos_finger $layers $x $width $dummy_length 0 left]
-        lassign [dict get $shape gate] gate_x1 gate_x2
-        draw::paint poly $gate_x1 $lower_bar_y1 $gate_x2 [expr {$width + $endcap}]
-        set centre [expr {($gate_x1 + $gate_x2) / 2}]
-        draw::paint poly [expr {$centre - 0.15}] $lower_bar_y1 [expr {$centre + 0.15}] $lower_bar_y2
-        draw::paint pc [expr {$centre - 0.08}] -0.68 [expr {$centre + 0.08}] -0.52
-        draw::paint metal1 [expr {[dict get $shape drain] - 0.13}] $lower_bar_y1 [expr {[dict get $shape source] + 0.13}] $lower_bar_y2
-        lappend sources [dict get $shape drain] [dict get $shape source]
+        lappend sources {*}[mos_dummy $layers [expr {$position * $pitch}] $width $dummy_length]
     }
 
     # common gate

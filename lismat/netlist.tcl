@@ -33,7 +33,7 @@ proc lismat::netlist::frame {kind cell ports instances origin line_command} {
         if {[dict exists $parameters m]} {
             error "$kind $cell: instance $name has m=; repeat the instance instead"
         }
-        set line [$line_command $cell $name $model $nets $parameters]
+        set line [{*}$line_command $cell $name $model $nets $parameters]
         if {$line ne ""} {
             lappend lines $line
         }
@@ -50,14 +50,18 @@ proc lismat::netlist::write {path text} {
 }
 
 # CDL text for the kit's KLayout LVS deck, in the lvs_format of the kit's
-# xschem symbols; takes the same instances as subcircuit.
-proc lismat::netlist::cdl {cell ports instances {origin ""}} {
-    frame cdl $cell $ports $instances $origin cdl_device
+# xschem symbols; takes the same instances as subcircuit. An instance whose
+# model is one of subcircuits calls that subcircuit.
+proc lismat::netlist::cdl {cell ports instances {origin ""} {subcircuits {}}} {
+    frame cdl $cell $ports $instances $origin [list cdl_device $subcircuits]
 }
 
 # In its default flat mode the deck drops a device with every terminal on
 # one net from the layout, so the netlist leaves it out.
-proc lismat::netlist::cdl_device {cell name model nets parameters} {
+proc lismat::netlist::cdl_device {subcircuits cell name model nets parameters} {
+    if {$model in $subcircuits} {
+        return [cdl_call $cell $name $model $nets $parameters]
+    }
     set line [cdl_line $cell $name $model $nets $parameters]
     if {[llength [lsort -unique $nets]] == 1} {
         return ""
@@ -85,6 +89,13 @@ proc lismat::netlist::cdl_line {cell name model nets parameters} {
         }
     }
     error "cdl $cell: instance $name has model '$model', which has no CDL form; the CDL writer knows npn13G2, rppd, sg13_lv_nmos and sg13_lv_pmos"
+}
+
+proc lismat::netlist::cdl_call {cell name model nets parameters} {
+    if {[dict size $parameters] > 0} {
+        error "cdl $cell: instance $name calls subcircuit $model with parameters [dict keys $parameters], which a subcircuit call does not carry"
+    }
+    return [join [list X$name {*}$nets $model]]
 }
 
 # Parameters of one instance with the defaults filled in; a missing one, an
