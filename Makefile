@@ -3,7 +3,8 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF := signoff run signoff/tsfe.toml
-CELLS := qsense rptat rctat rref mp mp_ptat mp_ctat mn_ptat mn_ctat
+CELLS := qsense rptat rctat rref mp mp_ptat mp_ctat mn_ptat mn_ctat ain a1_pair a2_pair \
+	ain_ring a1_pair_ring a2_pair_ring qsense_ring rptat_ring mp_ring
 LISMAT := $(wildcard lismat/*.tcl lismat/klayout/*.py)
 N ?= 500
 

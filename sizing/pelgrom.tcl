@@ -54,3 +54,9 @@ proc pelgrom::current_sigma {coefficients gm_id finger_w length fingers} {
 proc pelgrom::ratio_sigma {coefficients gm_id finger_w length fingers} {
     expr {sqrt(2) * [current_sigma $coefficients $gm_id $finger_w $length $fingers]}
 }
+
+# sigma in mV of the gate-source voltage difference of two such devices at
+# equal drain currents
+proc pelgrom::offset_sigma {coefficients gm_id finger_w length fingers} {
+    expr {10 * [ratio_sigma $coefficients $gm_id $finger_w $length $fingers] / $gm_id}
+}

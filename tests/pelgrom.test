@@ -3,7 +3,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests magic_call.tcl]
 set scratch [scratch_folder pelgrom]
-foreach file {lismat/options.tcl lismat/place.tcl lismat/netlist.tcl lismat/mirror.tcl sizing/pelgrom.tcl blocks/tsfe/monitor_1u.tcl} {
+foreach file {lismat/options.tcl lismat/place.tcl lismat/netlist.tcl lismat/mirror.tcl lismat/diffpair.tcl sizing/pelgrom.tcl blocks/tsfe/monitor_1u.tcl} {
     source [file join $root $file]
 }
 
@@ -26,6 +26,16 @@ proc run_deck {deck} {
         error "ngspice failed on $deck: [string range $output end-800 end]"
     }
     return $output
+}
+
+proc sample_sigma {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
 }
 
 proc figures {output name} {
@@ -59,6 +69,10 @@ test ratio_point {the ratio of two such devices is sqrt(2) wider} -body {
     format %.4f [pelgrom::ratio_sigma $kit 6.1718 4 16 2]
 } -result 0.2017
 
+test offset_point {the offset of two 10/14 NMOS fingers a device at gm/ID 27.69 per V} -body {
+    format %.4f [pelgrom::offset_sigma [pelgrom::coefficients sg13_lv_nmos] 27.69 10 14 2]
+} -result 0.3303
+
 test missing_library {a missing library fails} -body {
     pelgrom::coefficients sg13_lv_pmos [file join $scratch no_such.lib]
 } -returnCodes error -match glob -result {pelgrom: cannot read the mismatch library*}
@@ -91,14 +105,25 @@ test bank_against_hand {40 mismatch samples of the PTAT source bank at 27 C lie 
     if {[llength $gm_id] != 1 || [llength $ratios] != 40} {
         error "expected one gm/ID and 40 samples, got [llength $gm_id] and [llength $ratios]"
     }
-    set mean [expr {[tcl::mathop::+ {*}$ratios] / 40.0}]
-    set sum 0.0
-    foreach ratio $ratios {
-        set sum [expr {$sum + ($ratio - $mean) ** 2}]
-    }
-    set simulated [expr {sqrt($sum / 39.0)}]
+    set simulated [sample_sigma $ratios]
     set hand [pelgrom::ratio_sigma $kit $gm_id $finger $source_l 2]
     puts "pelgrom: gm/ID [format %.3f $gm_id] per V, hand [format %.3f $hand] %, simulated [format %.3f $simulated] %"
+    expr {$simulated > 0.7 * $hand && $simulated < 1.4 * $hand}
+} -result 1
+
+# the input pair of A1 at schematic level
+write_file [file join $scratch pair.spice] [lismat::netlist::subcircuit a1_pair {DA DB GA GB S BULK} \
+    [lismat::pair_instances sg13_lv_nmos [format %g [expr {$a1_pair_w / 2.0}]] $a1_pair_l $pair_dummies] test]
+
+test pair_against_hand {40 mismatch samples of A1's input pair at 27 C lie within 30 % of the hand figure} -body {
+    set gm_id [figures [run_deck pair_gm.sp] gm_id]
+    set offsets [figures [run_deck pair_mismatch.sp] sample_dvgs_mv]
+    if {[llength $gm_id] != 1 || [llength $offsets] != 40} {
+        error "expected one gm/ID and 40 samples, got [llength $gm_id] and [llength $offsets]"
+    }
+    set simulated [sample_sigma $offsets]
+    set hand [pelgrom::offset_sigma [pelgrom::coefficients sg13_lv_nmos] $gm_id [expr {$a1_pair_w / 2.0}] $a1_pair_l 2]
+    puts "pelgrom: A1 pair gm/ID [format %.3f $gm_id] per V, hand [format %.3f $hand] mV, simulated [format %.3f $simulated] mV"
     expr {$simulated > 0.7 * $hand && $simulated < 1.4 * $hand}
 } -result 1
 

@@ -22,6 +22,20 @@ if {[catch {
     # sink banks: reference and output, cascoded
     lismat::mirror mn_ptat -dev sg13_lv_nmos -w $sink_w -l $sink_l -ratio {1 1} -pattern abba -dummies $mirror_dummies -cascode $sink_cascode
     lismat::mirror mn_ctat -dev sg13_lv_nmos -w $sink_w -l $sink_l -ratio {1 1} -pattern abba -dummies $mirror_dummies -cascode $sink_cascode
+
+    lismat::diffpair ain -dev sg13_lv_nmos -w 8 -l 2 -pattern cross
+    lismat::guard_ring -around ain -type ntap
+
+    # input pairs of the reference amplifiers
+    lismat::diffpair a1_pair -dev sg13_lv_nmos -w $a1_pair_w -l $a1_pair_l -pattern cross -dummies $pair_dummies
+    lismat::guard_ring -around a1_pair -type ntap
+    lismat::diffpair a2_pair -dev sg13_lv_nmos -w $a2_pair_w -l $a2_pair_l -pattern cross -dummies $pair_dummies
+    lismat::guard_ring -around a2_pair -type ntap
+
+    # rings around the other primitives
+    lismat::guard_ring -around qsense -type ntap
+    lismat::guard_ring -around rptat -type ntap
+    lismat::guard_ring -around mp -type ptap
 } message]} {
     puts stderr "lismat: $message"
     exit 1

@@ -3,6 +3,8 @@
 # segments (1,200 squares) give a CTAT to PTAT current ratio near 1.0.
 # Mirror units are sized for a current sigma of 0.18 % at -40 C with margin:
 # PMOS 8/20 at 0.13 % and NMOS 8/64 at 0.16 % by the kit's Pelgrom figures.
+# The input pair of A1 is sized for an offset sigma near 0.35 mV at 0.25 uA
+# a device, that of A2 for about 1 mV.
 # The sizing script will write this file and replace these first estimates.
 set monitor_1u {
     rppd_w 1.0
@@ -16,4 +18,9 @@ set monitor_1u {
     sink_l 64
     sink_cascode 1
     mirror_dummies 1
+    a1_pair_w 20
+    a1_pair_l 14
+    a2_pair_w 8
+    a2_pair_l 4
+    pair_dummies 1
 }
