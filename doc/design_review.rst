@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 and 2 and the first half of step 3 are built so far (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, and ``lismat::mirror`` with mp and the banks mp_ptat, mp_ctat, mn_ptat and mn_ctat), so no simulation of the block tsfe has been run. Only DR10 is covered in full.
+Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 3 are built so far (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, and ``lismat::guard_ring`` with their rings), so no simulation of the block tsfe has been run. Only DR8 and DR10 are covered in full.
 
 Design review of the plan
 -------------------------
@@ -54,7 +54,7 @@ Design review of the plan
      - The amplifier pair has no pSD tie within 20 um (rule LU.b), the ntap ring is not one, and the bulk port has no labelled metal. ``ain`` and ``ain_ring`` fail DRC and LVS on the first run.
      - serious
      - ``diffpair`` draws its own labelled ptap tie inside the ring. Taps follow the device type (ntap for PMOS, ptap for NMOS).
-     - Not covered yet. Step 3 (``mirror``, ``diffpair`` and ``guard_ring``), with DRC and LVS of ``ain``, ``ain_ring`` and ``mn``.
+     - Covered. ``diffpair`` draws a ptap ring of its own around an NMOS quad, labelled ``BULK``, and an ntap ring in an NWell around a PMOS quad. The items ``drc:ain``, ``drc:ain_ring``, ``drc:a1_pair``, ``drc:a1_pair_ring``, ``drc:a2_pair``, ``drc:a2_pair_ring`` and the ``lvs`` items of the same cells pass, and so do ``drc:mn_ptat``, ``drc:mn_ctat`` and their ``lvs`` items, whose tap is ptap.
    * - DR9
      - The CTAT loop has about twelve times the gain of the PTAT loop, and A2 cannot copy the compensation of A1.
      - minor

@@ -420,3 +420,204 @@ Every row of the block's banks is met. The client's ``mp`` meets its systematic 
 The hand figure of a ratio sigma is sqrt(2) times the current sigma of one device, (gm/ID A_Vt)^2 / (W L) + A_beta^2 / (W L) + (dw / W_finger)^2 + (dl / L)^2 for each finger, divided by the number of fingers. The coefficients are read from the kit's ``sg13g2_moslv_mismatch.lib`` (``sizing/pelgrom.tcl``): A_Vt = 2.2 mV um and A_beta = 0.33 % um for the lv PMOS, 3.9 mV um and 0.5 % um for the lv NMOS, and dw = 4 nm and dl = 2 nm on every instance. For ``mp_ptat`` at tt and 27 C, gm/ID of a finger is 5.53 per V (``tests/pelgrom.test``), which gives 0.173 %. Forty schematic samples in the same test gave 0.195 %, and the extracted rows above 0.147 to 0.178 %. The test fails when the schematic sigma leaves 0.7 to 1.4 times the hand figure.
 
 The planted fault ``mirror_finger_halved`` draws the first finger of device B of every mirror at half its width and leaves the netlist as it is. It is caught by ``own_mirror_src_ptat_err`` (core leg B of ``mp_ptat`` 23.8 % low at tt and 27 C, faults run of the same CI run) and by ``lvs:mp_ptat``.
+
+diffpair
+--------
+
+::
+
+    lismat::diffpair NAME ?-dev sg13_lv_nmos|sg13_lv_pmos? ?-w 8? ?-l 2? ?-pattern cross? ?-dummies 1?
+
+Draws a matched pair as a cross-coupled quad with a common source: A B in the lower row and B A in the upper row, so both devices share one centroid. Each device is two fingers of ``w/2``, one in each row. The client's call ``lismat::diffpair ain -dev sg13_lv_nmos -w 8 -l 2 -pattern cross`` gives two 8/2 devices drawn as four 4/2 fingers.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-dev``
+     - ``sg13_lv_nmos``
+     - ``sg13_lv_nmos`` or ``sg13_lv_pmos``.
+   * - ``-w``, ``-l``
+     - 8, 2
+     - Width of one device (the sum of its two fingers) and gate length in um, with the same grid and minimum rules as ``mirror``.
+   * - ``-pattern``
+     - ``cross``
+     - ``cross`` is the only pattern.
+   * - ``-dummies``
+     - 1
+     - Dummy fingers at each end of both rows, with gate, drain and source on ``S``.
+
+Each row is one island of two fingers on a shared source column (drain A, gate A, source, gate B, drain B) between its dummies. The upper row is the lower one turned by 180 degrees, drawn once as the subcell ``NAME_half``, so the quad is point-symmetric and both devices see the same wiring. The gates reach into a 3 um channel between the rows. Gates of A end on the two outer Metal2 rails of the channel, which a Metal1 strap joins left of the quad, and gates of B end on the middle rail. Sources and drains run to Metal2 tracks below the lower row and above the upper row, and three Metal3 straps right of the quad join the two sets. A tap ring of the device's own type surrounds the quad 1 um outside the routing: ptap for NMOS, which is the pair's own substrate tie, and ntap in an NWell for PMOS. A guard ring from ``guard_ring`` goes around that.
+
+.. list-table:: Ports, in subcircuit order
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - ``DA``, ``DB``
+     - Metal2 tracks below the quad
+     - Drains of A and B
+   * - ``GA``, ``GB``
+     - Metal2 rails in the channel
+     - Gates of A and B
+   * - ``S``
+     - Metal2 track below the quad
+     - Common source and every dummy terminal
+   * - ``BULK``
+     - Metal1, lower side of the ring
+     - Substrate of an NMOS pair, NWell of a PMOS pair
+
+The netlist holds the fingers in the order ``XMA1 XMB1`` (lower row) and ``XMB2 XMA2`` (upper row), then the dummies ``XMDUMMY1`` and on.
+
+Pairs of tsfe
+~~~~~~~~~~~~~
+
+.. list-table:: Pairs
+   :header-rows: 1
+
+   * - Cell
+     - Use
+     - W/L of a device (um)
+     - Current of a device
+     - Area (um2)
+   * - ``ain``
+     - the client's example
+     - 8/2
+     - 1 uA in the bench
+     - 430.1
+   * - ``a1_pair``
+     - input pair of A1
+     - 20/14 (17.5 times the gate area of ``ain``)
+     - 0.25 uA
+     - 2,247.7
+   * - ``a2_pair``
+     - input pair of A2
+     - 8/4
+     - 0.25 uA
+     - 595.4
+
+A1's offset moves the PTAT current and costs about 1.5 C a mV, so its pair is sized for an offset sigma near 0.35 mV. A2's offset is compared with Vbe, and its pair is sized for about 1 mV, which leaves room for its load within the specification's 2 mV.
+
+Sign-off of the pairs
+~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/pair.sp`` holds gate A of each extracted pair at 0.7 V (inside the 0.6 to 0.78 V of Vbe that the pairs see), both drains at 0.9 V and the source on an ideal tail of twice the device current. A source in series with gate B is moved by four secant steps until both drain currents are equal (to about 1e-8 % at the typical corner), and the bench prints the gate-source voltage difference of A and B in mV (``PAIR_dvgs_mv``).
+
+.. list-table:: Own rows of the pairs
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Where
+   * - ``own_pair_a1_offset``, ``own_pair_a2_offset``
+     - Offset without mismatch
+     - within 0.05 mV
+     - every corner at -40, 27 and 90 C
+   * - ``own_pair_a1_sigma``
+     - Sigma of the offset over 40 fixed-seed mismatch samples
+     - at most 0.5 mV
+     - tt at -40, 27 and 90 C
+   * - ``own_pair_a2_sigma``
+     - The same
+     - at most 1.4 mV
+     - tt at -40, 27 and 90 C
+   * - ``own_pair_ain_offset``, ``own_pair_ain_sigma``
+     - The same for the client's ``ain``
+     - stretch rows, 0.05 mV and 1.4 mV
+     - as above
+
+.. list-table:: Figures on the extracted pairs (``make test`` at commit 694814e)
+   :header-rows: 1
+
+   * - Pair
+     - Largest offset without mismatch (mV)
+     - Sigma at -40 / 27 / 90 C (mV)
+   * - ``a1_pair``
+     - 2.0e-5 (tt, 90 C)
+     - 0.308 / 0.309 / 0.310
+   * - ``a2_pair``
+     - 1.1e-5 (fast, 90 C)
+     - 1.006 / 1.010 / 1.013
+   * - ``ain`` (stretch)
+     - 3.4e-5 (fast, 90 C)
+     - 1.407 / 1.409 / 1.410
+
+Every row of the block's pairs is met. The point-symmetric quad leaves no offset above 0.0001 mV after extraction. The sigma hardly moves with temperature, because the threshold term dominates in the weak inversion the pairs run in. The client's ``ain`` misses its stretch sigma row by 0.01 mV at 1 uA a device (the plan saw 1.57 mV on one 8/2 pair at 1 uA with the ideal lab deck).
+
+The hand figure of the offset sigma is the ratio sigma of the two devices over their gm/ID (see the mirror section). For ``a1_pair`` at tt and 27 C gm/ID of a finger is 27.69 per V (``tests/pelgrom.test``), which gives 0.330 mV. Forty schematic samples in the same test gave 0.322 mV. The test fails when the schematic sigma leaves 0.7 to 1.4 times the hand figure.
+
+guard_ring
+----------
+
+::
+
+    lismat::guard_ring -around CELL -type ntap|ptap ?-name NEWCELL?
+
+Writes a new cell that places ``CELL`` at its origin and draws a closed ring of the tap type around it: tap active with contacts and Metal1, on an NWell ring for ``ntap``. The new cell is named ``CELL_ring`` (``ain_ring`` for ``-around ain``) unless ``-name`` gives another name. ``CELL`` must have been drawn by a lismat primitive in the same Magic session, because the ring takes the inner cell's ports and its substrate tie from the record each primitive keeps. The client's call ``lismat::guard_ring -around ain -type ntap`` puts an ntap ring around the input pair, whose own ptap ring stays its substrate tie.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-around``
+     - required
+     - A cell drawn by lismat in this session, written to the same output folder.
+   * - ``-type``
+     - required
+     - ``ntap`` or ``ptap``.
+   * - ``-name``
+     - ``CELL_ring``
+     - Name of the new cell. A name that Magic or lismat already holds is refused.
+
+The ring is 0.6 um wide. A ptap ring lies 1 um outside the inner cell's bounding box. An ntap ring lies 1.3 um outside it, and its NWell extends 0.3 um beyond the tap on both sides. That keeps the NWell 1 um from the inner cell's active (rule NBL.e, because Magic writes nBuLay under every NWell that holds an ntap). Where the inner cell has an NWell of its own, the ring's NWell keeps 3.2 um from it (NBL.c), since the two wells are different nets. Before anything is drawn, the four sides of the ring, and of its NWell, are checked to close around the inner box: each side must lie on its own side of the box and meet both neighbours along an edge.
+
+.. list-table:: Ports, in subcircuit order
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - the inner cell's ports
+     - as in the inner cell, labelled again in the new cell
+     - unchanged
+   * - ``RING``
+     - Metal1, lower side of the ring
+     - An ntap ring, and a ptap ring around a cell with no substrate tie (a PMOS mirror or pair)
+
+A ptap ring around a cell that ties the substrate (``VSS`` of ``hbt_array`` and ``res_array``, ``BULK`` of an NMOS mirror or pair) is on that same net, so it is labelled with that port's name and adds no port. The netlist of the new cell holds the inner cell's subcircuit, copied from its ``.spice``, and a subcircuit with one instance of it. The ``.cdl`` holds the same in CDL form. Magic leaves the pSD out of an rppd generator cell when it writes that cell a second time in one session, so the GDS of the inner cell, as its own call wrote it, replaces its copy in the new cell's GDS.
+
+.. list-table:: Ring cells of tsfe (areas from ``make test`` at commit 694814e)
+   :header-rows: 1
+
+   * - Cell
+     - Inner cell, ring
+     - Ports
+     - Area (um2)
+   * - ``ain_ring``
+     - ``ain``, ntap
+     - DA DB GA GB S BULK RING
+     - 629.0
+   * - ``a1_pair_ring``, ``a2_pair_ring``
+     - ``a1_pair``, ``a2_pair``, ntap
+     - DA DB GA GB S BULK RING
+     - 2,706.9, 829.0
+   * - ``qsense_ring``
+     - ``qsense``, ntap
+     - A B VSS RING
+     - 724.1
+   * - ``rptat_ring``
+     - ``rptat``, ntap
+     - A1 A2 VSS RING
+     - 632.2
+   * - ``mp_ring``
+     - ``mp``, ptap
+     - DA DB DC DD G S BULK RING
+     - 876.2
+
+Every ring cell passes DRC, LVS and extraction. The planted fault ``ain_ring_spacing_cut`` draws an ntap ring 0.4 um from its inner cell instead of 1.3 um, which brings its NWell within 0.1 um of the inner ptap ring (rules NW.f and NBL.f). It is caught by ``drc:ain_ring``. A ring that is missing or broken by a gap is a matter for the layout check, which is not written yet.

@@ -1,7 +1,7 @@
 tsfe front end
 ==============
 
-tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The cells drawn so far are ``qsense``, ``rptat``, ``rctat`` and ``rref``, the PMOS source banks ``mp_ptat`` and ``mp_ctat`` and the cascoded NMOS sink banks ``mn_ptat`` and ``mn_ctat`` (see the reference manual of lismat). The amplifiers, the start-up circuit, the block's layout and its benches are not built yet, and every row that needs them stands in ``signoff/pending``.
+tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The cells drawn so far are ``qsense``, ``rptat``, ``rctat`` and ``rref``, the PMOS source banks ``mp_ptat`` and ``mp_ctat``, the cascoded NMOS sink banks ``mn_ptat`` and ``mn_ctat``, and the input pairs of A1 and A2 (``a1_pair``, ``a2_pair``) with their ntap rings (see the reference manual of lismat). The rest of the amplifiers, the start-up circuit, the block's layout and its benches are not built yet, and every row that needs them stands in ``signoff/pending``.
 
 The gates of every bank must be driven by an amplifier output or a buffer, never wired to a reference drain, because the banks' gate leakage reaches 0.35 % of the unit current at the fast corner and 90 C. A1 and A2 drive the source banks. The sink banks need a gate driver and a cascode bias of their own, which the schematic of step 4 adds.
 

@@ -4,7 +4,7 @@ lismat is a Magic Tcl library of matched layout primitives for the IHP SG13G2 PD
 
 tsfe is the first block built with it. It holds the PTAT and CTAT current references of a current-mode temperature sensor for a 1.2 V supply, after the Schottky-reference sensor of Cahoon's thesis (Low-Voltage CMOS Temperature Sensor Design Using Schottky Diode-Based References, chapters 4 and 5), with diode-connected npn13G2 units in place of the Schottky diode. A behavioural first-order current-mode sigma-delta loop in Tcl reads the four output currents of the extracted block.
 
-So far the package, the npn13G2 array `qsense`, the rppd arrays `rptat`, `rctat` and `rref`, and the mirror banks `mp` (the client's example), `mp_ptat`, `mp_ctat`, `mn_ptat` and `mn_ctat` are built. Every other cell, bench and study of tsfe is listed in `signoff/pending`.
+So far the package, the npn13G2 array `qsense`, the rppd arrays `rptat`, `rctat` and `rref`, the mirror banks `mp` (the client's example), `mp_ptat`, `mp_ctat`, `mn_ptat` and `mn_ctat`, the input pairs `ain` (the client's example), `a1_pair` and `a2_pair`, and guard rings around them and around one cell of each other primitive are built. Every other cell, bench and study of tsfe is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -27,6 +27,8 @@ Start Magic with the kit's rc file and load the package with one line:
     % lismat::hbt_array qsense -dev npn13G2 -ratio 1:8 -pattern centroid3x3 -guard ptap
     % lismat::res_array rptat -dev rppd -w 1.0 -l 12 -segments 8 -dummies 2
     % lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1
+    % lismat::diffpair ain -dev sg13_lv_nmos -w 8 -l 2 -pattern cross
+    % lismat::guard_ring -around ain -type ntap
 
 Cells and netlists go to `build/gds` below the folder Magic was started in, or wherever `lismat::output DIR` points. The reference manual is `doc/lismat.rst`.
 
