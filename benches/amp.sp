@@ -1,0 +1,181 @@
+reference amplifiers open loop at the gate voltage that their bank needs
+* An ideal core gives the corner's I_PTAT = dVbe / rptat, I_CTAT = Vbe / rctat
+* and the common mode Vbe. The first op measures them, and plain current
+* sources then carry them, because ops with current sources that divide node
+* voltages converge slowly. Each bank, diode-connected at its current, gives
+* the gate voltage that its amplifier must hold. A servo through a 1e9 H
+* choke sets the output to that voltage at DC and leaves the loop open for AC.
+xq1 qa qa 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+xq81 qc qc 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+xq82 qc qc 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+xq83 qc qc 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+xq84 qc qc 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+xq85 qc qc 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+xq86 qc qc 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+xq87 qc qc 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+xq88 qc qc 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
+iqa 0 qa 2u
+iqc 0 qc 2u
+xrp rp 0 0 rptat
+irp 0 rp 1u
+xrc rc 0 0 rctat
+irc 0 rc 1u
+
+* bank gates at their currents
+xsp gp sp_b sp_c sp_d gp vdd vdd mp_ptat
+isp gp 0 2u
+vsp_b sp_b 0 0.6
+vsp_c sp_c 0 0.6
+vsp_d sp_d 0 0.6
+xsc gc sc_b sc_c gc vdd vdd mp_ctat
+isc gc 0 2u
+vsc_b sc_b 0 0.6
+vsc_c sc_c 0 0.6
+vdd vdd 0 {vdd}
+
+* a1: bias I_PTAT / 8 from its own supply, load the bank's gate capacitance
+vdd_a1 vdd_a1 0 {vdd}
+ia1_bias vdd_a1 a1_bias 0.25u
+xa1 a1_p a1_n a1_out a1_bias vdd_a1 0 a1amp
+ca1_load a1_out 0 5.4p
+va1_cm a1_pdc 0 0.7
+va1_p a1_p a1_pdc dc 0 ac 1
+la1_choke a1_out a1_slow 1e9
+ca1_choke a1_slow 0 1
+va1_target a1_target gp 0
+ea1_n a1_n 0 vol = 'v(a1_pdc) + v(a1_slow) - v(a1_target)'
+
+* a2: bias I_PTAT / 8 from its own supply, load the bank's gate capacitance
+vdd_a2 vdd_a2 0 {vdd}
+ia2_bias vdd_a2 a2_bias 0.25u
+xa2 a2_p a2_n a2_out a2_bias vdd_a2 0 a2amp
+ca2_load a2_out 0 4.1p
+va2_cm a2_pdc 0 0.7
+va2_p a2_p a2_pdc dc 0 ac 1
+la2_choke a2_out a2_slow 1e9
+ca2_choke a2_slow 0 1
+va2_target a2_target gc 0
+ea2_n a2_n 0 vol = 'v(a2_pdc) + v(a2_slow) - v(a2_target)'
+
+.control
+* corner currents and Vbe, then fixed sources
+op
+let iptat = (v(qa) - v(qc))/(v(rp)/1e-6)
+let ictat = v(qa)/(v(rc)/1e-6)
+let bias = iptat/8
+let vbe = v(qa)
+echo "iptat_ua = $&iptat"
+set iptat = "$&iptat"
+set ictat = "$&ictat"
+set bias = "$&bias"
+set vbe = "$&vbe"
+alter isp dc = $iptat
+alter isc dc = $ictat
+alter ia1_bias dc = $bias
+alter va1_cm dc = $vbe
+alter ia2_bias dc = $bias
+alter va2_cm dc = $vbe
+
+* a1 at the gate voltage; it needs 66 dB
+op
+let vos = 1000*(v(a1_p) - v(a1_n))
+let idd = -i(vdd_a1)*1e6
+let gate = v(a1_target)
+echo "a1_vos_mv = $&vos"
+echo "a1_idd_ua = $&idd"
+echo "a1_gate_v = $&gate"
+set gate = "$&gate"
+ac dec 20 0.01 100meg
+let gain = db(v(a1_out))
+let phase = 180/pi*cph(v(a1_out))
+meas ac a1_gain_db find gain at=0.01
+meas ac a1_ugf_hz when gain=0
+meas ac a1_phase find phase when gain=0
+let pm = 180 + a1_phase
+echo "a1_pm_deg = $&pm"
+
+* lowest output with the gain still at 66 dB: a DC sweep of the servo's
+* target down from the gate voltage, gain as d out / d input
+dc va1_target 0 -0.45 -0.005
+let out = v(a1_out)
+let gain = db(abs(deriv(out)/deriv(v(a1_p) - v(a1_n))))
+let index = 0
+let low = out[0]
+while index < length(out)
+  if gain[index] < 66
+    break
+  end
+  let low = out[index]
+  let index = index + 1
+end
+let margin = 1000*($gate - low)
+echo "a1_out_margin_mv = $&margin"
+
+* least gain over the input common mode from 0.55 to 0.80 V, at the gate voltage
+dc va1_target -0.002 0.002 0.004 va1_cm 0.55 0.8 0.05
+let out = v(a1_out)
+let input = v(a1_p) - v(a1_n)
+let least = 1000
+let index = 0
+while index < length(out)
+  let gain = db(abs((out[index + 1] - out[index])/(input[index + 1] - input[index])))
+  if gain < least
+    let least = gain
+  end
+  let index = index + 2
+end
+alter va1_cm dc = $vbe
+echo "a1_gain_cm_db = $&least"
+
+* a2 at the gate voltage; it needs 50 dB
+op
+let vos = 1000*(v(a2_p) - v(a2_n))
+let idd = -i(vdd_a2)*1e6
+let gate = v(a2_target)
+echo "a2_vos_mv = $&vos"
+echo "a2_idd_ua = $&idd"
+echo "a2_gate_v = $&gate"
+set gate = "$&gate"
+ac dec 20 0.01 100meg
+let gain = db(v(a2_out))
+let phase = 180/pi*cph(v(a2_out))
+meas ac a2_gain_db find gain at=0.01
+meas ac a2_ugf_hz when gain=0
+meas ac a2_phase find phase when gain=0
+let pm = 180 + a2_phase
+echo "a2_pm_deg = $&pm"
+
+* lowest output with the gain still at 50 dB: a DC sweep of the servo's
+* target down from the gate voltage, gain as d out / d input
+dc va2_target 0 -0.45 -0.005
+let out = v(a2_out)
+let gain = db(abs(deriv(out)/deriv(v(a2_p) - v(a2_n))))
+let index = 0
+let low = out[0]
+while index < length(out)
+  if gain[index] < 50
+    break
+  end
+  let low = out[index]
+  let index = index + 1
+end
+let margin = 1000*($gate - low)
+echo "a2_out_margin_mv = $&margin"
+
+* least gain over the input common mode from 0.55 to 0.80 V, at the gate voltage
+dc va2_target -0.002 0.002 0.004 va2_cm 0.55 0.8 0.05
+let out = v(a2_out)
+let input = v(a2_p) - v(a2_n)
+let least = 1000
+let index = 0
+while index < length(out)
+  let gain = db(abs((out[index + 1] - out[index])/(input[index + 1] - input[index])))
+  if gain < least
+    let least = gain
+  end
+  let index = index + 2
+end
+alter va2_cm dc = $vbe
+echo "a2_gain_cm_db = $&least"
+.endc
+.end
