@@ -7,7 +7,6 @@ namespace eval lismat {
 proc lismat::diffpair {name args} {
     variable mos_devices
     variable kit_mos
-    variable mos_contact_width
     set command "lismat::diffpair"
     set spec {
         {-dev word sg13_lv_nmos}
@@ -21,26 +20,7 @@ proc lismat::diffpair {name args} {
     cell_name $command $name
     set options [parse_options $command $spec $args]
     set device [check_device $command "a MOS device" [dict get $options dev] [dict keys $mos_devices] $kit_mos]
-    set width [format %g [dict get $options w]]
-    set finger [format %g [expr {$width / 2.0}]]
-    set length [format %g [dict get $options l]]
-    set minimum [dict get $mos_devices $device wmin]
-    if {$finger < $minimum} {
-        error "$command: -w $width gives fingers of $finger um, below the kit's minimum of $minimum um for $device"
-    }
-    if {![on_grid $finger]} {
-        error "$command: -w $width gives fingers of $finger um, off the 0.005 um grid"
-    }
-    if {$finger < $mos_contact_width} {
-        error "$command: -w $width gives fingers of $finger um; diffpair needs $mos_contact_width um for a contact column"
-    }
-    set minimum [dict get $mos_devices $device lmin]
-    if {$length < $minimum} {
-        error "$command: -l $length is below the kit's minimum of $minimum um for $device"
-    }
-    if {![on_grid $length]} {
-        error "$command: -l $length is off the 0.005 um grid"
-    }
+    lassign [mos_sizes $command $device [dict get $options w] 2 [dict get $options l]] finger length
 
     set ports {DA DB GA GB S BULK}
     set dummies [dict get $options dummies]

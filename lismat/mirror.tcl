@@ -19,7 +19,6 @@ proc lismat::mirror {name args} {
     variable mos_devices
     variable kit_mos
     variable mirror_fingers
-    variable mos_contact_width
     variable mos_cascode_min
     set command "lismat::mirror"
     set spec {
@@ -46,26 +45,7 @@ proc lismat::mirror {name args} {
     set pattern [dict get $options pattern]
     set per_unit [dict get $mirror_fingers $pattern]
 
-    set width [format %g [dict get $options w]]
-    set finger [format %g [expr {$width / double($per_unit)}]]
-    set length [format %g [dict get $options l]]
-    set minimum [dict get $mos_devices $device wmin]
-    if {$finger < $minimum} {
-        error "$command: -w $width gives fingers of $finger um, below the kit's minimum of $minimum um for $device"
-    }
-    if {![on_grid $finger]} {
-        error "$command: -w $width gives fingers of $finger um, off the 0.005 um grid"
-    }
-    if {$finger < $mos_contact_width} {
-        error "$command: -w $width gives fingers of $finger um; mirror needs $mos_contact_width um for a contact column"
-    }
-    set minimum [dict get $mos_devices $device lmin]
-    if {$length < $minimum} {
-        error "$command: -l $length is below the kit's minimum of $minimum um for $device"
-    }
-    if {![on_grid $length]} {
-        error "$command: -l $length is off the 0.005 um grid"
-    }
+    lassign [mos_sizes $command $device [dict get $options w] $per_unit [dict get $options l]] finger length
     set cascode [format %g [dict get $options cascode]]
     if {$cascode != 0} {
         if {$cascode < $mos_cascode_min} {
@@ -98,6 +78,35 @@ proc lismat::mirror {name args} {
     netlist::write [file join $outdir $name.spice] $netlist
     netlist::write [file join $outdir $name.cdl] $cdl
     return [register $name $ports [expr {[dict get $mos_devices $device tap] eq "ptap" ? "BULK" : ""}]]
+}
+
+# Finger width and length of a unit of width w in a fingers, checked against
+# the kit's minimum, the grid and the contact column
+proc lismat::mos_sizes {command device width fingers length} {
+    variable mos_devices
+    variable mos_contact_width
+    set primitive [namespace tail $command]
+    set width [format %g $width]
+    set finger [format %g [expr {$width / double($fingers)}]]
+    set length [format %g $length]
+    set minimum [dict get $mos_devices $device wmin]
+    if {$finger < $minimum} {
+        error "$command: -w $width gives fingers of $finger um, below the kit's minimum of $minimum um for $device"
+    }
+    if {![on_grid $finger]} {
+        error "$command: -w $width gives fingers of $finger um, off the 0.005 um grid"
+    }
+    if {$finger < $mos_contact_width} {
+        error "$command: -w $width gives fingers of $finger um; $primitive needs $mos_contact_width um for a contact column"
+    }
+    set minimum [dict get $mos_devices $device lmin]
+    if {$length < $minimum} {
+        error "$command: -l $length is below the kit's minimum of $minimum um for $device"
+    }
+    if {![on_grid $length]} {
+        error "$command: -l $length is off the 0.005 um grid"
+    }
+    return [list $finger $length]
 }
 
 proc lismat::on_grid {value} {
