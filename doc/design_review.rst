@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 3 are built so far (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, and ``lismat::guard_ring`` with their rings), so no simulation of the block tsfe has been run. Only DR8 and DR10 are covered in full.
+Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 3 and the sizing script and amplifiers of step 4 are built so far (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, and ``lismat::guard_ring`` with their rings, ``sizing/size.tcl`` and the schematics of A1 and A2), so no simulation of the block tsfe has been run. Only DR8 and DR10 are covered in full.
 
 Design review of the plan
 -------------------------
@@ -24,7 +24,7 @@ Design review of the plan
      - An offset at the input of A1 adds Vos/R to I_PTAT (4.7 % per 2 mV at -40 C, 3.0 % at 90 C), which calibration cannot remove. 2 mV gives 3.06 C while both offset rows pass.
      - serious
      - The systematic offset of A1 plus its finite-gain error stays within 0.3 mV at every corner, temperature and supply end (at least 66 dB of DC gain), with a random sigma near 0.5 mV. A2 keeps the 2 mV of the specification.
-     - Not covered yet. Step 4 (the schematic, with A1's systematic offset checked against 0.3 mV), step 5 (the ``dc`` bench printing the nominal ``ptat_vos_mv`` at every corner, with an own row on it) and step 6 (the temperature error rows, the mismatch stretch row among them).
+     - Partly, for A1 alone. ``own_a1_vos`` holds A1's systematic offset, finite gain included, within 0.3 mV at its bank's gate voltage at tt, slow and fast, -40, 27 and 90 C and 1.14 and 1.32 V, ``own_a1_gain`` its gain at 66 dB there, and ``own_a1_vos_sigma`` its random offset at 0.6 mV (``benches/amp.sp`` and ``benches/amp_offset.sp`` on the schematic of ``a1amp``). The closed loop is not covered yet: step 4 (the schematic of the block), step 5 (the ``dc`` bench printing the nominal ``ptat_vos_mv`` at every corner, with an own row on it) and step 6 (the temperature error rows, the mismatch stretch row among them).
    * - DR3
      - Once I_CTAT exceeds 2 I_PTAT the loop stops counting and returns 0 as a valid reading (ratio 1.1 with A1 10 mV off, at -40 C).
      - serious
@@ -44,12 +44,12 @@ Design review of the plan
      - Four mirror devices at 0.25 % each give exactly the 0.5 % limit, and a 40-sample sigma that scatters by about 11 % fails at one of the 18 points more often than not.
      - serious
      - Each device is sized for a current sigma of 0.18 % at -40 C (about 130 um2 for a PMOS unit).
-     - The device part is covered. The units of the banks are 8/20 (PMOS) and 8/64 (NMOS), 0.13 % and 0.16 % at -40 C by the kit's Pelgrom figures. The own rows ``own_mirror_*_sigma`` hold the ratio of every output of ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat`` to its reference at 0.3 % or less over 40 fixed-seed samples at tt, -40, 27 and 90 C (0.137 to 0.214 % in the clean-clone CI run of commit 2f99c97), and ``tests/pelgrom.test`` compares one bank's schematic sigma with the hand figure. The block part is not covered yet: step 4 (the sizing script and its sigma hand figures) and step 5 (``mirror_sigma_ptat`` and ``mirror_sigma_ctat`` on the extracted netlist at every corner and temperature).
+     - The device part is covered. ``sizing/size.tcl`` sizes every unit for 0.18 % at -40 C with 10 % margin and refuses a choice above it (``tests/size.test``), which gives 8/20 (PMOS, 0.14 %) and 10/64 (NMOS, 0.16 %). The own rows ``own_mirror_*_sigma`` hold the ratio of every output of ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat`` to its reference at 0.3 % or less over 40 fixed-seed samples at tt, -40, 27 and 90 C (0.137 to 0.205 % in ``make test`` at commit 4bd00fb), and ``tests/pelgrom.test`` compares one bank's schematic sigma with the hand figure. The block part is not covered yet: step 5 (``mirror_sigma_ptat`` and ``mirror_sigma_ctat`` on the extracted netlist at every corner and temperature).
    * - DR7
      - At the fast corner and 90 C the seven unit legs draw 18.4 uA. With 4 uA of amplifiers and 0.3 uA of start-up the block reaches 24.1 uA before any cascode bias, and 25.4 uA at a ratio of 1.2.
      - serious
      - The budget is set at that corner. Amplifiers, bias, cascodes and start-up together get at most 5.5 uA, and the CTAT to PTAT ratio stays at 1.1 or below. Nine ``rptat`` segments free about 2 uA if more is needed.
-     - Not covered yet. Step 4 (the supply current hand figure of the sizing script) and step 5 (the ``supply_current`` row from the ``dc`` bench).
+     - Partly. ``sizing/size.tcl`` refuses a choice whose supply current at the fast corner and 90 C exceeds 25 uA (21.98 uA at the choices of ``monitor_1u``, ``tests/size.test`` holds a case just past it), and ``own_a1_idd`` and ``own_a2_idd`` hold each amplifier with its bias at 2.0 uA there on the schematic. The block's current is not covered yet: step 5 (the ``supply_current`` row from the ``dc`` bench).
    * - DR8
      - The amplifier pair has no pSD tie within 20 um (rule LU.b), the ntap ring is not one, and the bulk port has no labelled metal. ``ain`` and ``ain_ring`` fail DRC and LVS on the first run.
      - serious
@@ -59,7 +59,7 @@ Design review of the plan
      - The CTAT loop has about twelve times the gain of the PTAT loop, and A2 cannot copy the compensation of A1.
      - minor
      - Each amplifier gets its own compensation, and each loop a stability bench at every corner.
-     - Not covered yet. Step 4 (the schematic, with the stability of both loops).
+     - Partly. A2 has its own compensation and a quarter of A1's input gm, and ``benches/amp.sp`` prints the unity-gain frequency and phase margin of each amplifier into its bank's gate capacitance. The stability of both closed loops is not covered yet: the schematic of the block in step 4.
    * - DR10
      - Four single-unit devices in ``abba`` order cannot share one centroid.
      - minor
@@ -137,7 +137,7 @@ Findings made while building
      - Fix
      - Covered by
    * - B1
-     - The long thin-oxide devices of the banks leak through their gates. At the fast corner and 90 C a bank draws 0.32 % (``mp_ptat``) and 0.35 % (``mn_ptat``) of its 2 uA reference into its gates. A gate wired to the reference drain takes that current from the reference, and a schematic study of a wired 10/80 sink bank found its output 0.3 to 0.58 % low there, which alone breaks the 0.5 % of ``mirror_error``.
+     - The long thin-oxide devices of the banks leak through their gates. At the fast corner and 90 C a bank draws 0.32 % (``mp_ptat``) and 0.30 % (``mn_ptat``, 0.35 % when it was 8/64) of its 2 uA reference into its gates. A gate wired to the reference drain takes that current from the reference, and a schematic study of a wired 10/80 sink bank found its output 0.3 to 0.58 % low there, which alone breaks the 0.5 % of ``mirror_error``.
      - serious
      - Every bank of the block has its gate driven by an amplifier output or a buffer that supplies the leakage. A1 and A2 drive the source banks. The sink banks need a gate driver of their own.
      - Partly. ``benches/mirror.sp`` drives the gates of the banks through a buffer and prints the leakage (``BANK_gate_leak_pct``). The gate drivers of the sink banks are not designed yet: step 4, with ``mirror_error`` on the schematic.

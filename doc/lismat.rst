@@ -336,7 +336,7 @@ The netlist holds one instance a finger (``XMA1`` and on, ``w`` of the finger, `
 Banks of tsfe
 ~~~~~~~~~~~~~
 
-The banks follow ``blocks/tsfe/monitor_1u.tcl``. Every unit carries 2 uA at 27 C, and both currents leave the block as 1:1 copies of the unit.
+The banks follow ``blocks/tsfe/monitor_1u.tcl``, which ``sizing/size.tcl`` writes (see the notes of tsfe). Every unit carries about 2.2 uA at 27 C, and both currents leave the block as 1:1 copies of the unit.
 
 .. list-table:: Banks
    :header-rows: 1
@@ -358,15 +358,15 @@ The banks follow ``blocks/tsfe/monitor_1u.tcl``. Every unit carries 2 uA at 27 C
      - 8/20
      - 2,217.7
    * - ``mn_ptat``, ``mn_ctat``
-     - reference, sunk output, each with an 8/1 cascode
-     - 8/64
-     - 4,521.8 each
+     - reference, sunk output, each with a 10/1 cascode
+     - 10/64
+     - 4,923.4 each
 
-Units are sized for a current sigma of 0.18 % at -40 C with margin (design review, finding 6). With the kit's Pelgrom coefficients the 8/20 PMOS unit has 0.13 % and the 8/64 NMOS unit 0.16 % at -40 C. The NMOS needs four times the area of the PMOS because its threshold coefficient is 3.9 mV um against 2.2 mV um and it runs at a higher gm/ID. Each bank has one dummy finger at each end.
+Units are sized for a current sigma of 0.18 % at -40 C with 10 % margin (design review, finding 6). By the sizing script's hand figures the 8/20 PMOS unit has 0.14 % and the 10/64 NMOS unit 0.16 % at -40 C, where the PTAT unit carries 1.69 uA. The NMOS needs four times the area of the PMOS because its threshold coefficient is 3.9 mV um against 2.2 mV um and it runs at a higher gm/ID. Each bank has one dummy finger at each end.
 
 The sink banks carry their cascodes inside the mirror row (``-cascode``) rather than as a second stacked bank, so that every cascode shares the island, centroid and drain routing of its own mirror finger. The banks are biased as a wide-swing cascode: the mirror gate sits at the reference cascode's drain and ``CG`` about 0.1 V above it. A 1 um cascode gave the widest bias window in a schematic study at tt, ss and ff and -40, 27 and 90 C, and at the fast corner and 90 C no fixed ``CG`` kept all four devices of a 10/80 sink in saturation. The block's cascode bias is designed in step 4 of the plan.
 
-The gate leakage of these long thin-oxide devices is not small. At the fast corner and 90 C the whole bank draws 0.32 % (``mp_ptat``) and 0.35 % (``mn_ptat``) of the 2 uA reference current into its gates, 0.12 % and 0.06 % at tt and 27 C. A gate wired to the reference drain takes that current from the reference and moves every output by as much. The banks of the block therefore have their gates driven by an amplifier output or a buffer, which supplies the leakage: A1 and A2 drive the source banks, and the sink banks need a gate driver of their own, which step 4 adds. The client's ``mp`` keeps its wire (0.01 % at most).
+The gate leakage of these long thin-oxide devices is not small. At the fast corner and 90 C the whole bank draws 0.32 % (``mp_ptat``) and 0.30 % (``mn_ptat``) of the 2 uA reference current into its gates (``make test`` at commit 4bd00fb). A gate wired to the reference drain takes that current from the reference and moves every output by as much. The banks of the block therefore have their gates driven by an amplifier output or a buffer, which supplies the leakage: A1 and A2 drive the source banks, and the sink banks need a gate driver of their own, which step 4 adds. The client's ``mp`` keeps its wire (0.01 % at most).
 
 Sign-off of the banks
 ~~~~~~~~~~~~~~~~~~~~~
@@ -393,7 +393,7 @@ The bench ``benches/mirror.sp`` feeds 2 uA into the reference unit of each extra
      - stretch rows, 0.1 % and 0.3 %
      - as above
 
-.. list-table:: Figures on the extracted banks (clean-clone CI run of commit 2f99c97 on two cores)
+.. list-table:: Figures on the extracted banks (``make test`` at commit 4bd00fb)
    :header-rows: 1
 
    * - Bank
@@ -406,11 +406,11 @@ The bench ``benches/mirror.sp`` feeds 2 uA into the reference unit of each extra
      - 0.011 (fast, -40 C)
      - B 0.197 / 0.183 / 0.172, C 0.205 / 0.190 / 0.178
    * - ``mn_ptat``, output B
-     - 0.014 (fast, -40 C)
-     - 0.207 / 0.175 / 0.154
+     - 0.015 (fast, -40 C)
+     - 0.198 / 0.165 / 0.142
    * - ``mn_ctat``, output B
-     - 0.014 (fast, -40 C)
-     - 0.214 / 0.181 / 0.160
+     - 0.015 (fast, -40 C)
+     - 0.204 / 0.170 / 0.147
    * - ``mp`` (stretch)
      - -0.010 (fast, 90 C)
      - B 0.691 / 0.608 / 0.548, C 0.833 / 0.732 / 0.659, D 0.823 / 0.724 / 0.653
