@@ -8,7 +8,7 @@ CELLS := qsense rptat rctat rref mp mp_ptat mp_ctat mn_ptat mn_ctat ain a1_pair 
 LISMAT := $(wildcard lismat/*.tcl lismat/klayout/*.py)
 N ?= 500
 
-.PHONY: all cells drc lvs pex check test signoff mc clean $(CELLS:%=%.gds)
+.PHONY: all cells sizing drc lvs pex check test signoff mc clean $(CELLS:%=%.gds)
 
 all: cells
 
@@ -20,6 +20,11 @@ $(CELLS:%=%.gds): %.gds: build/gds/%.gds
 $(CELLS:%=build/gds/%.gds) &: $(LISMAT) blocks/tsfe/cells.tcl blocks/tsfe/monitor_1u.tcl
 	mkdir -p build/gds
 	$(MAGIC) blocks/tsfe/cells.tcl </dev/null > build/cells.log 2>&1 || { tail -n 30 build/cells.log; exit 1; }
+
+# monitor_1u and the amplifier netlists are committed; this remakes them
+sizing:
+	tclsh sizing/size.tcl monitor_1u
+	tclsh blocks/tsfe/amps.tcl
 
 drc lvs pex: cells
 	$(SIGNOFF) --only $@

@@ -49,7 +49,7 @@ Design review of the plan
      - At the fast corner and 90 C the seven unit legs draw 18.4 uA. With 4 uA of amplifiers and 0.3 uA of start-up the block reaches 24.1 uA before any cascode bias, and 25.4 uA at a ratio of 1.2.
      - serious
      - The budget is set at that corner. Amplifiers, bias, cascodes and start-up together get at most 5.5 uA, and the CTAT to PTAT ratio stays at 1.1 or below. Nine ``rptat`` segments free about 2 uA if more is needed.
-     - Partly. ``sizing/size.tcl`` refuses a choice whose supply current at the fast corner and 90 C exceeds 25 uA (21.98 uA at the choices of ``monitor_1u``, ``tests/size.test`` holds a case just past it), and ``own_a1_idd`` and ``own_a2_idd`` hold each amplifier with its bias at 2.0 uA there on the schematic. The block's current is not covered yet: step 5 (the ``supply_current`` row from the ``dc`` bench).
+     - Partly. ``sizing/size.tcl`` refuses a choice whose supply current at the fast corner and 90 C exceeds 25 uA (21.41 uA at the choices of ``monitor_1u``, ``tests/size.test`` holds a case just past it), refuses more than 2.0 uA for either amplifier there,, and ``own_a1_idd`` and ``own_a2_idd`` hold each amplifier with its bias at 2.0 uA there on the schematic. The block's current is not covered yet: step 5 (the ``supply_current`` row from the ``dc`` bench).
    * - DR8
      - The amplifier pair has no pSD tie within 20 um (rule LU.b), the ntap ring is not one, and the bulk port has no labelled metal. ``ain`` and ``ain_ring`` fail DRC and LVS on the first run.
      - serious

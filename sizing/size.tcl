@@ -11,7 +11,8 @@ namespace eval size {
     variable samples 40
     variable bank_finger_w 4
     variable widths {2 32}
-    variable parallel 3
+    variable parallel 2
+    variable diode_ceiling 4
 
     # characterisation runs
     variable runs {
@@ -21,17 +22,22 @@ namespace eval size {
         rppd_tt {kind rppd corner tt}
         hbt_fast {kind hbt corner fast}
         rppd_fast {kind rppd corner fast}
+        a1_amplifier_tt {kind mos corner tt amplifier a1}
+        a2_amplifier_tt {kind mos corner tt amplifier a2}
     }
 
     variable numbers {
         iptat_target_ua rppd_w rppd_l ctat_ratio_target
         unit_sigma_target_pct unit_sigma_margin_pct unit_width_floor
         source_l sink_l sink_cascode a1_pair_w a1_pair_l a2_pair_w a2_pair_l
-        pair_current_ua tail_ua stage_ua bias_ua startup_ua
-        supply_budget_ua unit_sigma_budget_pct a1_offset_target_mv a2_offset_target_mv
+        pair_current_ua startup_ua
+        bias_fraction a1_tail a1_stage a2_tail a2_stage bias_unit_w bias_unit_l
+        a1_load_w a1_load_l a2_load_w a2_load_l a1_load_pf a2_load_pf
+        miller_factor nulling_factor rppd_sheet_ohm nulling_squares nulling_tolerance_pct
+        supply_budget_ua amplifier_budget_ua unit_sigma_budget_pct a1_offset_target_mv a2_offset_target_mv
         count_floor count_ceiling cycles
     }
-    variable counts {res_dummies mirror_dummies pair_dummies}
+    variable counts {res_dummies mirror_dummies pair_dummies a1_load_fingers a2_load_fingers}
 }
 source [file join $size::root sizing pelgrom.tcl]
 source [file join $size::root sizing figures.tcl]
@@ -83,6 +89,11 @@ proc size::check_choices {choices} {
     if {![string is integer -strict [dict get $choices cycles]]} {
         error "size: choice cycles is '[dict get $choices cycles]', not a whole count"
     }
+    foreach key {a1_load_fingers a2_load_fingers} {
+        if {[dict get $choices $key] < 1} {
+            error "size: choice $key is 0, the load needs a finger a side"
+        }
+    }
 }
 
 # sizes the decks are run at; figures hold them to catch a mismatched derivation
@@ -99,6 +110,21 @@ proc size::geometry {choices} {
         a2_l [dict get $choices a2_pair_l] \
         rppd_w [dict get $choices rppd_w] \
         rppd_l [dict get $choices rppd_l]
+}
+
+# An amplifier's run puts its load finger in place of the bank's PMOS finger
+# and one side of its pair in place of the pair finger, because a finger of
+# A2's pair carries less than the lowest current of the sweep.
+proc size::run_geometry {choices run} {
+    set geometry [geometry $choices]
+    if {![dict exists $run amplifier]} {
+        return $geometry
+    }
+    set amplifier [dict get $run amplifier]
+    dict replace $geometry \
+        bank_finger_w [dict get $choices ${amplifier}_load_w] \
+        source_l [dict get $choices ${amplifier}_load_l] \
+        ${amplifier}_finger_w [dict get $choices ${amplifier}_pair_w]
 }
 
 proc size::setup {geometry corner kind} {
@@ -304,16 +330,19 @@ proc size::run {folder runs} {
 proc size::characterise {choices folder} {
     variable root
     variable runs
-    set geometry [geometry $choices]
     set plan {}
+    set geometries {}
     dict for {name run} $runs {
         set kind [dict get $run kind]
+        set geometry [run_geometry $choices $run]
+        dict set geometries $name $geometry
         dict set plan $name [dict create kind $kind \
             deck [file join $root sizing $kind.sp] \
             setup [setup $geometry [dict get $run corner] $kind]]
     }
     set figures [run $folder $plan]
-    dict set figures geometry $geometry
+    dict set figures geometry [geometry $choices]
+    dict set figures geometries $geometries
     return $figures
 }
 
@@ -338,15 +367,15 @@ proc size::interpolate {points current what} {
 }
 
 # A quantity of a MOS device of finger width finger_w carrying current_ua a
-# finger, read from the characterised finger at the same current density.
-proc size::mos {figures device label quantity current_ua finger_w} {
+# finger, read from the finger of the run at the same current density.
+proc size::mos {figures device label quantity current_ua finger_w {run mos_tt}} {
     variable mos_currents
     variable labels
-    set geometry [dict get $figures geometry]
+    set geometry [dict get $figures geometries $run]
     set characterised [dict get $geometry [dict get {source bank_finger_w sink bank_finger_w cascode bank_finger_w a1 a1_finger_w a2 a2_finger_w} $device]]
     set points {}
     foreach current $mos_currents {
-        lappend points [list [expr {$current / 1000.0}] [dict get $figures mos_tt ${device}_${label}c_${current}na_$quantity]]
+        lappend points [list [expr {$current / 1000.0}] [dict get $figures $run ${device}_${label}c_${current}na_$quantity]]
     }
     interpolate $points [expr {$current_ua * $characterised / $finger_w}] "$quantity of the $device finger at [dict get $labels $label] C"
 }
@@ -405,14 +434,114 @@ proc size::unit_sigma {figures coefficients device length width current_ua label
     pelgrom::current_sigma $coefficients $gm_id $finger $length 2
 }
 
+proc size::amplifier_name {amplifier} {
+    string toupper $amplifier
+}
+
+# smallest diode giving whole units
+proc size::bias_units {choices amplifier} {
+    variable diode_ceiling
+    set unit "[dict get $choices bias_unit_w]/[dict get $choices bias_unit_l]"
+    set multiples [list tail [dict get $choices ${amplifier}_tail] "second stage" [dict get $choices ${amplifier}_stage]]
+    foreach {part multiple} $multiples {
+        set whole 0
+        for {set diode 1} {$diode <= $diode_ceiling} {incr diode} {
+            if {abs($multiple * $diode - round($multiple * $diode)) < 1e-6} {
+                set whole 1
+                break
+            }
+        }
+        if {!$whole} {
+            error "size: [amplifier_name $amplifier]'s $part of $multiple times the bias is not a whole number of $unit units against a bias diode of 1 to $diode_ceiling units"
+        }
+    }
+    for {set diode 1} {$diode <= $diode_ceiling} {incr diode} {
+        set counts [list $diode]
+        foreach {part multiple} $multiples {
+            if {abs($multiple * $diode - round($multiple * $diode)) < 1e-6} {
+                lappend counts [expr {round($multiple * $diode)}]
+            }
+        }
+        if {[llength $counts] == 3} {
+            return $counts
+        }
+    }
+    error "size: [amplifier_name $amplifier]'s tail of [dict get $multiples tail] and second stage of [dict get $multiples {second stage}] times the bias need a bias diode of more than $diode_ceiling $unit units"
+}
+
+# second stage at load density
+proc size::stage_fingers {choices amplifier} {
+    set side [expr {[dict get $choices ${amplifier}_tail] / 2.0}]
+    set fingers [expr {[dict get $choices ${amplifier}_load_fingers] * [dict get $choices ${amplifier}_stage] / $side}]
+    if {abs($fingers - round($fingers)) > 1e-6} {
+        error [format "size: %s's second stage of %g times the bias against %g on one side of the pair needs %.3g load fingers, not a whole number" \
+            [amplifier_name $amplifier] [dict get $choices ${amplifier}_stage] $side $fingers]
+    }
+    expr {round($fingers)}
+}
+
+# amplifier supply in uA
+proc size::amplifier_supply {choices amplifier iptat} {
+    expr {[dict get $choices bias_fraction] * $iptat * (1 + [dict get $choices ${amplifier}_tail] + [dict get $choices ${amplifier}_stage])}
+}
+
+# kit's typical cmim, fF/um2 and fF/um
+proc size::cmim {} {
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set models [file join $kit ihp-sg13g2 libs.tech ngspice models]
+    set result {}
+    foreach {key file pattern} {
+        area cornerCAP.lib {\.LIB cap_typ\s*\n\.param cap_carea\s*=\s*(\S+)}
+        edge capacitors_mod.lib {\.model cmim_core C \([^)]*CJSW=([^\s)]+)}
+    } {
+        set path [file join $models $file]
+        if {![file readable $path]} {
+            error "size: cannot read the kit's $path"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {![regexp $pattern $text -> value] || ![string is double -strict $value] || $value <= 0} {
+            error "size: no cmim $key capacitance in $path"
+        }
+        dict set result $key [expr {$value * 1e15}]
+    }
+    return $result
+}
+
+proc size::cmim_pf {cmim side} {
+    expr {([dict get $cmim area] * $side * $side + 4 * [dict get $cmim edge] * $side) / 1000.0}
+}
+
+# square cmim side, whole um
+proc size::cmim_side {cmim pf} {
+    set area [dict get $cmim area]
+    set edge [dict get $cmim edge]
+    set side [expr {(-4 * $edge + sqrt(16 * $edge * $edge + 4000 * $area * $pf)) / (2 * $area)}]
+    expr {int(ceil($side - 1e-9))}
+}
+
+# Miller cap in pF
+proc size::miller {factor gm1 gm6 load_pf} {
+    expr {$factor * $gm1 * $load_pf / $gm6}
+}
+
 proc size::derive {choices figures} {
     variable labels
     variable widths
     variable mos_currents
+    variable runs
     check_choices $choices
     dict for {key value} [geometry $choices] {
         if {abs([dict get $figures geometry $key] - $value) > 1e-9} {
             error "size: the figures were characterised at $key [dict get $figures geometry $key], the choices ask for $value"
+        }
+    }
+    dict for {name run} $runs {
+        dict for {key value} [run_geometry $choices $run] {
+            if {abs([dict get $figures geometries $name $key] - $value) > 1e-9} {
+                error "size: the figures of $name were characterised at $key [dict get $figures geometries $name $key], the choices ask for $value"
+            }
         }
     }
     dict with choices {}
@@ -433,16 +562,26 @@ proc size::derive {choices figures} {
     dict set result rptat_segments $rptat
     dict set result rctat_segments $rctat
 
+    # amplifier units and fingers
+    foreach amplifier {a1 a2} {
+        lassign [bias_units $choices $amplifier] diode tail sink
+        dict set result ${amplifier}_bias_units $diode
+        dict set result ${amplifier}_tail_units $tail
+        dict set result ${amplifier}_sink_units $sink
+        dict set result ${amplifier}_stage_fingers [stage_fingers $choices $amplifier]
+    }
+
     # currents, supply and counts
     # the amplifiers are biased from the PTAT bank, so their currents scale like I_PTAT
-    set amplifiers [expr {2 * ($tail_ua + $stage_ua + $bias_ua)}]
     foreach corner {tt fast} {
         foreach {label celsius} $labels {
             set ip [iptat $figures $corner $label $rptat]
             set vbe1 [vbe $figures $corner $label 1 $ip]
             set segment [segment $figures $corner $label]
             set ic [expr {1e6 * $vbe1 / ($rctat * $segment)}]
-            set scaled [expr {$amplifiers * $ip / $iptat27}]
+            set a1 [amplifier_supply $choices a1 $ip]
+            set a2 [amplifier_supply $choices a2 $ip]
+            set scaled [expr {$a1 + $a2}]
             dict set result $corner $label [dict create \
                 segment_ohm $segment \
                 vbe1 $vbe1 \
@@ -450,6 +589,8 @@ proc size::derive {choices figures} {
                 iptat $ip \
                 ictat $ic \
                 ratio [expr {$ic / $ip}] \
+                a1_supply $a1 \
+                a2_supply $a2 \
                 amplifiers $scaled \
                 supply [expr {4 * $ip + 3 * $ic + $scaled + $startup_ua}] \
                 count [count $ip $ic $cycles] \
@@ -529,6 +670,37 @@ proc size::derive {choices figures} {
             dict set result tt $label ${pair}_offset [pelgrom::offset_sigma $nmos $gm_id $finger $length 2]
         }
     }
+
+    # compensation at tt and 27 C
+    set bias [expr {$bias_fraction * $iptat27}]
+    set cmim [cmim]
+    foreach amplifier {a1 a2} {
+        set side [expr {[dict get $choices ${amplifier}_tail] * $bias / 2.0}]
+        set stage [expr {[dict get $choices ${amplifier}_stage] * $bias}]
+        set finger [expr {$stage / [dict get $result ${amplifier}_stage_fingers]}]
+        set gm1 [expr {$side * [mos $figures $amplifier 27 gm_id $side [dict get $choices ${amplifier}_pair_w] ${amplifier}_amplifier_tt]}]
+        set gm6 [expr {$stage * [mos $figures source 27 gm_id $finger [dict get $choices ${amplifier}_load_w] ${amplifier}_amplifier_tt]}]
+        set need [miller $miller_factor $gm1 $gm6 [dict get $choices ${amplifier}_load_pf]]
+        dict set result tt 27 ${amplifier}_gm1 $gm1
+        dict set result tt 27 ${amplifier}_gm6 $gm6
+        dict set result ${amplifier}_miller_pf $need
+        dict set result ${amplifier}_miller_side [cmim_side $cmim $need]
+        # Rz at 1/gm6 only cancels the zero; above it the zero moves into the
+        # left half-plane and adds phase near the unity-gain frequency
+        dict set result ${amplifier}_nulling_need [expr {1e6 * $nulling_factor / ($gm6 * $rppd_sheet_ohm)}]
+    }
+
+    # the larger need sizes both
+    set side [expr {max([dict get $result a1_miller_side], [dict get $result a2_miller_side])}]
+    dict set result miller_side $side
+    dict set result miller_pf [cmim_pf $cmim $side]
+    set need [expr {max([dict get $result a1_nulling_need], [dict get $result a2_nulling_need])}]
+    dict set result nulling_need $need
+    if {abs($need - $nulling_squares) <= $nulling_tolerance_pct / 100.0 * $nulling_squares} {
+        dict set result nulling_squares $nulling_squares
+    } else {
+        dict set result nulling_squares [expr {int(round($need))}]
+    }
     return $result
 }
 
@@ -560,6 +732,16 @@ proc size::refusals {choices result} {
         if {$supply > $supply_budget_ua} {
             lappend messages [format "supply current %.2f uA at %s is above the supply budget of %g uA (4 x %.2f uA of PTAT, 3 x %.2f uA of CTAT, %.2f uA of amplifiers, %.2f uA of start-up)" \
                 $supply [corner_name $corner $label] $supply_budget_ua [dict get $point iptat] [dict get $point ictat] [dict get $point amplifiers] $startup_ua]
+        }
+    }
+
+    set fast [dict get $result fast 90]
+    foreach amplifier {a1 a2} {
+        set supply [dict get $fast ${amplifier}_supply]
+        if {$supply > $amplifier_budget_ua} {
+            set bias [expr {$bias_fraction * [dict get $fast iptat]}]
+            lappend messages [format "%s supply current %.2f uA at the fast corner and 90 C is above the amplifier budget of %g uA (bias %.3f, tail %.3f and second stage %.3f uA)" \
+                [amplifier_name $amplifier] $supply $amplifier_budget_ua $bias [expr {[dict get $choices ${amplifier}_tail] * $bias}] [expr {[dict get $choices ${amplifier}_stage] * $bias}]]
         }
     }
 
@@ -623,6 +805,8 @@ proc size::table {config choices result} {
         {"I_PTAT (uA)" iptat 1 %.3f}
         {"I_CTAT (uA)" ictat 1 %.3f}
         {"I_CTAT / I_PTAT" ratio 1 %.3f}
+        {"A1 supply current (uA)" a1_supply 1 %.3f}
+        {"A2 supply current (uA)" a2_supply 1 %.3f}
         {"two amplifiers (uA)" amplifiers 1 %.2f}
         {"supply current (uA)" supply 1 %.2f}
         {"N of @CYCLES@, loop" count 1 %.0f}
@@ -644,6 +828,10 @@ proc size::table {config choices result} {
         {"A2 pair gm/ID (1/V)" a2_gm_id 1 %.2f}
         {"A2 pair gds at Vds = Vgs (nS)" a2_gds 1e9 %.1f}
         {"A2 pair offset sigma (mV)" a2_offset 1 %.3f}
+        {"A1 input gm1 (uS)" a1_gm1 1 %.3f}
+        {"A1 second-stage gm6 (uS)" a1_gm6 1 %.3f}
+        {"A2 input gm1 (uS)" a2_gm1 1 %.3f}
+        {"A2 second-stage gm6 (uS)" a2_gm6 1 %.3f}
     }
     set lines {}
     set line [format %-36s "$config, hand figures"]
@@ -678,6 +866,23 @@ proc size::table {config choices result} {
             $bank [dict get $result ${bank}_w] $length $reach $unit_sigma_target_pct $unit_sigma_margin_pct $unit_width_floor]
     }
     lappend lines [format "readout slope %.3f counts/C from -40 to 90 C at the typical corner, %d cycles" [dict get $result slope] $cycles]
+    set share [expr {1.0 / $bias_fraction}]
+    set bias [expr {abs($share - round($share)) < 1e-9 ? "I_PTAT / [expr {round($share)}]" : "$bias_fraction I_PTAT"}]
+    foreach amplifier {a1 a2} {
+        set finger "[dict get $choices ${amplifier}_load_w]/[dict get $choices ${amplifier}_load_l]"
+        lappend lines [format "%s bias diode %d, tail %d and sink %d units of %g/%g um at %s; load %d x %s um a side, second stage %d x %s um" \
+            [amplifier_name $amplifier] [dict get $result ${amplifier}_bias_units] [dict get $result ${amplifier}_tail_units] [dict get $result ${amplifier}_sink_units] \
+            $bias_unit_w $bias_unit_l $bias [dict get $choices ${amplifier}_load_fingers] $finger [dict get $result ${amplifier}_stage_fingers] $finger]
+    }
+    lappend lines [format "Miller cap at %g gm1 C_load / gm6: A1 needs %.2f pF (%d um) into %g pF, A2 %.2f pF (%d um) into %g pF; both take %d x %d um, %.2f pF" \
+        $miller_factor [dict get $result a1_miller_pf] [dict get $result a1_miller_side] $a1_load_pf \
+        [dict get $result a2_miller_pf] [dict get $result a2_miller_side] $a2_load_pf \
+        [dict get $result miller_side] [dict get $result miller_side] [dict get $result miller_pf]]
+    set need [dict get $result nulling_need]
+    set squares [dict get $result nulling_squares]
+    set kept [expr {$squares == $nulling_squares ? "$squares squares kept, [format %.0f [expr {100 * abs($need - $squares) / $squares}]] % from the larger" : "$squares squares, as $nulling_squares lies more than $nulling_tolerance_pct % from the larger"}]
+    lappend lines [format "nulling resistor at %g / gm6 and %g ohm/sq: A1 %.0f squares, A2 %.0f; %s" \
+        $nulling_factor $rppd_sheet_ohm [dict get $result a1_nulling_need] [dict get $result a2_nulling_need] $kept]
     dict for {type fit} [dict get $result fit] {
         lappend lines [format "%s fit at 27 C, %g/%g um finger at %g uA, gm/ID %.2f: sigma %.3f mV over 40 samples against %.3f mV by the kit, A_Vt %.2f mV um against %.2f" \
             $type [dict get $fit width] [dict get $fit length] [dict get $fit current] [dict get $fit gm_id] \
@@ -692,6 +897,10 @@ proc size::configuration {config command choices result} {
         source_w source_l sink_w sink_l sink_cascode mirror_dummies
         a1_pair_w a1_pair_l a2_pair_w a2_pair_l pair_dummies
         iptat_ua ictat_ua pair_current_ua
+        bias_unit_w bias_unit_l
+        a1_bias_units a1_tail_units a1_sink_units a1_load_w a1_load_l a1_load_fingers a1_stage_fingers
+        a2_bias_units a2_tail_units a2_sink_units a2_load_w a2_load_l a2_load_fingers a2_stage_fingers
+        miller_side nulling_squares
     }
     set values [dict merge $choices $result]
     dict set values iptat_ua [format %.4g [dict get $result tt 27 iptat]]

@@ -20,4 +20,22 @@ set monitor_1u {
     iptat_ua 2.184
     ictat_ua 2.176
     pair_current_ua 0.25
+    bias_unit_w 2
+    bias_unit_l 32
+    a1_bias_units 1
+    a1_tail_units 2
+    a1_sink_units 2
+    a1_load_w 6
+    a1_load_l 6
+    a1_load_fingers 2
+    a1_stage_fingers 4
+    a2_bias_units 2
+    a2_tail_units 1
+    a2_sink_units 4
+    a2_load_w 4
+    a2_load_l 4
+    a2_load_fingers 1
+    a2_stage_fingers 8
+    miller_side 58
+    nulling_squares 460
 }

@@ -16,13 +16,32 @@ set choices {
     a2_pair_w 8
     a2_pair_l 4
     pair_current_ua 0.25
-
-    tail_ua 0.5
-    stage_ua 0.5
-    bias_ua 0.25
     startup_ua 0.3
 
+    bias_fraction 0.125
+    bias_unit_w 2
+    bias_unit_l 32
+    a1_tail 2
+    a1_stage 2
+    a1_load_w 6
+    a1_load_l 6
+    a1_load_fingers 2
+    a1_load_pf 5.4
+    a2_tail 0.5
+    a2_stage 2
+    a2_load_w 4
+    a2_load_l 4
+    a2_load_fingers 1
+    a2_load_pf 4.1
+
+    miller_factor 1.5
+    nulling_factor 1.4
+    rppd_sheet_ohm 260
+    nulling_squares 460
+    nulling_tolerance_pct 10
+
     supply_budget_ua 21
+    amplifier_budget_ua 2.0
     unit_sigma_budget_pct 0.18
     a1_offset_target_mv 0.5
     a2_offset_target_mv 0.9

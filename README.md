@@ -47,5 +47,6 @@ The python3 must have the `klayout` module. The deck exits with 0 even when the 
 | `make qsense.gds` | draws that cell (and the other cells of the block, in one Magic run) into `build/gds` |
 | `make drc lvs pex` | `signoff run signoff/tsfe.toml --only` that check |
 | `make check` | the project's own tcltest suites |
+| `make sizing` | reruns `sizing/size.tcl monitor_1u` and regenerates `blocks/tsfe/monitor_1u.tcl` and the netlists of A1 and A2, which are committed |
 | `make signoff` | the whole sign-off run |
 | `make mc N=500` | not available yet: the `dc` bench of tsfe is not built |
