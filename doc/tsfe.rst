@@ -32,7 +32,7 @@ Sizing
 
 ``tclsh sizing/size.tcl monitor_1u`` runs the characterisation decks of ``sizing/`` on the kit's models (gm/ID, Vgs and gds of both MOS types, Vbe of one and eight npn13G2 units, one rppd segment, and a 40-sample mismatch run of a pair of each MOS type), derives the segment counts and unit sizes from the designer's targets in ``sizing/monitor_1u.choices.tcl``, and writes ``blocks/tsfe/monitor_1u.tcl``, which says that it is generated. A choice that breaks the supply budget, the unit sigma budget, an amplifier pair's offset target or a count bound of the readout is refused with a message that names the budget. For A1 and A2 it derives the unit counts of bias diode, tail and sink from their current multiples, the second stage's finger count from the balance of the first stage, the Miller capacitor from 1.5 gm1 C_load / gm6 and the nulling resistor from 1.4 / gm6, and ``tclsh blocks/tsfe/amps.tcl`` writes both netlists from ``monitor_1u`` (``make sizing`` runs both).
 
-.. list-table:: Hand figures of ``sizing/size.tcl monitor_1u`` (run of commit AMPSIZE_COMMIT)
+.. list-table:: Hand figures of ``sizing/size.tcl monitor_1u`` (run of commit d1d71bf)
    :header-rows: 1
 
    * - Figure
