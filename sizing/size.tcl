@@ -683,6 +683,15 @@ proc size::derive {choices figures} {
         set need [miller $miller_factor $gm1 $gm6 [dict get $choices ${amplifier}_load_pf]]
         dict set result tt 27 ${amplifier}_gm1 $gm1
         dict set result tt 27 ${amplifier}_gm6 $gm6
+
+        # the load's current mismatch referred to the input, added to the pair's
+        set load_fingers [dict get $choices ${amplifier}_load_fingers]
+        set load_w [dict get $choices ${amplifier}_load_w]
+        set load_gm_id [mos $figures source 27 gm_id [expr {$side / $load_fingers}] $load_w ${amplifier}_amplifier_tt]
+        set load_pct [pelgrom::ratio_sigma $pmos $load_gm_id $load_w [dict get $choices ${amplifier}_load_l] $load_fingers]
+        set load_mv [expr {10.0 * $load_pct * $side / $gm1}]
+        dict set result tt 27 ${amplifier}_load_offset $load_mv
+        dict set result tt 27 ${amplifier}_amplifier_offset [expr {hypot($load_mv, [dict get $result tt 27 ${amplifier}_offset])}]
         dict set result ${amplifier}_miller_pf $need
         dict set result ${amplifier}_miller_side [cmim_side $cmim $need]
         # Rz at 1/gm6 only cancels the zero; above it the zero moves into the
@@ -828,6 +837,8 @@ proc size::table {config choices result} {
         {"A2 pair gm/ID (1/V)" a2_gm_id 1 %.2f}
         {"A2 pair gds at Vds = Vgs (nS)" a2_gds 1e9 %.1f}
         {"A2 pair offset sigma (mV)" a2_offset 1 %.3f}
+        {"A1 offset sigma, pair and load (mV)" a1_amplifier_offset 1 %.3f}
+        {"A2 offset sigma, pair and load (mV)" a2_amplifier_offset 1 %.3f}
         {"A1 input gm1 (uS)" a1_gm1 1 %.3f}
         {"A1 second-stage gm6 (uS)" a1_gm6 1 %.3f}
         {"A2 input gm1 (uS)" a2_gm1 1 %.3f}

@@ -269,6 +269,13 @@ test miller_hand {the Miller rule and the cap side at one point against the hand
         [format %.5f [size::cmim_pf $cmim 57]] [format %.5f [size::cmim_pf $cmim 56]]
 } -result {1.500 0.040 4.7250 57 4.88262 4.71296}
 
+test amplifier_offset {A1's offset adds the load's mismatch, referred to the input, to the pair's: the amp bench gave 0.444 mV at tt and 27 C} -body {
+    set pair [dict get $typical a1_offset]
+    set load [dict get $typical a1_load_offset]
+    set total [dict get $typical a1_amplifier_offset]
+    list [expr {abs($total - hypot($pair, $load)) < 1e-9}] [expr {$load < $pair}] [expr {$total > 0.36 && $total < 0.54}]
+} -result {1 1 1}
+
 test miller_default {A1 needs the 58 um side at the default choices and A2 takes it too} -body {
     list [dict get $result a1_miller_side] [expr {[dict get $result a2_miller_side] < 58}] [dict get $result miller_side]
 } -result {58 1 58}
