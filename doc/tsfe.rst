@@ -32,7 +32,7 @@ Sizing
 
 ``tclsh sizing/size.tcl monitor_1u`` runs the characterisation decks of ``sizing/`` on the kit's models (gm/ID, Vgs and gds of both MOS types, Vbe of one and eight npn13G2 units, one rppd segment, and a 40-sample mismatch run of a pair of each MOS type), derives the segment counts and unit sizes from the designer's targets in ``sizing/monitor_1u.choices.tcl``, and writes ``blocks/tsfe/monitor_1u.tcl``, which says that it is generated. A choice that breaks the supply budget, the unit sigma budget, an amplifier pair's offset target or a count bound of the readout is refused with a message that names the budget. For A1 and A2 it derives the unit counts of bias diode, tail and sink from their current multiples, the second stage's finger count from the balance of the first stage, the Miller capacitor from 1.5 gm1 C_load / gm6 and the nulling resistor from 1.4 / gm6, and ``tclsh blocks/tsfe/amps.tcl`` writes both netlists from ``monitor_1u`` (``make sizing`` runs both).
 
-.. list-table:: Hand figures of ``sizing/size.tcl monitor_1u`` (run of commit d1d71bf)
+.. list-table:: Hand figures of ``sizing/size.tcl monitor_1u`` (run of commit 8721b86)
    :header-rows: 1
 
    * - Figure
@@ -89,6 +89,11 @@ Sizing
      - 0.976
      - 0.977
      - 0.978
+     - 
+   * - offset sigma of A1 and of A2, pair and load (mV)
+     - 
+     - 0.448, 1.172
+     - 
      - 
 
 The resistors stay at 8 and 100 segments of 1 x 12 um. The source unit stays at 8 um, the floor of the choices, although 6 um would meet 0.18 % with 10 % margin at -40 C. The sink unit grows from 8 to 10 um, because the PTAT unit carries only 1.69 uA at -40 C. The readout slope is 2.046 counts/C at the typical corner. The supply current at the fast corner and 90 C is 21.41 uA against the 25 uA of the specification, with 3.11 uA for the two amplifiers. A1 needs a 4.95 pF Miller capacitor (58 um side) into 5.4 pF and A2 0.93 pF into 4.1 pF; both take the 58 um one, because the CTAT loop feeds back about 3.5 of A2's output and crosses well above A2's own unity-gain frequency. The nulling resistor comes to 451 squares for A1 and 389 for A2, so the drawn 460 squares are kept. The mismatch fit gave A_Vt = 3.76 mV um for the NMOS and 1.84 mV um for the PMOS against the kit's 3.9 and 2.2, and the script sizes with the larger of each pair.
