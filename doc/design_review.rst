@@ -146,3 +146,8 @@ Findings made while building
      - serious
      - With ``-guard none`` every emitter strap ties each unit ring it crosses with ptap contacts, Metal1 and Via1.
      - ``tests/hbt_array.test`` (``guard_none_*``, five sizes) counts the ties in the GDS. Sign-off's DRC and LVS of seven ``-guard none`` sizes passed in a separate configuration during the repair; no such cell is listed in ``signoff/tsfe.toml``.
+   * - B3
+     - A ``res_array`` drawn with ``-guard none`` left the resistors' substrate floating, and its two VSS bars met only through the resistors, so LVS failed.
+     - serious
+     - With ``-guard none`` both bars are ptap ties with contacts, joined by Metal1 where the ring's left side would be.
+     - ``tests/res_array.test`` (``guard_none``, ``guard_none_interleaved``) counts the ties in the GDS. Sign-off's DRC and LVS of ``-segments 8``, ``8:20`` and ``8 -dummies 0`` with ``-guard none`` passed in a separate configuration during the repair; no such cell is listed in ``signoff/tsfe.toml``.

@@ -146,7 +146,7 @@ Draws equal straight resistor segments side by side in one row, connected in ser
      - Dummy segments at each end of the row. Both heads of a dummy are tied to the ring.
    * - ``-guard``
      - ``ptap``
-     - ``ptap`` draws a closed ring of pSD active with contacts and Metal1, 1 um outside the routing. ``none`` leaves it out and ties the dummies to two Metal1 bars.
+     - ``ptap`` draws a closed ring of pSD active with contacts and Metal1, 1 um outside the routing. ``none`` leaves out the ring's sides and ties the dummies to two ptap bars with contacts and Metal1, which tie the substrate and are joined by Metal1 on the left.
 
 Segments sit on a pitch of the segment width plus 0.8 um, which keeps the pSD and SalBlock of neighbours apart by more than their spacing rules. An interleaved row is mirror-symmetric about its centre, built by the same pair rule as ``hbt_array``, so every resistor has its centroid on the centre of the row. At most one resistor may have an odd count, and it takes the centre segment. ``8:100`` spreads the eight PTAT segments evenly among the CTAT segments.
 

@@ -57,7 +57,7 @@ proc lismat::res_array {name args} {
     draw::write_gds $name [file join $outdir $name.gds]
     netlist::write [file join $outdir $name.spice] $netlist
     netlist::write [file join $outdir $name.cdl] $cdl
-    return [register $name $ports [expr {[dict get $options guard] eq "ptap" ? "VSS" : ""}]]
+    return [register $name $ports VSS]
 }
 
 # "8" is one resistor of eight segments; "8:100" interleaves two
@@ -216,8 +216,13 @@ proc lismat::draw_res_array {name device width length segments order dummies por
     if {$guard eq "none"} {
         set left [expr {$x1 + $cell_width / 2.0 - $stub / 2}]
         set right [expr {($total - 1) * $pitch + $x1 + $cell_width / 2.0 + $stub / 2}]
-        draw::paint metal1 $left $ring_y1 $right [expr {$ring_y1 + $ring_width}]
-        draw::paint metal1 $left [expr {$ring_y2 - $ring_width}] $right $ring_y2
+        # the bars are substrate ties too, or the resistors' substrate floats,
+        # and a Metal1 side joins them where the ring's left side would be
+        draw::tap ptap $left $ring_y1 $right [expr {$ring_y1 + $ring_width}]
+        draw::tap ptap $left [expr {$ring_y2 - $ring_width}] $right $ring_y2
+        draw::paint metal1 $ring_x1 $ring_y1 $left [expr {$ring_y1 + $ring_width}]
+        draw::paint metal1 $ring_x1 [expr {$ring_y2 - $ring_width}] $left $ring_y2
+        draw::paint metal1 $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_width}] $ring_y2
         draw::port VSS metal1 [llength $ports] $left $ring_y1 $right [expr {$ring_y1 + $ring_width}]
     } else {
         draw::tap_ring $guard $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width

@@ -52,6 +52,37 @@ test interleaved {8:20 interleaves two resistors with their own ends} -body {
         [llength [lsearch -all -regexp $lines {^XRD}]]
 } -result {0 ok {{.subckt rpair A1 A2 B1 B2 VSS}} 8 20 2}
 
+# Activ pieces with contacts: the substrate ties of a res_array
+proc substrate_ties {path} {
+    global scratch
+    set script [file join $scratch ties.py]
+    set channel [open $script w]
+    puts $channel {
+import pya
+layout = pya.Layout()
+layout.read(path)
+top = layout.top_cell()
+def region(number):
+    return pya.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
+print("lismat-ties", region(1).interacting(region(6)).count())
+}
+    close $channel
+    set output [exec klayout -zz -rd path=$path -r $script 2>@1]
+    regexp {lismat-ties (\d+)} $output -> count
+    return $count
+}
+
+foreach {name call cell ties} {
+    guard_none {lismat::res_array rbare -segments 8 -dummies 2 -guard none} rbare 2
+    guard_none_interleaved {lismat::res_array rpbare -segments 8:20 -dummies 1 -guard none} rpbare 2
+    guard_ptap {lismat::res_array rring -segments 8 -dummies 2 -guard ptap} rring 1
+} {
+    test $name "the substrate is tied with or without the ring: $call" -body {
+        lassign [run_call $name $call] status message files
+        list $status $message [substrate_ties [file join $scratch $name $cell.gds]]
+    } -result [list 0 ok $ties]
+}
+
 proc gds_fix {path} {
     global root
     set status [catch {exec klayout -zz -rd path=$path -r [file join $root lismat klayout gds_fix.py] 2>@1} output]
