@@ -1,4 +1,7 @@
 reference amplifiers, input offset at the gate voltage that their bank needs
+* Linear sources and more iterations for the first point of each DC
+* analysis: with the B-form servo, a reordered extraction failed to converge.
+.option itl1=400 itl2=400
 * An ideal core gives the corner's I_PTAT = dVbe / rptat, I_CTAT = Vbe / rctat
 * and the common mode Vbe. The first op measures them, and plain current
 * sources then carry them, because ops with current sources that divide node
@@ -43,7 +46,8 @@ va1_p a1_p a1_pdc dc 0 ac 1
 la1_choke a1_out a1_slow 1e9
 ca1_choke a1_slow 0 1
 va1_target a1_target gp 0
-ea1_n a1_n 0 vol = 'v(a1_pdc) + v(a1_slow) - v(a1_target)'
+ea1_n a1_n a1_nx a1_pdc 0 1
+ea1_nx a1_nx 0 a1_slow a1_target 1
 
 * a2: bias I_PTAT / 8 from its own supply, load the bank's gate capacitance
 vdd_a2 vdd_a2 0 {vdd}
@@ -55,7 +59,8 @@ va2_p a2_p a2_pdc dc 0 ac 1
 la2_choke a2_out a2_slow 1e9
 ca2_choke a2_slow 0 1
 va2_target a2_target gc 0
-ea2_n a2_n 0 vol = 'v(a2_pdc) + v(a2_slow) - v(a2_target)'
+ea2_n a2_n a2_nx a2_pdc 0 1
+ea2_nx a2_nx 0 a2_slow a2_target 1
 
 .control
 * corner currents and Vbe, then fixed sources
