@@ -420,7 +420,9 @@ test amps_missing_key {a monitor file without a2_stage_fingers fails and writes 
 
 test refused_run {a tighter supply budget and A2 target are refused and leave no configuration behind} -body {
     set tight [file join $scratch tight.tcl]
-    lassign [size::make monitor_1u [file join $root tests cases size_tight.choices.tcl] [file join $scratch tight] $tight test] table messages
+    set tight_choices [file join $scratch tight.choices.tcl]
+    write_file $tight_choices [list set choices [dict replace $choices supply_budget_ua 21 a2_offset_target_mv 0.9]]\n
+    lassign [size::make monitor_1u $tight_choices [file join $scratch tight] $tight test] table messages
     list [file exists $tight] [llength $messages] [lindex $messages 0] [string match "*above A2's offset target of 0.9 mV" [lindex $messages 1]]
 } -match glob -result {0 2 {supply current * at the fast corner and 90 C is above the supply budget of 21 uA*} 1}
 
