@@ -1,9 +1,7 @@
 tsfe front end
 ==============
 
-tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The cells drawn so far are ``qsense``, ``rptat``, ``rctat`` and ``rref``, the PMOS source banks ``mp_ptat`` and ``mp_ctat``, the cascoded NMOS sink banks ``mn_ptat`` and ``mn_ctat``, and the input pairs of A1 and A2 (``a1_pair``, ``a2_pair``) with their ntap rings (see the reference manual of lismat). The rest of the amplifiers, the start-up circuit, the block's layout and its benches are not built yet, and every row that needs them stands in ``signoff/pending``.
-
-The gates of every bank must be driven by an amplifier output or a buffer, never wired to a reference drain, because the banks' gate leakage reaches 0.32 % of the unit current at the fast corner and 90 C. A1 and A2 drive the source banks. The sink banks need a gate driver and a cascode bias of their own, which the schematic of step 4 adds.
+tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The block exists as a schematic (``blocks/tsfe/tsfe.spice``) built from the drawn cells ``qsense``, ``rref``, ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat``, the input pairs ``a1_pair`` and ``a2_pair``, and the schematics of A1 and A2. Its layout is not drawn yet, so sign-off holds every row of the block to the schematic, and the layout item of each row stands in ``signoff/pending``.
 
 Ports
 -----
@@ -22,10 +20,104 @@ Ports
      - substrate and HBT emitters
    * - ``IPTAT_SRC``, ``ICTAT_SRC``
      - output
-     - PTAT and CTAT current sourced out of the pin
+     - PTAT and CTAT current sourced out of the pin, into 0.6 V
    * - ``IPTAT_SNK``, ``ICTAT_SNK``
      - output
-     - PTAT and CTAT current sunk into the pin
+     - PTAT and CTAT current sunk into the pin, from 0.6 V
+
+Circuit
+-------
+
+The 1x unit of ``qsense`` sits at ``ptat_a`` and the eight parallel units at ``ptat_c``, below ``rptat``, whose top is ``ptat_b``. Two equal PMOS units of ``mp_ptat`` feed ``ptat_a`` and ``ptat_b``, and A1 drives their gate (``pgate_p``) so that ``ptat_b`` equals ``ptat_a``. The PTAT current is then kT/q ln 8 over ``rptat``. In the CTAT loop A2 drives ``pgate_c`` of ``mp_ctat`` so that ``ctat_b``, the top of ``rctat``, equals ``ptat_a``, which puts Vbe of the 1x unit across ``rctat``. ``rptat`` and ``rctat`` are interleaved in one array, so their ratio holds over process.
+
+Each source bank has one more unit for the sourced output and one that feeds the sink bank. No unit of a source bank is cascoded, and their drains are matched instead (DR11). ``ptat_a`` and ``ptat_b`` sit at Vbe (0.60 to 0.77 V over the corners), the sourced output at 0.6 V, and the feed leg's drain at 0.53 to 0.71 V (probe runs of the dc deck at tt, slow, fast and sf). The sink banks are cascoded (10/1 over 10/64) and self-biased. The feed current enters at the cascode gates (``snk_p``) and drops through 250 squares of rppd to the reference cascode's drain, which is wired to the lower gates (``snk_pg``). No extra branch is needed for the cascode bias. The gate leakage of a sink bank is taken from its feed leg, and it shows in ``mirror_error`` (finding B1 of the design review).
+
+A1 and A2 are biased by two 1/20 PMOS devices on ``pgate_p``, each at I_PTAT / 8. The amplifiers sit outside ``tsfe_core`` so that the loop bench can break each loop at the amplifier's output. ``tsfe`` joins them by the plan's nets.
+
+.. list-table:: Devices of tsfe
+   :header-rows: 1
+
+   * - Instance
+     - Cell or device
+     - Size
+     - Nets
+   * - ``xq``
+     - ``qsense``
+     - 1 + 8 npn13G2 units, common centroid
+     - ``ptat_a`` (1x), ``ptat_c`` (8x)
+   * - ``xr``
+     - ``rref``
+     - ``rptat`` 8 and ``rctat`` 100 segments of 1 x 12 um rppd, interleaved
+     - ``ptat_b`` to ``ptat_c``, ``ctat_b`` to ``VSS``
+   * - ``xsp``
+     - ``mp_ptat``
+     - four 8/20 sg13_lv_pmos units
+     - ``ptat_a``, ``ptat_b``, ``IPTAT_SRC``, ``snk_p``, gate ``pgate_p``
+   * - ``xsc``
+     - ``mp_ctat``
+     - three 8/20 sg13_lv_pmos units
+     - ``ctat_b``, ``ICTAT_SRC``, ``snk_c``, gate ``pgate_c``
+   * - ``xnp``, ``xnc``
+     - ``mn_ptat``, ``mn_ctat``
+     - two 10/64 sg13_lv_nmos units under 10/1 cascodes
+     - reference ``snk_pg`` (``snk_cg``), output ``IPTAT_SNK`` (``ICTAT_SNK``), cascode gate ``snk_p`` (``snk_c``)
+   * - ``xrnp``, ``xrnc``
+     - rppd
+     - 1 x 250 um
+     - ``snk_p`` to ``snk_pg``, ``snk_c`` to ``snk_cg``
+   * - ``xa1``, ``xa2``
+     - ``a1amp``, ``a2amp``
+     - see Reference amplifiers
+     - ``ptat_b`` and ``ctat_b`` against ``ptat_a``
+   * - ``xmb1``, ``xmb2``
+     - sg13_lv_pmos
+     - 1/20
+     - gate ``pgate_p``, drains ``a1_bias`` and ``a2_bias``
+   * - ``xmsu_sense``
+     - sg13_lv_pmos
+     - 8/20
+     - gate ``pgate_p``, drain ``su_gate``
+   * - ``xmsu_pd``
+     - sg13_lv_nmos
+     - 0.15/60
+     - gate ``VDD``, drain ``su_gate``
+   * - ``xmsu_inj1``, ``xmsu_inj2``
+     - sg13_lv_pmos
+     - 0.15/1.5
+     - gate ``su_gate``, drains ``a1_bias`` and ``a2_bias``
+   * - ``xmsu_inj3``
+     - sg13_lv_pmos
+     - 0.15/4
+     - gate ``su_gate``, drain ``ptat_a``
+
+Start-up
+--------
+
+With no current A1 has no bias, and its output stage holds ``pgate_p`` high. The sense device ``xmsu_sense`` copies I_PTAT into ``su_gate`` against the always-on ``xmsu_pd``. In the dead state ``su_gate`` falls towards VSS and the three PMOS injectors turn on. Two of them bias A1 and A2, and the third drives current into ``ptat_a``, which puts ``ptat_a`` above ``ptat_b`` so that A1 pulls ``pgate_p`` down. Once the core runs, the sense device holds ``su_gate`` 50 to 84 mV below VDD at tt, slow and fast, and the injectors are off.
+
+The off margin (``su_gate_margin_mv``) is the source-gate voltage at which the three injectors together leak 0.05 % of I_PTAT at the fast corner, 90 C and 1.32 V (104 mV), less the source-gate voltage that the running block gives them. The row asks for 20 mV, more than three sigma of the injectors' threshold mismatch. The leakage is also measured directly, with replicas of the injectors in the dc bench, against the 0.05 % row.
+
+Six circuits failed before the one drawn. Each was judged on the startup bench (27 points) and the off margin:
+
+.. list-table:: Start-up circuits that were tried
+   :header-rows: 1
+
+   * - Circuit
+     - Result
+   * - NMOS injector pulling ``pgate_p`` down
+     - overpowered by A1's unbiased output stage
+   * - injectors into the bias of A1 alone
+     - released at 10 to 50 % of the current. A1 then crept for more than 20 us, and the row failed by up to 42 % at slow and 90 C
+   * - a stronger pull-down (0.15/20)
+     - held the injectors on at -40 C and 1.32 V, with 77 to 115 % of I_PTAT injected
+   * - inverters between sense and injectors
+     - the DC sweep of VDD no longer converged
+   * - 0.15/1 injectors
+     - the loops rang at -40 C and 1.32 V
+   * - sense on the CTAT bank, or in series with the core
+     - failed at the cold corners
+   * - injectors into the bias of A1 and A2 (0.15/1.5) and into ``ptat_a`` (0.15/4)
+     - the form drawn. Without the third injector a DC sweep found a dead state at slow and -40 C, where the gate leakage of the input pairs held ``ptat_b`` 26 mV above ``ptat_a`` with the injectors on
 
 Sizing
 ------
@@ -186,13 +278,255 @@ Each range runs over -40, 27 and 90 C and 1.14 and 1.32 V. These are printed fig
 
 In the block the PTAT loop feeds back only about 0.15 of the output (gm of a source unit times rptat less the difference of the diode resistances), so its loop gain crosses far below the amplifier's unity-gain frequency. The CTAT loop feeds back about 3.5 (gm times rctat), which A2's lower input gm has to absorb.
 
-Benches still to be built
--------------------------
+Benches of the block
+--------------------
 
-The start-up and temperature benches must hold two rules beyond the specification's rows. They come from the second review of the plan and stand as own rows of ``signoff/tsfe.toml``, which fail until the benches exist.
+Every bench holds the four outputs at 0.6 V with ideal sources in the testbench. The operating point is reached by a DC sweep of VDD from 0 V, because a plain operating point of the block is fragile (the HBT thermal node and more than one DC solution).
 
-``own_startup_vdd_ends``
-   The ``startup`` bench runs with the VDD ramp ending at 1.14 V and at 1.32 V as well as at 1.2 V, at every corner and at -40, 27 and 90 C. Every output must be within 1 % of its on-state DC value at the same supply 20 us after the ramp. A DC solution at 1.14 V does not show that the block starts from zero there, so only the ramp can cover this.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Figures
+   * - ``benches/dc.sp``
+     - DC sweep of VDD from 0 V to 1.32 V in 10 mV steps, read at the corner's supply and every 20 mV from 1.14 V to 1.32 V. Replicas of the injectors at the running bias measure their leakage. ``benches/dc_post.tcl`` computes the figures
+     - ``idd_ua``, ``line_pct``, ``mirror_err_pct``, ``ptat_ratio_pct``, ``ctat_ratio_pct``, ``ptat_vos_mv``, ``ctat_vos_mv``, ``iptat_ua``, ``iptat_err_pct``, ``su_gate_margin_mv``, ``su_leak_pct``
+   * - ``benches/startup.sp``
+     - the on-state DC solution by a sweep from 0 V, then VDD ramped from 0 V in 1 us, 20 us of settling and one 51.2 us conversion. ``benches/startup_post.tcl`` computes the figures
+     - ``settle_pct`` (largest output error 20 us after the ramp), ``mean_ua``, the mean error of each output over the conversion
+   * - ``benches/loop.sp``
+     - ``tsfe_core`` with A1 and A2, each loop broken at the amplifier's output for AC by voltage and current injection
+     - ``ptat_loop_pm_deg``, ``ctat_loop_pm_deg``, unity-gain frequency and DC loop gain
+
+The startup bench prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when its DC solution has a PTAT or CTAT output below half of the sizing script's hand figure, when any output is below 0.5 uA, or when the hand figures are missing (DR12). The loop bench checks its operating point against the DC sweep and prints a phase margin of 0 when they differ by more than 0.2 %.
+
+The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point. The loop bench uses ngspice's default solver with ``rshunt`` of 1e13 ohm. The extracted block may need these settings chosen again.
+
+Figures on the schematic
+------------------------
+
+All figures in this section come from ``signoff sim signoff/tsfe.toml dc``, ``startup`` and ``loop`` with ``--schematic`` at commit 15c7939, whose block is that of c952ddb, on which CI passed. Sigmas are over 40 fixed-seed mismatch samples. The supply is 1.2 V unless a column names the supply ends.
+
+.. list-table:: DC rows at 1.2 V
+   :header-rows: 1
+
+   * - Corner, temperature
+     - ``supply_current`` (uA)
+     - ``line_regulation`` (%)
+     - ``mirror_error`` (%)
+     - ``mirror_sigma_ptat``, ``_ctat`` (%)
+     - ``offset_sigma_ptat``, ``_ctat`` (mV)
+   * - tt, -40 C
+     - 16.76
+     - 0.173
+     - 0.181
+     - 0.334, 0.231
+     - 0.358, 1.328
+   * - tt, 27 C
+     - 18.34
+     - 0.059
+     - 0.050
+     - 0.272, 0.211
+     - 0.361, 1.323
+   * - tt, 90 C
+     - 19.77
+     - 0.118
+     - 0.123
+     - 0.241, 0.197
+     - 0.366, 1.320
+   * - slow, -40 C
+     - 15.23
+     - 0.147
+     - 0.247
+     - 0.343, 0.237
+     - 0.361, 1.336
+   * - slow, 27 C
+     - 16.73
+     - 0.052
+     - 0.086
+     - 0.278, 0.215
+     - 0.364, 1.329
+   * - slow, 90 C
+     - 18.01
+     - 0.113
+     - 0.158
+     - 0.245, 0.201
+     - 0.368, 1.325
+   * - fast, -40 C
+     - 18.63
+     - 0.218
+     - 0.116
+     - 0.325, 0.225
+     - 0.355, 1.320
+   * - fast, 27 C
+     - 20.37
+     - 0.073
+     - 0.066
+     - 0.264, 0.205
+     - 0.359, 1.315
+   * - fast, 90 C
+     - 21.95
+     - 0.127
+     - 0.321
+     - 0.238, 0.193
+     - 0.364, 1.313
+   * - limit
+     - 25
+     - 0.5
+     - 0.5
+     - 0.5
+     - 2
+
+.. list-table:: Start-up, loop and own rows
+   :header-rows: 1
+
+   * - Corner, temperature
+     - ``startup`` (%)
+     - ``own_startup_vdd_ends``, worse end (%)
+     - ``own_ptat_loop_pm``, ``own_ctat_loop_pm`` (degrees)
+     - ``own_ptat_vos``, largest of 1.14, 1.2, 1.32 V (mV)
+     - ``own_su_gate_margin``, least (mV)
+     - ``mean_current`` (uA)
+   * - tt, -40 C
+     - 0.009
+     - 0.011 (1.14 V)
+     - 60.9, 68.2
+     - -0.014 (1.14 V)
+     - 54.0 (1.32 V)
+     - 0.023
+   * - tt, 27 C
+     - 0.006
+     - 0.034 (1.14 V)
+     - 61.2, 71.5
+     - -0.024 (1.14 V)
+     - 66.5 (1.32 V)
+     - 0.026
+   * - tt, 90 C
+     - 0.074
+     - 0.108 (1.14 V)
+     - 61.8, 74.1
+     - -0.035 (1.14 V)
+     - 74.5 (1.32 V)
+     - 0.028
+   * - slow, -40 C
+     - 0.012
+     - 0.046 (1.14 V)
+     - 62.6, 72.9
+     - -0.014 (1.14 V)
+     - 58.7 (1.32 V)
+     - 0.021
+   * - slow, 27 C
+     - 0.067
+     - 0.092 (1.14 V)
+     - 62.9, 75.9
+     - -0.022 (1.14 V)
+     - 66.5 (1.32 V)
+     - 0.024
+   * - slow, 90 C
+     - 0.097
+     - 0.587 (1.14 V)
+     - 63.3, 78.1
+     - -0.030 (1.14 V)
+     - 76.6 (1.32 V)
+     - 0.025
+   * - fast, -40 C
+     - 0.005
+     - 0.008 (1.14 V)
+     - 58.7, 62.7
+     - -0.016 (1.14 V)
+     - 50.2 (1.32 V)
+     - 0.026
+   * - fast, 27 C
+     - 0.010
+     - 0.016 (1.14 V)
+     - 59.2, 66.4
+     - -0.030 (1.14 V)
+     - 64.0 (1.32 V)
+     - 0.029
+   * - fast, 90 C
+     - 0.013
+     - 0.047 (1.14 V)
+     - 59.8, 69.3
+     - -0.049 (1.14 V)
+     - 72.7 (1.32 V)
+     - 0.031
+   * - limit
+     - 1
+     - 1
+     - at least 45
+     - within 0.3
+     - at least 20
+     - 1 (stretch)
+
+Two own rows are judged at one point. ``own_iptat_nominal`` reads +0.09 % at tt and 27 C (I_PTAT 2.186 uA against the hand figure of 2.184 uA, limit 3 %), and ``own_su_leak`` reads 0.0079 % of I_PTAT at fast, 90 C and 1.32 V (limit 0.05 %). ``tests/dc_post.test`` compares the dc bench at tt and 27 C with hand figures: I_PTAT with kT/q ln 8 over ``rptat``, I_CTAT with Vbe over ``rctat`` (2.178 uA), and the supply current with the branch table.
+
+The worst margins are on the start-up row at the supply ends (0.59 % against 1 % at slow, 90 C and 1.14 V), the mirror error (0.321 % against 0.5 % at fast and 90 C) and the PTAT loop's phase margin (58.7 degrees against 45 at fast and -40 C).
+
+Crossing corners
+----------------
+
+The dc and startup decks were run outside CI at two crossings that the specification's ranges allow: slow MOS with fast resistors, capacitors and HBT (``sf``), and fast MOS with slow ones (``fs``), at -40, 27 and 90 C and at 1.14, 1.2 and 1.32 V, 36 runs in all. The decks were those of ``benches/dc.sp`` and ``benches/startup.sp`` on the block of commit c952ddb, with the kit's libraries picked by hand and the same figure scripts. Every run printed all its figures, and no block was dead.
+
+.. list-table:: Crossing corners (scratch runs of the block of c952ddb)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - supply (uA)
+     - line (%)
+     - mirror error at 1.2, 1.14 V (%)
+     - start-up, 1.2 V and worse end (%)
+     - least margin (mV)
+     - largest leakage (%)
+   * - sf, -40 C
+     - 18.34
+     - 0.213
+     - 0.207, 0.215
+     - 0.016, 0.028
+     - 64.2
+     - 0.0000
+   * - sf, 27 C
+     - 20.11
+     - 0.067
+     - 0.039, 0.027
+     - 0.025, 0.061
+     - 73.3
+     - 0.0000
+   * - sf, 90 C
+     - 21.71
+     - 0.444
+     - 0.336, 0.762
+     - 0.167, 0.249
+     - 79.4
+     - 0.0002
+   * - fs, -40 C
+     - 15.51
+     - 0.156
+     - 0.149, 0.165
+     - 0.011, 0.008
+     - 42.3
+     - 0.0001
+   * - fs, 27 C
+     - 16.93
+     - 0.060
+     - 0.015, 0.003
+     - 0.008, 0.025
+     - 59.2
+     - 0.0014
+   * - fs, 90 C
+     - 18.23
+     - 0.028
+     - 0.140, 0.156
+     - 0.010, 0.034
+     - 69.3
+     - 0.0104
+
+Every row passes at 1.2 V at both crossings. At sf, 90 C and 1.14 V the sunk PTAT output is 0.76 % below the sourced one, and no row judges the mirror error away from 1.2 V. A probe run of the same deck found the feed leg's drain (``snk_p``) at 0.706 V, against 0.6 V at the sourced output, because the slow NMOS and 2.93 uA raise the cascode gate. At 1.14 V the feed unit has 0.43 V across it at a source-gate voltage of 0.83 V, and its current drops with VDD. The same effect gives the 0.444 % of line regulation there. It is not mended, and it stands under ``lismat:study:crossings``. The study has not been run on the extracted block.
+
+Rows still open
+---------------
 
 ``own_temp_error_transient``
-   The readout is run on the four transient output currents of the conversion window (20 us after the end of the ramp, 51.2 us long), for the calibration at -40 C and for every other temperature, and the resulting temperature error must stay within 2 C. The ``tempsense`` row reads settled DC currents, so it cannot see a start-up tail that has not died out when conversion starts. The ``startup`` bench also prints the mean error of the CTAT outputs over that window, beside the PTAT one.
+   The readout is run on the four transient output currents of the conversion window (20 us after the end of the ramp, 51.2 us long), for the calibration at -40 C and for every other temperature, and the resulting temperature error must stay within 2 C. The ``tempsense`` row reads settled DC currents, so it cannot see a start-up tail that has not died out when conversion starts. The startup bench prints the mean errors of all four outputs over that window. The row waits for the readout.
+
+The temperature error rows, the layout of the block and the fault entries against the block's rows are listed in ``signoff/pending`` with their reasons.
