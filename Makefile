@@ -8,9 +8,9 @@ CELLS := qsense rptat rctat rref mp mp_ptat mp_ctat mn_ptat mn_ctat ain a1_pair 
 LISMAT := $(wildcard lismat/*.tcl lismat/klayout/*.py)
 N ?= 500
 
-.PHONY: all cells sizing drc lvs pex check test signoff mc clean $(CELLS:%=%.gds)
+.PHONY: all cells sizing readout-fit plot drc lvs pex check test signoff mc clean $(CELLS:%=%.gds)
 
-all: cells
+all: cells plot
 
 cells: $(CELLS:%=build/gds/%.gds)
 
@@ -26,6 +26,24 @@ sizing:
 	tclsh sizing/size.tcl monitor_1u
 	tclsh blocks/tsfe/amps.tcl
 
+# the readout's gain and curvature, fitted once at tt and committed
+TEMPSENSE_TT := build/signoff/tsfe.sim.tempsense/spec/tempsense/tt/table.txt
+readout-fit:
+	-signoff sim signoff/tsfe.toml tempsense --corner tt --schematic --samples 0
+	tclsh readout/fit.tcl $(TEMPSENSE_TT)
+
+# calibrated error against temperature from the last whole sign-off run
+VALUES ?= build/signoff/tsfe/spec/values.csv
+RUN ?= signoff run at commit $(shell git rev-parse --short HEAD 2>/dev/null)
+plot: doc/temp_error.svg
+
+$(VALUES):
+	$(MAKE) signoff
+
+doc/temp_error.svg: $(VALUES) readout/plot.tcl readout/temp_error.gp
+	tclsh readout/plot.tcl $(VALUES) build/doc/temp_error.dat
+	gnuplot -e "data='build/doc/temp_error.dat'; output='$@'; run='$(RUN)'" readout/temp_error.gp
+
 drc lvs pex: cells
 	$(SIGNOFF) --only $@
 
@@ -39,6 +57,7 @@ test: cells
 	tclsh tests/all.tcl
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF)
+	$(MAKE) plot
 
 mc:
 	@echo "make mc: the dc bench of tsfe is not built yet (signoff/pending: lismat:study:mc500)"; exit 1

@@ -1,0 +1,278 @@
+# tclsh readout/tempsense.tcl
+# The tempsense bench of signoff/tsfe.toml, run once for each corner and
+# sample with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. One ngspice
+# run holds the whole table, so that a mismatch sample keeps its draw at
+# every temperature. It exits 1 when a simulation, a point or a figure fails.
+#
+# | figure          | meaning                                                         |
+# |-----------------|-----------------------------------------------------------------|
+# | error_c         | largest calibrated error over -40 to 90 C, by magnitude, in C   |
+# | slope_cpc       | (N(90 C) - N(-40 C)) / 130 C, counts per C                      |
+# | tran_error_c    | as error_c, with the currents of the conversion window after a  |
+# |                 | VDD ramp (1 us ramp, 20 us, 512 cycles of 100 ns)               |
+# | error_m40_c ... | signed calibrated error at each temperature (m for minus)       |
+# | count_m40 ...   | count of the DC currents at each temperature                    |
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sigma_delta.tcl]
+
+namespace eval tempsense {
+    variable temps {-40 -30 -20 -10 0 10 20 30 40 50 60 70 80 90}
+    variable hand_temp_c 27.0
+    variable ramp_s 1e-6
+    variable settle_s 20e-6
+    variable grid_s 20e-9
+    variable grid_per_cycle 5
+}
+
+proc tempsense::tag {temp} {
+    return [string map {- m} $temp]
+}
+
+proc tempsense::deck {header netlist} {
+    variable temps
+    variable grid_s
+    set lines [list "tsfe temperature table, outputs held at 0.6 V" \
+        ".include $header" ".include $netlist" \
+        "* rshunt and gmin as in benches/dc.sp, which converges every mismatch sample" \
+        ".option klu rshunt=1e13 gmin=1e-13 method=gear" \
+        "vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})" \
+        "xdut vdd 0 psrc csrc psnk csnk tsfe" \
+        "vpsrc psrc 0 0.6" "vcsrc csrc 0 0.6" "vpsnk psnk 0 0.6" "vcsnk csnk 0 0.6" \
+        ".csparam at_vdd={vdd}" ".control"]
+    # The operating point comes from a DC sweep of VDD from 0 V, as in the dc
+    # bench. Each temperature starts from a reset: without it the slow corner
+    # at -20 C, run after -40 and -30 C, settled 2.4 % low in I_PTAT.
+    foreach temp $temps {
+        lappend lines "reset" "option temp = $temp" "dc vdd 0 \$&at_vdd 0.01" \
+            "let last = length(v(vdd)) - 1" \
+            "let ips = i(vpsrc)\[last\]*1e6" "let ics = i(vcsrc)\[last\]*1e6" \
+            "let ipk = -i(vpsnk)\[last\]*1e6" "let ick = -i(vcsnk)\[last\]*1e6" \
+            "echo \"point $temp \$&ips \$&ics \$&ipk \$&ick\"" "destroy all"
+    }
+    foreach temp $temps {
+        lappend lines "reset" "option temp = $temp" "tran $grid_s 72.2u 0 0.2u" \
+            "linearize i(vpsrc) i(vcsrc) i(vpsnk) i(vcsnk)" \
+            "wrdata tran_[tag $temp].txt i(vpsrc) i(vcsrc) i(vpsnk) i(vcsnk)" \
+            "echo \"tran $temp written\"" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# {temp {ips ics ipk ick} ...} from the log; exactly one point per temperature
+proc tempsense::points {text} {
+    variable temps
+    set table [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^point\s+(\S+)\s+(.*)$} $line -> temp rest]} continue
+        if {$temp ni $temps} {
+            error "tempsense: a point at '$temp' C is not in the table"
+        }
+        if {[dict exists $table $temp]} {
+            error "tempsense: the point at $temp C is printed twice"
+        }
+        set set [regexp -all -inline {\S+} $rest]
+        sigma_delta::check_set $set
+        dict set table $temp $set
+    }
+    foreach temp $temps {
+        if {![dict exists $table $temp]} {
+            error "tempsense: [dict size $table] of [llength $temps] points, none at $temp C"
+        }
+    }
+    return $table
+}
+
+proc tempsense::failed {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small} $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# I_PTAT of the sizing script at 27 C, scaled with absolute temperature
+proc tempsense::hand {config temp} {
+    variable hand_temp_c
+    if {![file readable $config]} {
+        error "tempsense: the hand figure's file $config is missing"
+    }
+    set monitor_1u {}
+    source $config
+    if {![dict exists $monitor_1u iptat_ua]} {
+        error "tempsense: $config has no hand figure iptat_ua"
+    }
+    set value [dict get $monitor_1u iptat_ua]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "tempsense: the hand figure iptat_ua is '$value'"
+    }
+    return [expr {$value * ($temp + 273.15) / ($hand_temp_c + 273.15)}]
+}
+
+# a dead or starved block must not read as a temperature (DR5)
+proc tempsense::alive {table config} {
+    dict for {temp set} $table {
+        set floor [expr {0.5 * [hand $config $temp]}]
+        lassign $set iptat_src ictat_src iptat_snk ictat_snk
+        foreach name {iptat_src iptat_snk} value [list $iptat_src $iptat_snk] {
+            if {$value < $floor} {
+                error [format "tempsense: %s %.4g uA at %s C is below half of the hand figure (%.4g uA)" \
+                    $name $value $temp $floor]
+            }
+        }
+    }
+}
+
+# 512 cycle sets from a wrdata file of the conversion window
+proc tempsense::window {file} {
+    variable ramp_s
+    variable settle_s
+    variable grid_s
+    variable grid_per_cycle
+    if {![file readable $file]} {
+        error "tempsense: $file is missing"
+    }
+    set handle [open $file]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    set start [expr {round(($ramp_s + $settle_s) / $grid_s)}]
+    set stop [expr {$start + $grid_per_cycle * $sigma_delta::cycles}]
+    if {[llength $rows] <= $stop} {
+        error "tempsense: $file has [llength $rows] rows, the window needs [expr {$stop + 1}]"
+    }
+    set samples {}
+    for {set index $start} {$index <= $stop} {incr index} {
+        set fields [regexp -all -inline {\S+} [lindex $rows $index]]
+        if {[llength $fields] != 8} {
+            error "tempsense: row $index of $file has [llength $fields] fields, not 8"
+        }
+        set time [lindex $fields 0]
+        if {![string is double -strict $time] || abs($time - $index * $grid_s) > 1e-3 * $grid_s} {
+            error "tempsense: row $index of $file is at '$time' s, off the grid"
+        }
+        set set {}
+        foreach column {1 3 5 7} sign {1 1 -1 -1} {
+            lappend set [expr {$sign * [lindex $fields $column] * 1e6}]
+        }
+        sigma_delta::check_set $set
+        lappend samples $set
+    }
+    # mean of each cycle by the trapezoid rule
+    set sets {}
+    for {set cycle 0} {$cycle < $sigma_delta::cycles} {incr cycle} {
+        set first [expr {$cycle * $grid_per_cycle}]
+        set mean {}
+        foreach column {0 1 2 3} {
+            set sum [expr {0.5 * [lindex $samples $first $column]}]
+            for {set step 1} {$step < $grid_per_cycle} {incr step} {
+                set sum [expr {$sum + [lindex $samples [expr {$first + $step}] $column]}]
+            }
+            set sum [expr {$sum + 0.5 * [lindex $samples [expr {$first + $grid_per_cycle}] $column]}]
+            lappend mean [expr {$sum / $grid_per_cycle}]
+        }
+        lappend sets $mean
+    }
+    return $sets
+}
+
+# calibrated errors {temp error ...} from counts {temp count ...}
+proc tempsense::errors {counts constants} {
+    variable temps
+    set count_cal [dict get $counts [lindex $temps 0]]
+    set errors [dict create]
+    foreach temp $temps {
+        set read [sigma_delta::temperature [dict get $counts $temp] $count_cal $constants]
+        dict set errors $temp [expr {$read - $temp}]
+    }
+    return $errors
+}
+
+proc tempsense::run {} {
+    variable temps
+    global env here
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "tempsense: $name is not set"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $env($name)]} {
+            error "tempsense: $name names $env($name), which is missing"
+        }
+    }
+    set root [file dirname $here]
+    set config [file join $root blocks tsfe monitor_1u.tcl]
+    cd $env(SIGNOFF_DIR)
+    set handle [open table.sp w]
+    puts -nonewline $handle [deck [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)]]
+    close $handle
+    # ngspice's notes on stderr break into the echoed lines, so keep them apart
+    if {[catch {exec ngspice -b table.sp > table.log 2> table.err} message]} {
+        error "tempsense: ngspice failed: $message"
+    }
+    set log ""
+    foreach file {table.log table.err} {
+        set handle [open $file]
+        append log [read $handle] \n
+        close $handle
+    }
+    set line [failed $log]
+    if {$line ne ""} {
+        error "tempsense: ngspice reported '$line'"
+    }
+
+    set table [points $log]
+    alive $table $config
+    set handle [open table.txt w]
+    puts $handle "# temp iptat_src ictat_src iptat_snk ictat_snk (uA), DC"
+    dict for {temp set} $table {
+        puts $handle [concat $temp $set]
+    }
+    close $handle
+
+    set constants [file join $here constants.tcl]
+    if {![file readable $constants]} {
+        error "tempsense: $constants is missing (make readout-fit writes it)"
+    }
+    source $constants
+    set counts [dict create]
+    set tran_counts [dict create]
+    foreach temp $temps {
+        set set [dict get $table $temp]
+        dict set counts $temp [sigma_delta::reading [lrepeat $sigma_delta::cycles $set]]
+        set sets [window tran_[tag $temp].txt]
+        set mean [lindex $sets end]
+        alive [dict create $temp $mean] $config
+        dict set tran_counts $temp [sigma_delta::reading $sets]
+    }
+
+    set errors [errors $counts $readout_constants]
+    set tran_errors [errors $tran_counts $readout_constants]
+    set first [lindex $temps 0]
+    set last [lindex $temps end]
+    set slope [expr {([dict get $counts $last] - [dict get $counts $first]) / double($last - $first)}]
+    set handle [open points.txt w]
+    puts $handle "# temp iptat_src ictat_src iptat_snk ictat_snk count error_c tran_count tran_error_c"
+    foreach temp $temps {
+        puts $handle [concat $temp [dict get $table $temp] [dict get $counts $temp] \
+            [format %.4f [dict get $errors $temp]] [dict get $tran_counts $temp] \
+            [format %.4f [dict get $tran_errors $temp]]]
+    }
+    close $handle
+    foreach temp $temps {
+        puts [format "count_%s = %d" [tag $temp] [dict get $counts $temp]]
+        puts [format "error_%s_c = %.4f" [tag $temp] [dict get $errors $temp]]
+    }
+    puts [format "error_c = %.4f" [expr {abs([sigma_delta::worst [dict values $errors]])}]]
+    puts [format "tran_error_c = %.4f" [expr {abs([sigma_delta::worst [dict values $tran_errors]])}]]
+    puts [format "slope_cpc = %.4f" $slope]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {tempsense::run} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
