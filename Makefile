@@ -60,7 +60,7 @@ test: cells
 	$(MAKE) plot
 
 mc:
-	@echo "make mc: the dc bench of tsfe is not built yet (signoff/pending: lismat:study:mc500)"; exit 1
+	@echo "make mc: the 500-sample study is not written yet (signoff/pending: lismat:study:mc500)"; exit 1
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 4 are built (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, ``lismat::guard_ring`` with their rings, ``sizing/size.tcl``, the schematics of A1 and A2, and the schematic of tsfe with its dc, startup and loop benches). The block has no layout yet, so every row on the block is judged on its schematic. DR8 and DR10 are covered in full. DR12 and case R2.2 are covered on the schematic.
+Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 4 are built (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, ``lismat::guard_ring`` with their rings, ``sizing/size.tcl``, the schematics of A1 and A2, the schematic of tsfe with its dc, startup and loop benches, and the sigma-delta readout of step 6 with its tempsense bench). The block has no layout yet, so every row on the block is judged on its schematic. DR8 and DR10 are covered in full. DR3, DR5, DR12 and cases R2.1 and R2.2 are covered on the schematic.
 
 Design review of the plan
 -------------------------
@@ -19,7 +19,7 @@ Design review of the plan
      - An opened outer HBT unit or a shorted ``rptat`` segment only scales I_PTAT, and the one-point calibration removes it (0.30 C and 0.68 C at typical against the 2 C row). LVS cannot see the short.
      - serious
      - Both faults stay planted against ``temp_error`` and are listed as misses if they pass. Both are also planted against ``own_iptat_nominal`` (PTAT output at typical and 27 C within 3 % of the hand figure), and the opened unit against ``lvs``. The design stays at the ratio of best slope.
-     - Partly, for the opened unit only. The fault ``hbt_outer_unit_open`` (``tests/faults/hbt_outer_unit_open.patch``) is planted in qsense and caught by ``lvs:qsense``. The same patch planted against ``own_qsense_dvbe`` moves the Vbe difference by about -6.4 % (ln 7 against ln 8) and is caught only at -40 C (-5.24 % against the -5 % bound at the fast corner, signoff faults run of this change), so that row is a thin catch. The shorted segment (``rppd_segment_shorted``) is planted in rptat and rref and caught by ``own_res_ref_ratio`` (14.3 %) and, against the finding, also by ``lvs:rref``, because sign-off compares the merged length of series segments (84 um against 96 um). The row ``own_iptat_nominal`` exists and reads +0.09 % on the schematic at tt and 27 C (``signoff sim ... dc --schematic``). The fault entries against it and against ``temp_error`` are not covered yet, because a patch planted in a cell reaches the block only once the block is built from the cells' layout. Step 6 (the readout, run outside CI on the schematic with each fault) and step 8 (every fault of the table) will cover them.
+     - Partly, for the opened unit only. The fault ``hbt_outer_unit_open`` (``tests/faults/hbt_outer_unit_open.patch``) is planted in qsense and caught by ``lvs:qsense``. The same patch planted against ``own_qsense_dvbe`` moves the Vbe difference by about -6.4 % (ln 7 against ln 8) and is caught only at -40 C (-5.24 % against the -5 % bound at the fast corner, signoff faults run of this change), so that row is a thin catch. The shorted segment (``rppd_segment_shorted``) is planted in rptat and rref and caught by ``own_res_ref_ratio`` (14.3 %) and, against the finding, also by ``lvs:rref``, because sign-off compares the merged length of series segments (84 um against 96 um). The row ``own_iptat_nominal`` exists and reads +0.09 % on the schematic at tt and 27 C (``signoff sim ... dc --schematic``). The fault entries against it and against ``temp_error`` are not covered yet, because a patch planted in a cell reaches the block only once the block is built from the cells' layout. Run outside CI through the readout on the schematic, with each fault planted in a copy of the cells' netlists, the opened unit gives ``error_c`` of 0.86, 1.55 and 0.66 C at tt, slow and fast and the shorted segment 1.55, 2.61 and 1.03 C, so ``temp_error`` misses the first at every corner and the second at two of three, as the finding says. They move I_PTAT by -6.4 % and +14.3 %, which ``own_iptat_nominal`` would catch (doc/tsfe.rst). Step 8 (every fault of the table, on the layout) will add the entries.
    * - DR2
      - An offset at the input of A1 adds Vos/R to I_PTAT (4.7 % per 2 mV at -40 C, 3.0 % at 90 C), which calibration cannot remove. 2 mV gives 3.06 C while both offset rows pass.
      - serious
@@ -29,7 +29,7 @@ Design review of the plan
      - Once I_CTAT exceeds 2 I_PTAT the loop stops counting and returns 0 as a valid reading (ratio 1.1 with A1 10 mV off, at -40 C).
      - serious
      - The loop refuses 0 and 512 counts as clipped. The design keeps N(-40 C) at or above 32 and N(90 C) at or below 480 at every corner. The offset study applies its offsets with the polarity that raises the PTAT current.
-     - Not covered yet. Step 6 (the readout loop, with a test at each end) and step 7 (the offset study).
+     - On the schematic. ``readout/sigma_delta.tcl`` refuses a count of 0 or 512, and a loop whose integrator has run away (a loop clipped at the top reads 511). ``tests/readout.test`` holds a clipped reading at each end (``clipped_low``, ``clipped_high``), a reading just inside each end, and the clip test itself at 0, 1, 511 and 512 counts. N(-40 C) is 114 to 116 and N(90 C) 377 to 383 at tt, slow and fast. The offset study of step 7 is not run yet.
    * - DR4
      - An injector that never releases is also present in the DC solution the start-up bench compares with. ``settle_pct`` reads 0 % while 100 nA into ``ptat_a`` moves the calibrated error by -2.0 C at 90 C.
      - serious
@@ -39,7 +39,7 @@ Design review of the plan
      - A temperature sweep that stops at -20 C with "timestep too small" leaves two rows, and the readout reports +0.43 C as a pass.
      - serious
      - One operating point is run per temperature. The ``tempsense`` command exits non-zero unless all 14 points are present and each PTAT output is above half the hand figure.
-     - Not covered yet. Step 6 (the readout loop and the tempsense bench), with a test on a truncated table and one with a missing hand figure.
+     - On the schematic. ``readout/tempsense.tcl`` runs one operating point per temperature in one ngspice run and exits 1 unless all 14 points are present and every PTAT output is above half of the hand figure. ``tests/tempsense.test`` holds a table with 13 points, a point printed twice, a garbled point, a PTAT output just below and one just above half of the hand figure, a missing hand figure, and the whole command run on a garbled ngspice output, on 13 points and on an error line.
    * - DR6
      - Four mirror devices at 0.25 % each give exactly the 0.5 % limit, and a 40-sample sigma that scatters by about 11 % fails at one of the 18 points more often than not.
      - serious
@@ -84,7 +84,7 @@ Design review of the plan
      - Conversion starts 20 us after the ramp, where a 1 % residual in I_PTAT is worth up to 1.8 C.
      - minor
      - The start-up bench prints the mean PTAT error over the conversion window. Case R2.1 puts a limit on its effect.
-     - Partly. The ``startup`` bench prints the mean error of each of the four outputs over the conversion window on the schematic. The limit on its effect, ``own_temp_error_transient`` of case R2.1, waits for the readout of step 6.
+     - On the schematic. The ``startup`` bench prints the mean error of each of the four outputs over the conversion window, and ``own_temp_error_transient`` (case R2.1) holds the effect on the reading to 2 C.
    * - DR15
      - Three record errors: ``ptat_a`` was called an emitter node, two lab records did not match their decks, and the CTAT squares were quoted as 1,300 against 1,200 in the deck.
      - minor
@@ -94,7 +94,7 @@ Design review of the plan
      - The CI estimate leaves out the 560 operating points of the mismatch stretch row and the whole-block rebuild for every fault against a spec row.
      - minor
      - The first recorded full run sets the figures.
-     - Not covered yet. The first full CI run after step 6 (the tempsense bench) and step 8 (every fault of the table) records them.
+     - Partly. The tempsense bench runs the 40 samples of the mismatch stretch row at 14 temperatures each in one ngspice run per sample (about 3 minutes on six cores). The CI time is recorded in the closing note of step 6. Step 8 (every fault of the table) adds the rest.
    * - DR17
      - ``mean_ua`` leaves out the leakage of the supply switch.
      - minor
@@ -117,7 +117,7 @@ Second review (issue 5)
      - A start-up tail that passes the start-up row (I_PTAT 0.9 % off 20 us after the ramp, slow corner, 90 C) adds about 1.3 C to the reading, which ``tempsense`` does not see because it reads settled DC currents.
      - not graded in the second review
      - The four transient output currents of the conversion window are fed to the readout loop, at -40 C for calibration and at the other temperatures. The resulting error is held to 2 C in the own row ``own_temp_error_transient``.
-     - Not covered yet. ``own_temp_error_transient`` stands on the pending list. The ``startup`` bench prints the four mean errors of the conversion window on the schematic, and the readout of step 6 will turn them into the row's figure.
+     - Covered on the schematic. The tempsense bench feeds the readout the mean of each cycle of the transient currents in the conversion window after the start-up bench's ramp, for the calibration at -40 C and at every other temperature. ``own_temp_error_transient`` reads 0.26, 1.55 and 0.67 C at tt, slow and fast against 2 C. The extracted block is not covered yet, and the row's layout item stands in ``signoff/pending``.
    * - R2.2
      - Start-up is simulated only with ramps to 1.2 V. The ``dc`` bench reaches 1.14 V as a DC solution, which can find the running state where a ramp from zero would stall or settle too late.
      - not graded in the second review

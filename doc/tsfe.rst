@@ -523,10 +523,117 @@ The dc and startup decks were run outside CI at two crossings that the specifica
 
 Every row passes at 1.2 V at both crossings. At sf, 90 C and 1.14 V the sunk PTAT output is 0.76 % below the sourced one, and no row judges the mirror error away from 1.2 V. A probe run of the same deck found the feed leg's drain (``snk_p``) at 0.706 V, against 0.6 V at the sourced output, because the slow NMOS and 2.93 uA raise the cascode gate. At 1.14 V the feed unit has 0.43 V across it at a source-gate voltage of 0.83 V, and its current drops with VDD. The same effect gives the 0.444 % of line regulation there. It is not mended, and it stands under ``lismat:study:crossings``. The study has not been run on the extracted block.
 
+Readout
+-------
+
+``readout/sigma_delta.tcl`` is a behavioural first-order current-mode sigma-delta loop in the Kelvin-to-Celsius form of the Schottky-reference thesis (section 5.3, equation 5.6). It runs M = 512 cycles of a 10 MHz clock and takes the four output currents separately, one set per cycle. The integrator stands for the differential voltage of the two sense lines and starts from zero at every reading. In a cycle with PHI1 asserted the sourced copies charge it by 2 I_CTAT,SRC - I_PTAT,SRC, and in the other cycles the sunk copies discharge it by 2 I_PTAT,SNK - I_CTAT,SNK. The comparator asserts PHI1 while the integrator is below zero, and the count N is the number of PHI1 cycles. The loop balances at
+
+   N / M = (2 I_PTAT,SNK - I_CTAT,SNK) / ((2 I_PTAT,SNK - I_CTAT,SNK) + (2 I_CTAT,SRC - I_PTAT,SRC)),
+
+which is equation 5.18 of the thesis with the sourced copies as I and sunk minus sourced as delta I, and equation 5.6 when the copies match. The model is written to this result. The loop derivation of the thesis's equations 5.9 to 5.14 is not reproduced.
+
+A reading is refused as clipped when the count is 0 or 512, or when the integrator ends beyond one cycle's step. The second condition is needed because the first cycle never asserts PHI1, so a loop that has lost balance at the top reads 511 with its integrator run away (DR3). The design keeps N(-40 C) between 114 and 116 and N(90 C) between 377 and 383 at tt, slow and fast, well inside the 32 and 480 counts of the plan.
+
+A temperature is read as T_lin = -40 C + (N - N(-40 C)) / G, corrected by a fixed curvature term, T = T_lin + K (T_lin + 40) (T_lin - 90). N(-40 C) is the one-point calibration, read at each corner and sample. G and K are fitted once at tt by ``readout/fit.tcl`` from the DC table that the tempsense bench writes there, on the loop's balance point without quantisation. G is the end-point slope from -40 C to 90 C and K a least-squares fit of the remaining bow. ``make readout-fit`` reruns the bench at tt and the fit, and writes ``readout/constants.tcl``, which says that it is generated. The constants are never refitted for a corner or a sample.
+
+.. list-table:: Readout constants (``readout/constants.tcl``, fitted on the schematic at commit 7f069f2)
+   :header-rows: 1
+
+   * - Constant
+     - Value
+   * - ``gain_cpc``, G
+     - 2.0457 counts/C (the sizing script's hand slope is 2.046)
+   * - ``curvature``, K
+     - 6.307e-4 /C, a correction of -2.7 C at 25 C
+   * - ``cal_temp_c``, ``span_c``
+     - -40 C, 130 C
+
+Without the curvature term the bow alone would give about 2.7 C at tt, so the correction is needed to meet the row.
+
+The tempsense bench
+-------------------
+
+``readout/tempsense.tcl`` is the ``tempsense`` bench of ``signoff/tsfe.toml``, a command that signoff runs once for each corner and sample. It writes one ngspice deck from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs it once, so that a mismatch sample keeps its draw at every temperature. For each temperature from -40 C to 90 C in 10 C steps the deck resets the circuit, sets the temperature and reaches the operating point by a DC sweep of VDD from 0 V, with every output held at 0.6 V. It then repeats the start-up bench's ramp at each temperature and writes the four currents on a 20 ns grid. The reset is needed because, without it, the slow corner at -20 C, run after -40 C and -30 C, settled with I_PTAT 2.4 % low. Sample 17 reads the same currents at -40 C and 90 C as the dc bench's own runs of that sample.
+
+The command exits 1, which fails every row that reads it, when ngspice exits with an error or prints an error line, when a point is missing, doubled or garbled (DR5), when a sourced or sunk PTAT output is below half of the hand figure (the sizing script's 2.184 uA at 27 C, scaled with absolute temperature), when the hand figure is missing, and when a reading is clipped.
+
+.. list-table:: Figures of tempsense
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``error_c``
+     - largest calibrated error over the 14 temperatures, by magnitude (C)
+   * - ``slope_cpc``
+     - (N(90 C) - N(-40 C)) / 130 C
+   * - ``tran_error_c``
+     - as ``error_c``, with each cycle fed the mean of the transient currents over that cycle, in the 51.2 us window that starts 20 us after the 1 us ramp, for the calibration as well
+   * - ``error_m40_c`` to ``error_90_c``
+     - signed calibrated error at each temperature, read by the stretch rows ``own_temp_error_at_*`` for the plot
+   * - ``count_m40`` to ``count_90``
+     - count of the DC currents at each temperature
+
+.. list-table:: Temperature error on the schematic (``signoff run signoff/tsfe.toml`` at commit 7f069f2, which gave the same figures as ``signoff sim signoff/tsfe.toml tempsense --schematic``)
+   :header-rows: 1
+
+   * - Corner
+     - ``temp_error`` (C)
+     - ``own_temp_error_transient`` (C)
+     - ``slope`` (counts/C)
+     - N(-40 C), N(90 C)
+   * - tt
+     - 0.22
+     - 0.26
+     - 2.046
+     - 115, 381
+   * - slow
+     - 1.55
+     - 1.55
+     - 2.023
+     - 114, 377
+   * - fast
+     - 0.67
+     - 0.67
+     - 2.054
+     - 116, 383
+   * - limit
+     - 2
+     - 2
+     - at least 2 (stretch)
+     - 
+
+The worst corner is slow, with 0.45 C of margin. Its error grows towards 90 C (-1.55 C there), in line with the plan's estimate of about 0.95 C at the slow corner with ideal parts, to which A1's offset and the mirrors add. One count is about 0.49 C, so the tt figure is quantisation. The transient currents change one reading by one count (tt, 10 C), and the start-up tail is otherwise below a count at every temperature.
+
+.. image:: temp_error.svg
+
+The plot (``make plot``) draws the ``own_temp_error_at_*`` rows of signoff's ``spec/values.csv`` with ``readout/plot.tcl`` and ``readout/temp_error.gp``. Its title names the run.
+
+The stretch row ``temp_error_mismatch`` misses on the schematic. Over 40 fixed-seed samples at tt the error has a mean of 1.05 C, a sigma of 0.64 C and a worst of 2.61 C (sample 32), and 6 samples exceed 2 C. The signed error at 90 C has a sigma of 1.11 C. A least-squares fit on the offsets and ratios that the dc bench reads on the same samples explains 46 % of its variance, most of it A1's offset (-1.7 C per mV, against a sigma of 0.36 mV) and the sunk to sourced PTAT ratio (-1.5 C per %). The remainder is not traced. A stretch row gates nothing, and signoff refuses a pending row for it, so the miss is printed in the notes of every sign-off run.
+
+Planted faults through the readout
+----------------------------------
+
+Each fault of the specification's table that the schematic can carry was planted in a copy of the cells' schematic netlists and run through the tempsense command at tt, slow and fast, outside CI (scratch runs at commit 7f069f2). The ``[[fault]]`` entries against ``temp_error`` come with the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault, as planted in the schematic
+     - I_PTAT,SRC at tt, 30 C
+     - ``error_c`` at tt, slow, fast (C)
+   * - ``rppd_segment_shorted``: the first segment of ``rptat`` in ``rref`` replaced by a short
+     - +14.3 %
+     - 1.55, 2.61, 1.03
+   * - ``hbt_outer_unit_open``: one unit of the 8x group removed
+     - -6.4 %
+     - 0.86, 1.55, 0.66
+   * - ``mirror_finger_halved``: the first finger of device B halved in ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat``
+     - +48.7 %
+     - refused as clipped from 40 C up at every corner
+
+As DR1 predicted, the opened HBT unit passes ``temp_error`` at every corner and the shorted segment passes at tt and fast. Both move I_PTAT far past the 3 % of ``own_iptat_nominal``, which is the row that catches them.
+
 Rows still open
 ---------------
 
-``own_temp_error_transient``
-   The readout is run on the four transient output currents of the conversion window (20 us after the end of the ramp, 51.2 us long), for the calibration at -40 C and for every other temperature, and the resulting temperature error must stay within 2 C. The ``tempsense`` row reads settled DC currents, so it cannot see a start-up tail that has not died out when conversion starts. The startup bench prints the mean errors of all four outputs over that window. The row waits for the readout.
-
-The temperature error rows, the layout of the block and the fault entries against the block's rows are listed in ``signoff/pending`` with their reasons.
+The temperature rows are met on the schematic and wait for the layout of the block, as do the fault entries against the block's rows. All of them are listed in ``signoff/pending`` with their reasons. The stretch row ``temp_error_mismatch`` misses on the schematic (see Readout).

@@ -4,13 +4,13 @@ lismat is a Magic Tcl library of matched layout primitives for the IHP SG13G2 PD
 
 tsfe is the first block built with it. It holds the PTAT and CTAT current references of a current-mode temperature sensor for a 1.2 V supply, after the Schottky-reference sensor of Cahoon's thesis (Low-Voltage CMOS Temperature Sensor Design Using Schottky Diode-Based References, chapters 4 and 5), with diode-connected npn13G2 units in place of the Schottky diode. A behavioural first-order current-mode sigma-delta loop in Tcl reads the four output currents of the extracted block.
 
-So far the package, the npn13G2 array `qsense`, the rppd arrays `rptat`, `rctat` and `rref`, the mirror banks `mp` (the client's example), `mp_ptat`, `mp_ctat`, `mn_ptat` and `mn_ctat`, the input pairs `ain` (the client's example), `a1_pair` and `a2_pair`, and guard rings around them and around one cell of each other primitive are built. Every other cell, bench and study of tsfe is listed in `signoff/pending`.
+The package, the npn13G2 array `qsense`, the rppd arrays `rptat`, `rctat` and `rref`, the mirror banks `mp` (the client's example), `mp_ptat`, `mp_ctat`, `mn_ptat` and `mn_ctat`, the input pairs `ain` (the client's example), `a1_pair` and `a2_pair`, and guard rings around them and around one cell of each other primitive are drawn. tsfe exists as a schematic (`blocks/tsfe/tsfe.spice`) with its amplifiers and start-up circuit, and the sigma-delta readout is in `readout/`. The block's layout, and every other cell, bench and study, are listed in `signoff/pending`. The circuit, its figures and the readout are described in `doc/tsfe.rst`.
 
 ## Setting up
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Magic, KLayout with its Python module, ngspice, netgen, tclsh with tcltest, and `signoff`, the sign-off command of this machine. `signoff` judges DRC, LVS, extraction and every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still on the pending list.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Magic, KLayout with its Python module, ngspice, netgen, tclsh with tcltest, gnuplot for the plot, and `signoff`, the sign-off command of this machine. `signoff` judges DRC, LVS, extraction and every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still on the pending list.
 
-Build every view (the datasheet of tsfe is added with the block):
+Build every view, with the error plot `doc/temp_error.svg` from a whole sign-off run:
 
     make
 
@@ -49,4 +49,6 @@ The python3 must have the `klayout` module. The deck exits with 0 even when the 
 | `make check` | the project's own tcltest suites |
 | `make sizing` | reruns `sizing/size.tcl monitor_1u` and regenerates `blocks/tsfe/monitor_1u.tcl` and the netlists of A1 and A2, which are committed |
 | `make signoff` | the whole sign-off run |
-| `make mc N=500` | not available yet: the `dc` bench of tsfe is not built |
+| `make readout-fit` | reruns the tempsense bench at tt and refits `readout/constants.tcl`, which is committed |
+| `make plot` | draws `doc/temp_error.svg` from the last whole run's `spec/values.csv` (needs gnuplot) |
+| `make mc N=500` | not available yet (`lismat:study:mc500` in `signoff/pending`) |
