@@ -156,3 +156,13 @@ Findings made while building
      - minor
      - Not mended. Fewer squares between ``snk_p`` and ``snk_pg`` would lower the feed drain at the cost of the lower device's drain voltage, and must be judged on every row again.
      - Not covered. It stands under ``lismat:study:crossings`` in ``signoff/pending``, from scratch runs of the dc deck on the block of commit c952ddb.
+   * - B5
+     - The amplifier bench read the common-mode gain from the output step of a 4 mV DC sweep of the servo's target. The input then moves by under 1 uV, within the solver's tolerance, and one clean build's extraction order read -240 dB for A2 at slow, 90 C and 1.32 V while the same deck read 72 dB on another build.
+     - serious
+     - The gain is read by AC at 0.01 Hz at each common mode, with rshunt of 1e13 ohm so that each fresh operating point converges.
+     - ``own_a1_cm_gain`` and ``own_a2_cm_gain`` on the schematic (71.3 and 68.4 dB at worst). The output-range rows still read the gain from a DC sweep with 5 mV steps and have not failed, but they share the weakness.
+   * - B6
+     - In one ngspice run that steps the temperature with ``option temp``, the slow corner at -20 C, run after -40 C and -30 C, settled with I_PTAT 2.4 % low, and a fresh run at -20 C did not.
+     - serious
+     - The tempsense deck resets the circuit before each temperature. The mismatch draw survives the reset (sample 17 reads the dc bench's currents at -40 C and 90 C).
+     - The tempsense bench. No test plants the history, because it needs the simulator.
