@@ -4,10 +4,7 @@ reference amplifiers open loop at the gate voltage that their bank needs
 * the run (slow, 90 C, 1.32 V did so once).
 * Linear sources and more iterations for the first point of each DC
 * analysis: with the B-form servo, a reordered extraction failed to converge.
-* rshunt of 1e13 ohm (60 fA at 0.6 V), as in the dc and loop benches: the AC
-* runs of the common-mode sweep start from a fresh operating point, and at
-* tt, 90 C, 1.14 V one did not converge without it.
-.option itl1=400 itl2=400 rshunt=1e13
+.option itl1=400 itl2=400
 * An ideal core gives the corner's I_PTAT = dVbe / rptat, I_CTAT = Vbe / rctat
 * and the common mode Vbe. The first op measures them, and plain current
 * sources then carry them, because ops with current sources that divide node
@@ -122,19 +119,19 @@ end
 let margin = 1000*($gate - low)
 echo "a1_out_margin_mv = $&margin"
 
-* least gain over the input common mode from 0.55 to 0.80 V, at the gate voltage.
-* The gain is read by AC at each common mode. A 4 mV step of a DC sweep moved
-* the input by under 1 uV, within the solver's tolerance, and read from 32 dB
-* to 75 dB at one point depending on the extraction's node order.
-set gains = ( )
-foreach cm 0.55 0.6 0.65 0.7 0.75 0.8
-  alter va1_cm dc = $cm
-  ac lin 1 0.01 0.01
-  let gain = db(mag(v(a1_out)) + 1e-12)
-  set gains = ( $gains "$&gain" )
+* least gain over the input common mode from 0.55 to 0.80 V, at the gate voltage
+dc va1_target -0.002 0.002 0.004 va1_cm 0.55 0.8 0.05
+let out = v(a1_out)
+let input = v(a1_p) - v(a1_n)
+let least = 1000
+let index = 0
+while index < length(out)
+  let gain = db(abs((out[index + 1] - out[index])/(input[index + 1] - input[index])) + 1e-12)
+  if gain < least
+    let least = gain
+  end
+  let index = index + 2
 end
-compose gains values $gains
-let least = vecmin(gains)
 alter va1_cm dc = $vbe
 echo "a1_gain_cm_db = $&least"
 
@@ -174,15 +171,18 @@ let margin = 1000*($gate - low)
 echo "a2_out_margin_mv = $&margin"
 
 * least gain over the input common mode from 0.55 to 0.80 V, at the gate voltage
-set gains = ( )
-foreach cm 0.55 0.6 0.65 0.7 0.75 0.8
-  alter va2_cm dc = $cm
-  ac lin 1 0.01 0.01
-  let gain = db(mag(v(a2_out)) + 1e-12)
-  set gains = ( $gains "$&gain" )
+dc va2_target -0.002 0.002 0.004 va2_cm 0.55 0.8 0.05
+let out = v(a2_out)
+let input = v(a2_p) - v(a2_n)
+let least = 1000
+let index = 0
+while index < length(out)
+  let gain = db(abs((out[index + 1] - out[index])/(input[index + 1] - input[index])) + 1e-12)
+  if gain < least
+    let least = gain
+  end
+  let index = index + 2
 end
-compose gains values $gains
-let least = vecmin(gains)
 alter va2_cm dc = $vbe
 echo "a2_gain_cm_db = $&least"
 .endc

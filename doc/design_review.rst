@@ -159,8 +159,8 @@ Findings made while building
    * - B5
      - The amplifier bench read the common-mode gain from the output step of a 4 mV DC sweep of the servo's target. The input then moves by under 1 uV, within the solver's tolerance, and one clean build's extraction order read -240 dB for A2 at slow, 90 C and 1.32 V while the same deck read 72 dB on another build.
      - serious
-     - The gain is read by AC at 0.01 Hz at each common mode, with rshunt of 1e13 ohm so that each fresh operating point converges.
-     - ``own_a1_cm_gain`` and ``own_a2_cm_gain`` on the schematic (71.3 and 68.4 dB at worst). The output-range rows still read the gain from a DC sweep with 5 mV steps and have not failed, but they share the weakness.
+     - Not mended. Reading the gain by AC at each common mode (with rshunt of 1e13 ohm) was tried: its fresh operating point did not converge at tt, 90 C and 1.32 V with another build's node order, so the DC sweep was restored. A reading that is exact for every node order is still to be found, for example AC from an operating point reached by continuation.
+     - ``own_a1_cm_gain`` and ``own_a2_cm_gain`` keep the DC reading and can fail CI on a numerical glitch rather than on the amplifier. The output-range rows read the gain from 5 mV DC steps and share the weakness.
    * - B6
      - In one ngspice run that steps the temperature with ``option temp``, the slow corner at -20 C, run after -40 C and -30 C, settled with I_PTAT 2.4 % low, and a fresh run at -20 C did not.
      - serious
