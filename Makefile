@@ -3,23 +3,41 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF := signoff run signoff/tsfe.toml
-CELLS := qsense rptat rctat rref mp mp_ptat mp_ctat mn_ptat mn_ctat ain a1_pair a2_pair \
+CELLS := qsense rptat rctat rref rsnk mp mp_ptat mp_ctat mn_ptat mn_ctat ain a1_pair a2_pair \
 	ain_ring a1_pair_ring a2_pair_ring qsense_ring rptat_ring mp_ring
-LISMAT := $(wildcard lismat/*.tcl lismat/klayout/*.py)
+CELL_COMMON := lismat/lismat.tcl lismat/options.tcl lismat/place.tcl lismat/netlist.tcl lismat/draw.tcl \
+	lismat/klayout/gds_fix.py blocks/tsfe/cells.tcl blocks/tsfe/monitor_1u.tcl
 N ?= 500
 
-.PHONY: all cells sizing readout-fit plot drc lvs pex check test signoff mc clean $(CELLS:%=%.gds)
+.PHONY: all cells sizing readout-fit plot drc lvs pex check test signoff mc study-crossings clean $(CELLS:%=%.gds)
 
 all: cells plot
 
-cells: $(CELLS:%=build/gds/%.gds)
+.DELETE_ON_ERROR:
+
+# One magic session draws every cell that is out of date.
+cells:
+	@mkdir -p build/gds
+	@stale="$$(for cell in $(CELLS); do $(MAKE) -s -q --no-print-directory build/gds/$$cell.gds || echo $$cell; done)"; \
+	if [ -n "$$stale" ]; then \
+		echo "drawing" $$stale; \
+		LISMAT_CELLS="$$stale" $(MAGIC) blocks/tsfe/cells.tcl </dev/null > build/cells.log 2>&1 || { tail -n 30 build/cells.log; exit 1; }; \
+	fi
 
 $(CELLS:%=%.gds): %.gds: build/gds/%.gds
 
-# one magic session draws every cell
-$(CELLS:%=build/gds/%.gds) &: $(LISMAT) blocks/tsfe/cells.tcl blocks/tsfe/monitor_1u.tcl
-	mkdir -p build/gds
-	$(MAGIC) blocks/tsfe/cells.tcl </dev/null > build/cells.log 2>&1 || { tail -n 30 build/cells.log; exit 1; }
+# each cell alone, in a session of its own
+$(CELLS:%=build/gds/%.gds): build/gds/%.gds: $(CELL_COMMON)
+	@mkdir -p build/gds
+	LISMAT_CELLS=$* $(MAGIC) blocks/tsfe/cells.tcl </dev/null > build/gds/$*.log 2>&1 || { tail -n 30 build/gds/$*.log; exit 1; }
+
+build/gds/qsense.gds: lismat/hbt_array.tcl lismat/klayout/pcell_unit.py
+build/gds/rptat.gds build/gds/rctat.gds build/gds/rref.gds build/gds/rsnk.gds: lismat/res_array.tcl
+build/gds/mp.gds build/gds/mp_ptat.gds build/gds/mp_ctat.gds build/gds/mn_ptat.gds build/gds/mn_ctat.gds: lismat/mirror.tcl
+build/gds/ain.gds build/gds/a1_pair.gds build/gds/a2_pair.gds: lismat/diffpair.tcl
+
+# a ring cell redraws its inner cell in its own session
+$(foreach ring,$(filter %_ring,$(CELLS)),$(eval build/gds/$(ring).gds: build/gds/$(ring:_ring=).gds lismat/guard_ring.tcl))
 
 # monitor_1u and the amplifier netlists are committed; this remakes them
 sizing:
@@ -58,6 +76,16 @@ test: cells
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF)
 	$(MAKE) plot
+
+# dc, startup and loop benches at the crossing corners sf and fs; signoff sim
+# exits 1 on any row it misses, and own_iptat_nominal is a tt figure
+CROSSINGS := signoff sim studies/crossings.toml
+study-crossings: cells
+	@mkdir -p build/study
+	-$(CROSSINGS) dc --schematic --samples 0 --corner sf,fs > build/study/crossings_dc.txt 2>&1
+	-$(CROSSINGS) startup --schematic --samples 0 --corner sf,fs > build/study/crossings_startup.txt 2>&1
+	-$(CROSSINGS) loop --schematic --samples 0 --corner sf,fs > build/study/crossings_loop.txt 2>&1
+	@grep -h "^row" build/study/crossings_dc.txt build/study/crossings_startup.txt build/study/crossings_loop.txt
 
 mc:
 	@echo "make mc: the 500-sample study is not written yet (signoff/pending: lismat:study:mc500)"; exit 1

@@ -5,9 +5,9 @@ tsfe loop gain of the PTAT and CTAT loops, broken at each amplifier's output
 * amplifier's output. Two AC runs, one with each source at 1, give the loop
 * gain T with the loading of both sides (voltage and current injection).
 * The PTAT loop's probe is vpi and ipi, the CTAT loop's vci and ici.
-* rshunt puts 1e13 ohm (60 fA at 0.6 V) or 1e11 ohm (6 pA) from every
+* rshunt puts 1e11 ohm (6 pA at 0.6 V) or 1e13 ohm (60 fA) from every
 * node to ground.
-.option rshunt=1e13
+.option rshunt=1e11
 .csparam at_vdd={vdd}
 vdd vdd 0 {vdd}
 xcore vdd 0 psrc csrc psnk csnk ptat_a ptat_b ctat_b pgate_p pgate_c a1_bias a2_bias su_gate tsfe_core
@@ -26,11 +26,11 @@ vcsnk csnk 0 0.6
 * The operating point of the AC runs comes from a plain op. Its sourced
 * PTAT output must equal that of a DC sweep of VDD from 0 V within 0.2 %,
 * or the margins are void and print as 0. The op runs with ngspice's
-* default solver and rshunt at 1e13 ohm, and again at 1e11 ohm if it lands
-* on another solution of the DC equations. Of 30 settings of solver, rshunt
-* and gmin tried on the schematic, this one converged to the right state at
-* all nine points; KLU failed at slow, 90 C with every rshunt, and at slow,
-* -40 C several settings landed on a solution 1 to 53 % off.
+* default solver and rshunt at 1e11 ohm, and again at 1e13 ohm if it lands
+* on another solution of the DC equations. With the PTAT sink's cascodes
+* on snk_c, the op at 1e13 ohm failed at tt and 90 C (HBT thermal node
+* NaN), and KLU failed at 90 C with 1e11 ohm; this setting converged at
+* all nine points.
 dc vdd 0 $&at_vdd 0.01
 let last = length(v(vdd)) - 1
 let ramp = i(vpsrc)[last]
@@ -41,7 +41,7 @@ if length(i(vpsrc)) = 1
   let error = abs(i(vpsrc)/$ramp - 1)
 end
 if error > 0.002
-  option rshunt=1e11
+  option rshunt=1e13
   op
   let error = 1
   if length(i(vpsrc)) = 1

@@ -13,6 +13,8 @@ set choices {
     source_l 20
     sink_l 64
     sink_cascode 1
+    sink_bias_ptat_segments 10
+    sink_bias_ctat_segments 23
 
     a1_pair_w 20
     a1_pair_l 14

@@ -37,7 +37,8 @@ namespace eval size {
         supply_budget_ua amplifier_budget_ua unit_sigma_budget_pct a1_offset_target_mv a2_offset_target_mv
         count_floor count_ceiling cycles
     }
-    variable counts {res_dummies mirror_dummies pair_dummies a1_load_fingers a2_load_fingers}
+    variable counts {res_dummies mirror_dummies pair_dummies a1_load_fingers a2_load_fingers
+        sink_bias_ptat_segments sink_bias_ctat_segments}
 }
 source [file join $size::root sizing pelgrom.tcl]
 source [file join $size::root sizing figures.tcl]
@@ -92,6 +93,11 @@ proc size::check_choices {choices} {
     foreach key {a1_load_fingers a2_load_fingers} {
         if {[dict get $choices $key] < 1} {
             error "size: choice $key is 0, the load needs a finger a side"
+        }
+    }
+    foreach key {sink_bias_ptat_segments sink_bias_ctat_segments} {
+        if {[dict get $choices $key] < 1} {
+            error "size: choice $key is 0, the sink bias resistor needs a segment"
         }
     }
 }
@@ -906,6 +912,7 @@ proc size::configuration {config command choices result} {
     set keys {
         rppd_w rppd_l rptat_segments rctat_segments res_dummies
         source_w source_l sink_w sink_l sink_cascode mirror_dummies
+        sink_bias_ptat_segments sink_bias_ctat_segments
         a1_pair_w a1_pair_l a2_pair_w a2_pair_l pair_dummies
         iptat_ua ictat_ua pair_current_ua
         bias_unit_w bias_unit_l

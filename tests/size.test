@@ -243,6 +243,14 @@ test amplifier_units_derived {the derivation writes the same counts} -body {
     set counts
 } -result {1 2 2 4 2 1 4 8}
 
+test sink_bias_no_segment {a sink bias resistor of no segments is refused} -body {
+    size::check_choices [dict replace $choices sink_bias_ctat_segments 0]
+} -returnCodes error -result {size: choice sink_bias_ctat_segments is 0, the sink bias resistor needs a segment}
+
+test sink_bias_one_segment {one segment is a resistor} -body {
+    size::check_choices [dict replace $choices sink_bias_ptat_segments 1]
+} -result {}
+
 test tail_not_whole {a tail of 0.3 times the bias is not a whole number of units and is refused} -body {
     size::derive [dict replace $choices a2_tail 0.3] $figures
 } -returnCodes error -result {size: A2's tail of 0.3 times the bias is not a whole number of 2/32 units against a bias diode of 1 to 4 units}
@@ -352,6 +360,10 @@ test cell_keys {the configuration has every key that cells.tcl reads and every k
     foreach {match name} [regexp -all -inline {\}\s+(\w+)\]\}} $text] {
         lappend local $name
     }
+    foreach {match names} [regexp -all -inline {(?:foreach|dict for)\s+\{?([\w ]+)\}?\s} $text] {
+        lappend local {*}$names
+    }
+    lappend local env
     set missing {}
     foreach {match name} [regexp -all -inline {\$(\w+)} $text] {
         if {$name ni $local && ![dict exists $written $name]} {

@@ -34,14 +34,17 @@ xr ptat_b ptat_c ctat_b VSS VSS rref
 xsp ptat_a ptat_b IPTAT_SRC snk_p pgate_p VDD VDD mp_ptat
 xsc ctat_b ICTAT_SRC snk_c pgate_c VDD VDD mp_ctat
 
-* sink banks, 10/64 units under 10/1 cascodes. Self-biased: the feed leg
-* enters at the cascode gates (snk_p), 250 squares of rppd drop I x R to the
-* reference cascode's drain, which is wired to the bottom gates (snk_pg).
-* The feed leg's drain then sits near the 0.6 V of the sourced output.
-xnp snk_pg IPTAT_SNK snk_pg snk_p VSS VSS mn_ptat
-xrnp snk_p snk_pg VSS rppd w=1u l=250u
+* sink banks, 10/64 units under 10/1 cascodes. The CTAT bank is
+* self-biased: its feed leg enters at the cascode gates (snk_c), and 23
+* segments of rsnk drop I_CTAT x R to the reference cascode's drain, which
+* is wired to the bottom gates (snk_cg). The PTAT bank's cascodes share
+* snk_c, whose drop falls with temperature, so the bottom devices keep
+* their drain voltage when cold and the feed units their headroom when hot.
+* The PTAT feed leg enters at snk_p, 10 segments above the bottom gates
+* (snk_pg), which brings its drain near the 0.6 V of the sourced output.
+xnp snk_pg IPTAT_SNK snk_pg snk_c VSS VSS mn_ptat
 xnc snk_cg ICTAT_SNK snk_cg snk_c VSS VSS mn_ctat
-xrnc snk_c snk_cg VSS rppd w=1u l=250u
+xrsnk snk_p snk_pg snk_c snk_cg VSS rsnk
 
 * bias of A1 and A2, I_PTAT / 8 each (1/20 against the 8/20 unit)
 xmb1 a1_bias pgate_p VDD VDD sg13_lv_pmos w=1u l=20u ng=1
