@@ -69,7 +69,7 @@ Design review of the plan
      - Cascoding only the sourced PMOS outputs leaves about 0.5 V of drain difference to the leg that feeds the sink bank, worth about 0.6 % of mirror error.
      - minor
      - Every device of one current sees the same drain voltage, either all cascoded or all uncascoded with matched drains.
-     - On the schematic. Both sink banks are cascoded, and the units of each source bank have matched drains (0.53 to 0.77 V over the corners, against the 0.6 V of the sourced output). ``mirror_error`` reads 0.321 % at worst (fast, 90 C) against 0.5 %. At the crossing sf, 90 C and 1.14 V the feed leg of ``mn_ptat`` loses headroom and the ratio is 0.76 % off, which no row judges (finding B4). The extracted block is not covered yet: step 5.
+     - On the schematic. Both sink banks are cascoded, and the units of each source bank have matched drains (0.43 to 0.77 V over the corners, against the 0.6 V of the sourced output). ``mirror_error`` reads 0.195 % at worst (fast, 90 C) against 0.5 %, and ``own_mirror_error_vdd_ends`` 0.22 % at the supply ends. The crossing case of finding B4 is mended. The extracted block is not covered yet: step 5.
    * - DR12
      - The start-up bench guards against a dead block with the hand figure alone and has nothing to compare with when the figure is missing.
      - minor
@@ -154,8 +154,8 @@ Findings made while building
    * - B4
      - At the crossing of slow MOS with fast passives and HBT, 90 C and 1.14 V, the feed leg of ``mn_ptat`` has its drain at 0.706 V and 0.43 V across it at a source-gate voltage of 0.83 V. ``IPTAT_SNK`` falls 0.76 % below ``IPTAT_SRC``, and line regulation reads 0.444 %. No row judges the mirror error away from 1.2 V, and at 1.2 V the ratio is 0.336 % off.
      - minor
-     - Not mended. Fewer squares between ``snk_p`` and ``snk_pg`` would lower the feed drain at the cost of the lower device's drain voltage, and must be judged on every row again.
-     - Not covered. It stands under ``lismat:study:crossings`` in ``signoff/pending``, from scratch runs of the dc deck on the block of commit c952ddb.
+     - The cascodes of both sink banks are biased from the CTAT bank's feed node through 23 segments of ``rsnk``, a drop that falls with temperature, and the PTAT feed enters 10 segments above its lower gates (doc/tsfe.rst, sink bias).
+     - On the schematic. ``own_mirror_error_vdd_ends`` holds the mirror error within 0.5 % at 1.14 and 1.32 V at tt, slow and fast (0.22 % at worst, fast, 90 C, 1.32 V). The crossings stay in the crossing study (``studies/crossings.toml``, ``make study-crossings``): 0.23 % at worst (fs, -40 C, 1.14 V) and 0.062 % of line regulation at sf and 90 C, from ``signoff sim studies/crossings.toml dc --schematic --samples 0`` at commit 729d603. The extracted block is not covered yet: step 5.
    * - B5
      - The amplifier bench read the common-mode gain from the output step of a 4 mV DC sweep of the servo's target. The input then moves by under 1 uV, within the solver's tolerance, and one clean build's extraction order read -240 dB for A2 at slow, 90 C and 1.32 V while the same deck read 72 dB on another build.
      - serious
@@ -166,3 +166,56 @@ Findings made while building
      - serious
      - The tempsense deck resets the circuit before each temperature. The mismatch draw survives the reset (sample 17 reads the dc bench's currents at -40 C and 90 C).
      - The tempsense bench. No test plants the history, because it needs the simulator.
+
+Review of the block layout plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The sink bias could not reach its target with one resistor. ``snk_p`` spans 147 mV from -40 C to 90 C at tt (250 squares), and 150 squares break ``mirror_error`` at slow, -40 C and 1.2 V (0.736 %).
+     - serious
+     - The bias is chosen by the worst mirror error over five corners, three temperatures and three supplies, with a drop that falls with temperature where one resistor leaves too little margin.
+     - On the schematic. Every attempt is recorded in doc/tsfe.rst (sink bias). The cascodes of both sink banks sit on ``snk_c``, biased by I_CTAT through 23 segments of ``rsnk``, and the worst of 45 points is 0.23 % against 0.5 % (``signoff sim studies/crossings.toml dc --schematic --samples 0`` at commit 729d603). ``own_mirror_error_vdd_ends`` holds the supply ends at tt, slow and fast. The extracted block is not covered yet: step 5.
+   * - L2
+     - The cells of the block at the schematic's sizes come to about 45,000 um2 before routing, over the 0.04 mm2 stretch row.
+     - serious
+     - Every cell is counted, the Miller capacitors go over other circuitry, the amplifiers' bias units get shorter and long rows are folded.
+     - In part. ``lismat::mirror -rows`` folds a bank, and ``mn_ptat`` and ``mn_ctat`` are drawn in two rows. The amplifiers and the block's outline are not covered yet: steps 5b and 5c.
+   * - L3
+     - The loop bench breaks each loop at an amplifier's output on ``tsfe_core``, ``a1amp`` and ``a2amp``, which a flat block does not have.
+     - serious
+     - The layout keeps the schematic's hierarchy.
+     - Not covered yet: step 5c.
+   * - L4
+     - ``snk_p`` and ``snk_c`` are nets inside ``xcore``, and a probe of them voids the run.
+     - serious
+     - Only top-level nets of ``tsfe`` are probed, each labelled in the top cell.
+     - Not covered yet: step 5c. No bench probes ``snk_p`` or ``snk_c`` today.
+   * - L5
+     - 300 um of minimum-width Metal2 carrying 3 uA drops 0.40 mV, which alone breaks ``own_ptat_vos``.
+     - serious
+     - Kelvin taps from Q1 and the resistor heads to the amplifier inputs and labels, and every current-carrying wire near a sense point under about 15 ohm.
+     - Not covered yet: step 5c.
+   * - L6
+     - The plan said the schematic items keep running once the layout exists, which signoff does not do.
+     - minor
+     - The schematic's figures stay in the documents with their runs.
+     - Not covered yet: step 5d.
+   * - L7
+     - A patch to a primitive reaches every cell drawn with it, the amplifiers' loads and the bias resistors too.
+     - minor
+     - Each patch names the one cell or instance it breaks.
+     - Not covered yet: step 5d.
+   * - L8
+     - One make rule redraws all 18 cells (66 s) on any change, so five block faults cost at least 5.5 minutes before the block is drawn.
+     - minor
+     - A make rule per cell.
+     - Covered. Each cell has its own rule in the ``Makefile`` with the files its drawing reads, so ``make qsense.gds`` draws qsense alone, and a ring cell redraws only its inner cell with it. ``make cells`` draws every out-of-date cell in one Magic session. After a change to ``lismat/hbt_array.tcl`` it draws qsense and qsense_ring in 9 s, against 52 s for every cell.

@@ -1,7 +1,7 @@
 tsfe front end
 ==============
 
-tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The block exists as a schematic (``blocks/tsfe/tsfe.spice``) built from the drawn cells ``qsense``, ``rref``, ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat``, the input pairs ``a1_pair`` and ``a2_pair``, and the schematics of A1 and A2. Its layout is not drawn yet, so sign-off holds every row of the block to the schematic, and the layout item of each row stands in ``signoff/pending``.
+tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The block exists as a schematic (``blocks/tsfe/tsfe.spice``) built from the drawn cells ``qsense``, ``rref``, ``rsnk``, ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat``, the input pairs ``a1_pair`` and ``a2_pair``, and the schematics of A1 and A2. Its layout is not drawn yet, so sign-off holds every row of the block to the schematic, and the layout item of each row stands in ``signoff/pending``.
 
 Ports
 -----
@@ -30,7 +30,7 @@ Circuit
 
 The 1x unit of ``qsense`` sits at ``ptat_a`` and the eight parallel units at ``ptat_c``, below ``rptat``, whose top is ``ptat_b``. Two equal PMOS units of ``mp_ptat`` feed ``ptat_a`` and ``ptat_b``, and A1 drives their gate (``pgate_p``) so that ``ptat_b`` equals ``ptat_a``. The PTAT current is then kT/q ln 8 over ``rptat``. In the CTAT loop A2 drives ``pgate_c`` of ``mp_ctat`` so that ``ctat_b``, the top of ``rctat``, equals ``ptat_a``, which puts Vbe of the 1x unit across ``rctat``. ``rptat`` and ``rctat`` are interleaved in one array, so their ratio holds over process.
 
-Each source bank has one more unit for the sourced output and one that feeds the sink bank. No unit of a source bank is cascoded, and their drains are matched instead (DR11). ``ptat_a`` and ``ptat_b`` sit at Vbe (0.60 to 0.77 V over the corners), the sourced output at 0.6 V, and the feed leg's drain at 0.53 to 0.71 V (probe runs of the dc deck at tt, slow, fast and sf). The sink banks are cascoded (10/1 over 10/64) and self-biased. The feed current enters at the cascode gates (``snk_p``) and drops through 250 squares of rppd to the reference cascode's drain, which is wired to the lower gates (``snk_pg``). No extra branch is needed for the cascode bias. The gate leakage of a sink bank is taken from its feed leg, and it shows in ``mirror_error`` (finding B1 of the design review).
+Each source bank has one more unit for the sourced output and one that feeds the sink bank. No unit of a source bank is cascoded, and their drains are matched instead (DR11). ``ptat_a`` and ``ptat_b`` sit at Vbe (0.60 to 0.77 V over the corners), the sourced output at 0.6 V, and the feed legs' drains (``snk_p``, ``snk_c``) at 0.43 to 0.64 V. The sink banks are cascoded (10/1 over 10/64). The CTAT bank is self-biased: its feed current enters at the cascode gates (``snk_c``) and drops through 23 segments of ``rsnk`` to the reference cascode's drain, which is wired to the lower gates (``snk_cg``). The cascodes of the PTAT bank share ``snk_c``, and its feed current enters 10 segments of ``rsnk`` above its lower gates (``snk_pg``). No extra branch is needed for the cascode bias. The gate leakage of a sink bank is taken from its feed leg, and it shows in ``mirror_error`` (finding B1 of the design review). The section on the sink bias gives the reasons and the figures.
 
 A1 and A2 are biased by two 1/20 PMOS devices on ``pgate_p``, each at I_PTAT / 8. The amplifiers sit outside ``tsfe_core`` so that the loop bench can break each loop at the amplifier's output. ``tsfe`` joins them by the plan's nets.
 
@@ -60,10 +60,10 @@ A1 and A2 are biased by two 1/20 PMOS devices on ``pgate_p``, each at I_PTAT / 8
    * - ``xnp``, ``xnc``
      - ``mn_ptat``, ``mn_ctat``
      - two 10/64 sg13_lv_nmos units under 10/1 cascodes
-     - reference ``snk_pg`` (``snk_cg``), output ``IPTAT_SNK`` (``ICTAT_SNK``), cascode gate ``snk_p`` (``snk_c``)
-   * - ``xrnp``, ``xrnc``
-     - rppd
-     - 1 x 250 um
+     - reference ``snk_pg`` (``snk_cg``), output ``IPTAT_SNK`` (``ICTAT_SNK``), cascode gate ``snk_c`` for both
+   * - ``xrsnk``
+     - ``rsnk``
+     - 10 and 23 segments of 1 x 12 um rppd, interleaved
      - ``snk_p`` to ``snk_pg``, ``snk_c`` to ``snk_cg``
    * - ``xa1``, ``xa2``
      - ``a1amp``, ``a2amp``
@@ -89,6 +89,196 @@ A1 and A2 are biased by two 1/20 PMOS devices on ``pgate_p``, each at I_PTAT / 8
      - sg13_lv_pmos
      - 0.15/4
      - gate ``su_gate``, drain ``ptat_a``
+
+Sink bias
+---------
+
+The sunk copy of each current must equal the sourced one within 0.5 % (``mirror_error``), and the own row ``own_mirror_error_vdd_ends`` holds the same limit at 1.14 and 1.32 V. Two effects set the error of a cascoded sink bank with a resistor bias. When cold, the lower 10/64 devices are left with little drain voltage, because their gate voltage is high and the PTAT current through the bias resistor is small, and the sunk copy reads high. When hot and at 1.14 V, the PTAT feed unit of ``mp_ptat`` runs out of headroom, because its drain sits at the cascode gate and the PTAT current through the resistor is large, and the sunk copy reads low. In the bank as it stood, 250 squares of rppd in each bank, the hot case gave 0.76 % at sf, 90 C and 1.14 V (finding B4). A single resistor cannot serve both ends (design review L1).
+
+The drop that biases the cascodes must therefore fall with temperature. The CTAT current does, so the cascodes of both banks are biased from the CTAT bank's feed node ``snk_c``, where I_CTAT flows through 23 segments (276 squares) of ``rsnk``. The PTAT feed current no longer sets a cascode gate. It enters 10 segments (120 squares) of ``rsnk`` above the PTAT bank's lower gates, which lifts the feed unit's drain towards the 0.6 V of the sourced output. Both resistors are interleaved in the one array ``rsnk``, drawn by ``res_array`` with the rppd unit of ``rref``, and the schematic names the same segments. In the dc deck at 1.14 V the lower devices of ``mn_ptat`` now have 0.29 to 0.37 V of drain voltage at the five corners below (0.18 V at slow and -40 C before), and the PTAT feed unit has at least 0.51 V across it (0.43 V at sf and 90 C before).
+
+The choice was judged at tt, slow and fast and at the crossings ``sf`` (slow MOS with fast resistors, capacitors and HBT) and ``fs`` (fast MOS with slow ones), at -40, 27 and 90 C and at 1.14, 1.2 and 1.32 V. ``studies/crossings.toml`` adds the two crossings to the block's configuration, and ``signoff sim studies/crossings.toml dc --schematic --samples 0`` runs the dc bench at all five corners. The table gives the sunk to sourced error of the worse current, with its sign, before (250 squares in each bank, on a scratch copy of commit 928b552) and after (the block as drawn now, commit 729d603).
+
+.. list-table:: Mirror error before and after the mend (%, larger of PTAT and CTAT)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - before, 1.14 V
+     - before, 1.2 V
+     - before, 1.32 V
+     - after, 1.14 V
+     - after, 1.2 V
+     - after, 1.32 V
+   * - tt, -40 C
+     - 0.19
+     - 0.18
+     - 0.16
+     - 0.21
+     - 0.19
+     - 0.16
+   * - tt, 27 C
+     - 0.060
+     - 0.050
+     - 0.050
+     - 0.12
+     - 0.11
+     - 0.080
+   * - tt, 90 C
+     - -0.23
+     - -0.12
+     - 0.080
+     - 0.100
+     - 0.080
+     - 0.070
+   * - slow, -40 C
+     - 0.26
+     - 0.25
+     - 0.23
+     - 0.21
+     - 0.19
+     - 0.17
+   * - slow, 27 C
+     - 0.090
+     - 0.090
+     - 0.080
+     - 0.15
+     - 0.13
+     - 0.12
+   * - slow, 90 C
+     - -0.19
+     - 0.16
+     - 0.15
+     - 0.19
+     - 0.18
+     - 0.18
+   * - fast, -40 C
+     - 0.13
+     - 0.12
+     - 0.100
+     - 0.18
+     - 0.16
+     - 0.14
+   * - fast, 27 C
+     - -0.057
+     - -0.066
+     - -0.074
+     - -0.073
+     - -0.076
+     - -0.080
+   * - fast, 90 C
+     - -0.43
+     - -0.32
+     - -0.26
+     - -0.16
+     - -0.19
+     - -0.22
+   * - sf, -40 C
+     - 0.22
+     - 0.21
+     - 0.20
+     - 0.18
+     - 0.16
+     - 0.14
+   * - sf, 27 C
+     - 0.030
+     - 0.040
+     - 0.050
+     - 0.11
+     - 0.100
+     - 0.080
+   * - sf, 90 C
+     - -0.76
+     - -0.34
+     - -0.11
+     - 0.060
+     - 0.060
+     - 0.080
+   * - fs, -40 C
+     - 0.17
+     - 0.15
+     - 0.13
+     - 0.23
+     - 0.21
+     - 0.18
+   * - fs, 27 C
+     - -0.003
+     - -0.015
+     - -0.027
+     - 0.070
+     - 0.050
+     - 0.030
+   * - fs, 90 C
+     - -0.16
+     - -0.14
+     - -0.13
+     - -0.075
+     - -0.11
+     - -0.13
+   * - limit
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+
+The worst of the 45 points falls from 0.76 % (sf, 90 C, 1.14 V) to 0.23 % (fs, -40 C, 1.14 V). At tt, slow and fast the worst is 0.22 % at fast, 90 C and 1.32 V, and 0.20 % at 1.2 V. Line regulation falls from 0.444 % at sf and 90 C to 0.216 % at worst (fast, -40 C).
+
+Every attempt was run on the same decks at the same 45 points. Resistor values were swept with ``signoff sim`` on scratch copies of commit 928b552. The cascode and bias variants were run by ngspice alone on the decks that ``signoff sim`` wrote, with the cell netlists edited. Their resistors were single rppd devices of the given squares.
+
+.. list-table:: Attempts at the sink bias
+   :header-rows: 1
+
+   * - Bias
+     - Worst of 45 points (%)
+     - Worst at tt, slow and fast (%)
+     - Result
+   * - 150 squares in each self-biased bank
+     - 0.75 (slow, -40 C, 1.14 V)
+     - 0.75
+     - lower devices short of drain voltage when cold
+   * - 175 squares
+     - 0.58 (slow, -40 C, 1.14 V)
+     - 0.58
+     - the same
+   * - 200 squares (the review's choice)
+     - 0.44 (slow, -40 C, 1.14 V), -0.38 at sf, 90 C, 1.14 V
+     - 0.44
+     - only 0.06 % of margin, both ends binding
+   * - 225 squares
+     - 0.55 (sf, 90 C, 1.14 V)
+     - 0.37
+     - feed unit short of headroom when hot
+   * - 250 squares (as drawn before)
+     - 0.76 (sf, 90 C, 1.14 V)
+     - 0.43
+     - finding B4
+   * - 300 squares
+     - 1.37 (sf, 90 C, 1.14 V)
+     - 0.61
+     - the same, worse
+   * - 200 squares, cascodes twice as wide (10/1 fingers)
+     - 0.38 (sf, 90 C, 1.14 V)
+     - 0.27
+     - helps when cold only. Not drawable, because ``mirror`` draws each cascode in its finger's island at the finger's width
+   * - 150 squares, cascodes four times as wide (20/1 fingers)
+     - 0.21 (slow, -40 C, 1.14 V)
+     - 0.21
+     - not drawable, as above
+   * - PTAT cascodes on ``snk_c``, 300 CTAT squares, no PTAT resistor
+     - 0.29 (fs, -40 C, 1.14 V)
+     - 0.28
+     - the PTAT feed drain sits at the lower gates, up to 0.23 V below the sourced output, and the PTAT copy reads up to 0.29 % high when cold
+   * - the same with 100 to 150 PTAT and 275 to 325 CTAT squares
+     - 0.22 to 0.30, best 0.22 at 125 and 275 squares
+     - 0.21 to 0.25
+     - the form drawn
+   * - 10 and 23 segments of ``rsnk`` (as drawn)
+     - 0.23 (fs, -40 C, 1.14 V)
+     - 0.22
+     - drawn
+
+The 37 segments of ``rsnk`` (dummies included) replace two resistors ahead of the amplifiers in the netlist, so the fixed-seed mismatch draws of A1 and A2 moved. The 40-sample sigma of ``ptat_vos_mv`` at tt and 27 C went from 0.361 mV to 0.504 mV, and that of ``ctat_vos_mv`` from 1.323 mV to 0.901 mV, with no change to either amplifier. Both stay well inside the 2 mV rows. The sigma of the sunk to sourced CTAT ratio went from 0.211 % to 0.254 % for the same reason (limit 0.5 %).
 
 Start-up
 --------
@@ -301,7 +491,7 @@ Every bench holds the four outputs at 0.6 V with ideal sources in the testbench.
 
 The startup bench prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when its DC solution has a PTAT or CTAT output below half of the sizing script's hand figure, when any output is below 0.5 uA, or when the hand figures are missing (DR12). The loop bench checks its operating point against the DC sweep and prints a phase margin of 0 when they differ by more than 0.2 %.
 
-The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point. The loop bench uses ngspice's default solver with ``rshunt`` of 1e13 ohm. The extracted block may need these settings chosen again.
+The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm, because with the PTAT sink's cascodes on ``snk_c`` its operating point at 1e13 ohm failed at tt and 90 C (HBT thermal node NaN), and KLU failed at 90 C with 1e11 ohm. At the crossings this setting converged at fs but not at sf and 90 C, and the loop rows are not judged at the crossings. The extracted block may need these settings chosen again.
 
 Figures on the schematic
 ------------------------
@@ -521,7 +711,7 @@ The dc and startup decks were run outside CI at two crossings that the specifica
      - 69.3
      - 0.0104
 
-Every row passes at 1.2 V at both crossings. At sf, 90 C and 1.14 V the sunk PTAT output is 0.76 % below the sourced one, and no row judges the mirror error away from 1.2 V. A probe run of the same deck found the feed leg's drain (``snk_p``) at 0.706 V, against 0.6 V at the sourced output, because the slow NMOS and 2.93 uA raise the cascode gate. At 1.14 V the feed unit has 0.43 V across it at a source-gate voltage of 0.83 V, and its current drops with VDD. The same effect gives the 0.444 % of line regulation there. It is not mended, and it stands under ``lismat:study:crossings``. The study has not been run on the extracted block.
+Every row passes at 1.2 V at both crossings. At sf, 90 C and 1.14 V the sunk PTAT output was 0.76 % below the sourced one (finding B4), because the slow NMOS and 2.93 uA raised the cascode gate and left the feed unit 0.43 V. The same effect gave the 0.444 % of line regulation there. The sink bias was mended for it (see the section on the sink bias), and the crossing case of the mirror error now stays in this study rather than in an own row, because a corner added to ``signoff/tsfe.toml`` would put every row of the specification there. ``make study-crossings`` runs the dc, startup and loop benches at sf and fs with ``studies/crossings.toml``. After the mend the dc bench gives 0.23 % of mirror error at worst at the crossings (fs, -40 C, 1.14 V), line regulation of 0.208 % at worst (sf, -40 C) and start-up within 0.24 % at both supply ends (sf, 90 C, 1.14 V). The loop bench's operating point did not converge at sf and 90 C. The study has not been run on the extracted block.
 
 Readout
 -------
