@@ -58,7 +58,9 @@ plot: doc/temp_error.svg
 $(VALUES):
 	$(MAKE) signoff
 
-doc/temp_error.svg: $(VALUES) readout/plot.tcl readout/temp_error.gp
+# make test draws into build/doc, so that a local run leaves the committed plot alone
+doc/temp_error.svg build/doc/temp_error.svg: $(VALUES) readout/plot.tcl readout/temp_error.gp
+	@mkdir -p build/doc
 	tclsh readout/plot.tcl $(VALUES) build/doc/temp_error.dat
 	gnuplot -e "data='build/doc/temp_error.dat'; output='$@'; run='$(RUN)'" readout/temp_error.gp
 
@@ -75,7 +77,7 @@ test: cells
 	tclsh tests/all.tcl
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF)
-	$(MAKE) plot
+	$(MAKE) build/doc/temp_error.svg
 
 # dc, startup and loop benches at the crossing corners sf and fs; signoff sim
 # exits 1 on any row it misses, and own_iptat_nominal is a tt figure

@@ -763,7 +763,7 @@ The command exits 1, which fails every row that reads it, when ngspice exits wit
    * - ``count_m40`` to ``count_90``
      - count of the DC currents at each temperature
 
-.. list-table:: Temperature error on the schematic (``signoff run signoff/tsfe.toml`` at commit 7f069f2, which gave the same figures as ``signoff sim signoff/tsfe.toml tempsense --schematic``)
+.. list-table:: Temperature error on the schematic (``signoff sim signoff/tsfe.toml tempsense --schematic`` on the block of commit 729d603)
    :header-rows: 1
 
    * - Corner
@@ -772,18 +772,18 @@ The command exits 1, which fails every row that reads it, when ngspice exits wit
      - ``slope`` (counts/C)
      - N(-40 C), N(90 C)
    * - tt
-     - 0.22
-     - 0.26
+     - 0.27
+     - 0.27
      - 2.046
      - 115, 381
    * - slow
-     - 1.55
-     - 1.55
-     - 2.023
-     - 114, 377
+     - 1.03
+     - 1.03
+     - 2.031
+     - 113, 377
    * - fast
-     - 0.67
-     - 0.67
+     - 0.70
+     - 0.70
      - 2.054
      - 116, 383
    * - limit
@@ -792,13 +792,13 @@ The command exits 1, which fails every row that reads it, when ngspice exits wit
      - at least 2 (stretch)
      - 
 
-The worst corner is slow, with 0.45 C of margin. Its error grows towards 90 C (-1.55 C there), in line with the plan's estimate of about 0.95 C at the slow corner with ideal parts, to which A1's offset and the mirrors add. One count is about 0.49 C, so the tt figure is quantisation. The transient currents change one reading by one count (tt, 10 C), and the start-up tail is otherwise below a count at every temperature.
+The worst corner is slow, with 0.97 C of margin. Its error grows towards 90 C (-1.03 C there), in line with the plan's estimate of about 0.95 C at the slow corner with ideal parts. Before the sink bias was mended the slow corner read 1.55 C (``signoff run`` at commit 7f069f2), because the sunk PTAT copy fell away from the sourced one when hot. The constants of the readout were fitted on the block of 7f069f2 and were not fitted again. One count is about 0.49 C, so the tt figure is quantisation. The transient currents change one reading by one count (tt, 10 C at 7f069f2), and the start-up tail is otherwise below a count at every temperature.
 
 .. image:: temp_error.svg
 
 The plot (``make plot``) draws the ``own_temp_error_at_*`` rows of signoff's ``spec/values.csv`` with ``readout/plot.tcl`` and ``readout/temp_error.gp``. Its title names the run.
 
-The stretch row ``temp_error_mismatch`` misses on the schematic. Over 40 fixed-seed samples at tt the error has a mean of 1.05 C, a sigma of 0.64 C and a worst of 2.61 C (sample 32), and 6 samples exceed 2 C. The signed error at 90 C has a sigma of 1.11 C. A least-squares fit on the offsets and ratios that the dc bench reads on the same samples explains 46 % of its variance, most of it A1's offset (-1.7 C per mV, against a sigma of 0.36 mV) and the sunk to sourced PTAT ratio (-1.5 C per %). The remainder is not traced. A stretch row gates nothing, and signoff refuses a pending row for it, so the miss is printed in the notes of every sign-off run.
+The stretch row ``temp_error_mismatch`` misses on the schematic. Over 40 fixed-seed samples at tt the error has a mean of 1.12 C, a sigma of 0.70 C and a worst of 2.68 C (sample 27), and 7 samples exceed 2 C (the run of the table above). At commit 7f069f2 the same row read a mean of 1.05 C, a sigma of 0.64 C and a worst of 2.61 C, with 6 samples over 2 C. The signed error at 90 C had a sigma of 1.11 C there, and a least-squares fit on the offsets and ratios that the dc bench reads on the same samples explains 46 % of its variance, most of it A1's offset (-1.7 C per mV, against a sigma of 0.36 mV) and the sunk to sourced PTAT ratio (-1.5 C per %). The remainder is not traced. A stretch row gates nothing, and signoff refuses a pending row for it, so the miss is printed in the notes of every sign-off run.
 
 Planted faults through the readout
 ----------------------------------
