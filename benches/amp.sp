@@ -4,7 +4,10 @@ reference amplifiers open loop at the gate voltage that their bank needs
 * the run (slow, 90 C, 1.32 V did so once).
 * Linear sources and more iterations for the first point of each DC
 * analysis: with the B-form servo, a reordered extraction failed to converge.
-.option itl1=400 itl2=400
+* KLU: with the default solver the common-mode sweep lost convergence at
+* tt, 90 C and 1.32 V on one build (HBT thermal node NaN at the step from
+* one common mode to the next); KLU converged at all 18 points there.
+.option klu itl1=400 itl2=400
 * An ideal core gives the corner's I_PTAT = dVbe / rptat, I_CTAT = Vbe / rctat
 * and the common mode Vbe. The first op measures them, and plain current
 * sources then carry them, because ops with current sources that divide node
