@@ -1,5 +1,6 @@
 namespace eval lismat::draw {
     variable grid 0.005
+    variable shift {0 0}
 }
 
 # snap to the manufacturing grid
@@ -9,7 +10,15 @@ proc lismat::draw::snap {value} {
 }
 
 proc lismat::draw::box {x1 y1 x2 y2} {
-    magic::box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    variable shift
+    lassign $shift dx dy
+    magic::box values [snap [expr {$x1 + $dx}]]um [snap [expr {$y1 + $dy}]]um [snap [expr {$x2 + $dx}]]um [snap [expr {$y2 + $dy}]]um
+}
+
+# offset in um added to every box until the next call
+proc lismat::draw::translate {dx dy} {
+    variable shift
+    set shift [list $dx $dy]
 }
 
 proc lismat::draw::paint {layer x1 y1 x2 y2} {

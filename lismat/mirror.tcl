@@ -13,6 +13,7 @@ namespace eval lismat {
     variable mos_island_gap 0.5
     variable mos_contact_width 0.3
     variable mos_cascode_min 1.0
+    variable mos_tie_reach 20.0
 }
 
 proc lismat::mirror {name args} {
@@ -29,6 +30,7 @@ proc lismat::mirror {name args} {
         {-pattern {abba ab} abba}
         {-dummies count 1}
         {-cascode length 0}
+        {-rows positive 1}
     }
 
     # everything is checked before the first file is written
@@ -55,7 +57,9 @@ proc lismat::mirror {name args} {
             error "$command: -cascode $cascode is off the 0.005 um grid"
         }
     }
-    set order [mirror_order $command $ratio $per_unit $pattern]
+    set rows [dict get $options rows]
+    set grid [mirror_grid $command $ratio $per_unit $pattern $rows]
+    set order [concat {*}$grid]
 
     set ports {}
     foreach index [lsearch -all $ratio *] {
@@ -68,11 +72,13 @@ proc lismat::mirror {name args} {
     lappend ports S BULK
 
     set dummies [dict get $options dummies]
-    set instances [mirror_instances $device $finger $length $cascode $order $dummies]
+    set frame [mirror_frame $device $finger $length $cascode $grid $dummies $ports]
+    check_tie_reach $command $frame
+    set instances [mirror_instances $device $finger $length $cascode $order [expr {$dummies * $rows}]]
     set netlist [netlist::subcircuit $name $ports $instances lismat::mirror]
     set cdl [netlist::cdl $name $ports $instances lismat::mirror]
     set outdir [output]
-    draw_mirror $name $device $finger $length $cascode $order $dummies $ports
+    draw_mirror $name $frame $grid $dummies $ports
 
     draw::write_gds $name [file join $outdir $name.gds]
     netlist::write [file join $outdir $name.spice] $netlist
@@ -117,36 +123,73 @@ proc lismat::on_grid {value} {
 # fills the row from the centre out; the halves are then reversed so that
 # the first device takes the ends, A B C D D C B A for four single units.
 proc lismat::mirror_order {command ratio per_unit pattern} {
+    return [lindex [mirror_grid $command $ratio $per_unit $pattern 1] 0]
+}
+
+# Groups of a bank folded into rows, row 0 first. The pair rule fills the
+# rows x columns array and every row has its halves reversed as in
+# mirror_order, which keeps the array point symmetric.
+proc lismat::mirror_grid {command ratio per_unit pattern rows} {
     set fingers {}
     foreach count $ratio {
         lappend fingers [expr {$count * $per_unit}]
     }
     set total [tcl::mathop::+ {*}$fingers]
+    if {$rows > $total} {
+        error "$command: -rows $rows asks for more rows than the $total fingers of -ratio {$ratio} in pattern $pattern"
+    }
+    if {$total % $rows} {
+        error "$command: -rows $rows does not split the $total fingers of -ratio {$ratio} in pattern $pattern into equal rows"
+    }
+    set columns [expr {$total / $rows}]
     set odd 0
     foreach count $fingers {
         incr odd [expr {$count % 2}]
     }
     if {$odd > $total % 2} {
-        error "$command: -ratio {$ratio} cannot share one centroid in pattern $pattern: $odd devices have an odd finger count, and a row of $total fingers has [expr {$total % 2}] centre finger"
+        if {$rows == 1} {
+            error "$command: -ratio {$ratio} cannot share one centroid in pattern $pattern: $odd devices have an odd finger count, and a row of $total fingers has [expr {$total % 2}] centre finger"
+        }
+        error "$command: -rows $rows leaves a device off the centroid: -ratio {$ratio} in pattern $pattern has $odd devices with an odd finger count, and a $rows x $columns array has [expr {$total % 2 ? "one" : "no"}] centre finger"
     }
-    set centre_out [lrepeat $total -1]
-    foreach unit [place::centroid $command 1 $total $fingers] {
+
+    set grid [lrepeat $rows [lrepeat $columns -1]]
+    foreach unit [place::centroid $command $rows $columns $fingers] {
         lassign $unit group row column
-        lset centre_out $column $group
+        lset grid $row $column $group
     }
-    set half [expr {$total / 2}]
-    set order $centre_out
-    for {set index 0} {$index < $half} {incr index} {
-        lset order $index [lindex $centre_out [expr {$half - 1 - $index}]]
-        lset order [expr {$total - 1 - $index}] [lindex $centre_out [expr {$total - $half + $index}]]
+    set half [expr {$columns / 2}]
+    set folded {}
+    foreach centre_out $grid {
+        set order $centre_out
+        for {set index 0} {$index < $half} {incr index} {
+            lset order $index [lindex $centre_out [expr {$half - 1 - $index}]]
+            lset order [expr {$columns - 1 - $index}] [lindex $centre_out [expr {$columns - $half + $index}]]
+        }
+        lappend folded $order
     }
-    mirror_check_order $fingers $order
-    return $order
+    mirror_check_grid $fingers $folded
+    return $folded
 }
 
 # fails unless every device of an order has its centroid on the row's centre
 proc lismat::mirror_check_order {fingers order} {
     place::check_row $fingers $order
+}
+
+# the same for a folded bank, in both axes
+proc lismat::mirror_check_grid {fingers grid} {
+    set placement {}
+    set row 0
+    foreach order $grid {
+        set column 0
+        foreach group $order {
+            lappend placement [list $group $row $column]
+            incr column
+        }
+        incr row
+    }
+    return [place::check_centroid [llength $grid] [llength [lindex $grid 0]] $fingers $placement]
 }
 
 # One instance for every finger, in row order. A cascoded finger has its
@@ -264,12 +307,15 @@ proc lismat::mos_dummy {layers x width length} {
     return [list $drain $source]
 }
 
-proc lismat::draw_mirror {name device finger length cascode order dummies ports} {
+# Outline of a bank in um: the rails of one row, the pitch of the rows,
+# the straps that join them and the tap ring
+proc lismat::mirror_frame {device finger length cascode grid dummies ports} {
     variable mos_devices
     variable mos_island_gap
-    set layers [dict get $mos_devices $device]
+    set tap [dict get $mos_devices $device tap]
     set devices [llength [lsearch -all -glob $ports D*]]
-    set total [llength $order]
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
     set island [mirror_island_width $length $cascode]
     set pitch [expr {$island + $mos_island_gap}]
 
@@ -286,8 +332,142 @@ proc lismat::draw_mirror {name device finger length cascode order dummies ports}
     set drain_y0 -2.4
     set bottom [expr {$drain_y0 - ($devices - 1) * $track_pitch}]
     set endcap 0.18
+    set row_pitch [expr {$gate_bar_y2 - $bottom + 1.0}]
+    set row_right [expr {($dummies * 2 + $columns - 1) * $pitch + $island}]
 
+    # one Metal3 strap a net, right of the rows
+    set straps {}
+    set edge $row_right
+    if {$rows > 1} {
+        set x [expr {$row_right + 1.6}]
+        foreach net [list G {*}[lsearch -all -inline $ports CG] S {*}[lsearch -all -inline -glob $ports D*]] {
+            dict set straps $net $x
+            set edge [expr {$x + 0.2}]
+            set x [expr {$x + 0.8}]
+        }
+    }
+
+    # tap ring 1 um outside the routing
+    set gap 1.0
+    set ring_width 0.6
+    set ring [list [expr {-$gap - $ring_width}] [expr {$bottom - $gap - $ring_width}] \
+        [expr {$edge + $gap + $ring_width}] [expr {($rows - 1) * $row_pitch + $gate_bar_y2 + $gap + $ring_width}]]
+
+    set frame {}
+    foreach key {device tap rows island pitch width length cascode bar_height gate_bar_y1 gate_bar_y2
+            lower_bar_y1 lower_bar_y2 track_width track_pitch source_y1 drain_y0 endcap
+            row_pitch row_right straps ring ring_width} {
+        dict set frame $key [set $key]
+    }
+    return $frame
+}
+
+# The ring is the bank's only tie, so the active farthest from it must stay
+# within the kit's 20 um (LU.a for ntap, LU.b for ptap).
+proc lismat::check_tie_reach {command frame} {
+    variable mos_tie_reach
+    dict with frame {}
+    lassign $ring x1 y1 x2 y2
+    set inner [list [expr {$x1 + $ring_width}] [expr {$y1 + $ring_width}] [expr {$x2 - $ring_width}] [expr {$y2 - $ring_width}]]
+    set far 0.0
+    for {set row 0} {$row < $rows} {incr row} {
+        set base [expr {$row * $row_pitch}]
+        set reach [tie_distance $inner [list 0 $base $row_right [expr {$base + $width}]]]
+        set far [expr {max($far, $reach)}]
+    }
+    if {$far > $mos_tie_reach} {
+        set rule [expr {$tap eq "ntap" ? "LU.a" : "LU.b"}]
+        error "$command: -rows $rows with fingers of $width um puts active [format %.2f $far] um from the $tap ring, beyond the $mos_tie_reach um of the kit's rule $rule"
+    }
+    return $far
+}
+
+# farthest that a point of a box lies from the nearest side of a ring,
+# given the ring's inner edge
+proc lismat::tie_distance {inner box} {
+    lassign $inner ring_x1 ring_y1 ring_x2 ring_y2
+    lassign $box x1 y1 x2 y2
+    set reach {}
+    foreach {low high from to} [list $ring_x1 $ring_x2 $x1 $x2 $ring_y1 $ring_y2 $y1 $y2] {
+        set middle [expr {min(max(($low + $high) / 2.0, $from), $to)}]
+        lappend reach [expr {min($middle - $low, $high - $middle)}]
+    }
+    return [tcl::mathfunc::min {*}$reach]
+}
+
+proc lismat::draw_mirror {name frame grid dummies ports} {
+    dict with frame {}
     draw::new_cell $name
+
+    # rows stacked upwards, ports on row 0
+    set pieces {}
+    try {
+        set row 0
+        foreach order $grid {
+            draw::translate 0 [expr {$row * $row_pitch}]
+            lappend pieces [draw_mirror_row $frame $order $dummies $ports [expr {$row == 0}]]
+            incr row
+        }
+    } finally {
+        draw::translate 0 0
+    }
+
+    # each row's track out to its strap, with a Via2 up to it
+    dict for {net x} $straps {
+        set boxes {}
+        set row 0
+        foreach piece $pieces {
+            lassign [dict get $piece $net] x1 y1 x2 y2
+            set base [expr {$row * $row_pitch}]
+            lappend boxes [list $x1 [expr {$base + $y1}] $x2 [expr {$base + $y2}]]
+            incr row
+        }
+        foreach box $boxes {
+            lassign $box x1 y1 x2 y2
+            if {$net eq "G"} {
+                set pad [expr {$x - 0.6}]
+                draw::paint metal1 $x2 $y1 [expr {$pad + 0.2}] $y2
+                via_pad $pad $y1 [expr {$y2 - $y1}]
+                draw::paint metal2 [expr {$pad - 0.2}] $y1 [expr {$x + 0.2}] $y2
+            } else {
+                draw::paint metal2 $x2 $y1 [expr {$x + 0.2}] $y2
+            }
+        }
+        draw::paint metal3 [expr {$x - 0.2}] [lindex $boxes 0 1] [expr {$x + 0.2}] [lindex $boxes end 3]
+        foreach box $boxes {
+            lassign $box x1 y1 x2 y2
+            draw::paint via2 [expr {$x - 0.15}] [expr {$y1 + 0.05}] [expr {$x + 0.15}] [expr {$y2 - 0.05}]
+        }
+    }
+
+    # tap ring of the device's own type; a PMOS bank sits in one NWell with it
+    lassign $ring ring_x1 ring_y1 ring_x2 ring_y2
+    set port_index [llength $ports]
+    if {$tap eq "ntap"} {
+        draw::paint nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
+    }
+    draw::tap_ring $tap $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
+    draw::port BULK metal1 $port_index $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_width}]
+    magic::select clear
+}
+
+# metal of one net, with its port label on the labelled row
+proc lismat::mirror_piece {label name layer index x1 y1 x2 y2} {
+    draw::paint $layer $x1 $y1 $x2 $y2
+    if {$label} {
+        draw::port $name $layer $index $x1 $y1 $x2 $y2
+    }
+}
+
+# One row of fingers with its dummies, gate bars and tracks, with y = 0 at
+# the bottom of the fingers. Returns the box of each net's rail or track.
+proc lismat::draw_mirror_row {frame order dummies ports label} {
+    variable mos_devices
+    dict with frame {}
+    set layers [dict get $mos_devices $device]
+    set devices [llength [lsearch -all -glob $ports D*]]
+    set total [llength $order]
+    set pieces {}
 
     # device fingers, drains on the outer side of each half
     set gates {}
@@ -329,9 +509,9 @@ proc lismat::draw_mirror {name device finger length cascode order dummies ports}
     foreach centre $gates {
         draw::paint pc [expr {$centre - 0.08}] [expr {$gate_bar_y1 + 0.12}] [expr {$centre + 0.08}] [expr {$gate_bar_y2 - 0.12}]
     }
-    draw::paint metal1 $gate_left $gate_bar_y1 $gate_right $gate_bar_y2
     set port_index [expr {$devices + 1}]
-    draw::port G metal1 $port_index $gate_left $gate_bar_y1 $gate_right $gate_bar_y2
+    mirror_piece $label G metal1 $port_index $gate_left $gate_bar_y1 $gate_right $gate_bar_y2
+    dict set pieces G [list $gate_left $gate_bar_y1 $gate_right $gate_bar_y2]
 
     # cascode gate
     if {$cascode != 0} {
@@ -342,8 +522,8 @@ proc lismat::draw_mirror {name device finger length cascode order dummies ports}
             draw::paint pc [expr {$centre - 0.08}] -0.68 [expr {$centre + 0.08}] -0.52
             via_pad $centre $lower_bar_y1 $bar_height
         }
-        draw::paint metal2 $left $lower_bar_y1 $right $lower_bar_y2
-        draw::port CG metal2 [incr port_index] $left $lower_bar_y1 $right $lower_bar_y2
+        mirror_piece $label CG metal2 [incr port_index] $left $lower_bar_y1 $right $lower_bar_y2
+        dict set pieces CG [list $left $lower_bar_y1 $right $lower_bar_y2]
     }
 
     # source rail
@@ -353,8 +533,8 @@ proc lismat::draw_mirror {name device finger length cascode order dummies ports}
     }
     set left [expr {[lindex $sources 0] - 0.25}]
     set right [expr {[lindex $sources end] + 0.25}]
-    draw::paint metal2 $left $source_y1 $right [expr {$source_y1 + $track_width}]
-    draw::port S metal2 [incr port_index] $left $source_y1 $right [expr {$source_y1 + $track_width}]
+    mirror_piece $label S metal2 [incr port_index] $left $source_y1 $right [expr {$source_y1 + $track_width}]
+    dict set pieces S [list $left $source_y1 $right [expr {$source_y1 + $track_width}]]
 
     # one drain track for every device
     for {set group 0} {$group < $devices} {incr group} {
@@ -365,22 +545,9 @@ proc lismat::draw_mirror {name device finger length cascode order dummies ports}
         }
         set left [expr {[lindex $centres 0] - 0.25}]
         set right [expr {[lindex $centres end] + 0.25}]
-        draw::paint metal2 $left $track_y1 $right [expr {$track_y1 + $track_width}]
-        draw::port [lindex $ports $group] metal2 [expr {$group + 1}] $left $track_y1 $right [expr {$track_y1 + $track_width}]
+        set net [lindex $ports $group]
+        mirror_piece $label $net metal2 [expr {$group + 1}] $left $track_y1 $right [expr {$track_y1 + $track_width}]
+        dict set pieces $net [list $left $track_y1 $right [expr {$track_y1 + $track_width}]]
     }
-
-    # tap ring of the device's own type; a PMOS row sits in one NWell with it
-    set gap 1.0
-    set ring_width 0.6
-    set ring_x1 [expr {-$gap - $ring_width}]
-    set ring_x2 [expr {($dummies * 2 + $total - 1) * $pitch + $island + $gap + $ring_width}]
-    set ring_y1 [expr {$bottom - $gap - $ring_width}]
-    set ring_y2 [expr {$gate_bar_y2 + $gap + $ring_width}]
-    set tap [dict get $layers tap]
-    if {$tap eq "ntap"} {
-        draw::paint nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
-    }
-    draw::tap_ring $tap $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
-    draw::port BULK metal1 [incr port_index] $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_width}]
-    magic::select clear
+    return $pieces
 }

@@ -3,9 +3,9 @@ namespace eval lismat {}
 # Parse "-name value" pairs against a spec of {option type default} rows.
 # Types: word, text (one word of any form), number (a real number above
 # zero), length (a real number of zero or more), count (an integer of at
-# least zero), ratio (positive integers joined by ':'), counts (a Tcl list of
-# positive integers), or a list of the allowed words. A default of {} makes
-# the option required.
+# least zero), positive (an integer above zero), ratio (positive integers
+# joined by ':'), counts (a Tcl list of positive integers), or a list of the
+# allowed words. A default of {} makes the option required.
 proc lismat::parse_options {command spec arguments} {
     set known {}
     set result {}
@@ -65,6 +65,12 @@ proc lismat::check_value {command name type value} {
         count {
             if {![string is integer -strict $value] || $value < 0} {
                 error "$command: $name expects a whole number of zero or more, got '$value'"
+            }
+            set value [expr {int($value)}]
+        }
+        positive {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "$command: $name expects a whole number above zero, got '$value'"
             }
             set value [expr {int($value)}]
         }

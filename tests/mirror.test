@@ -24,6 +24,45 @@ proc instances {path pattern} {
     }
 }
 
+# swap two places {row column} of a folded order
+proc swap_places {grid first second} {
+    set value [lindex $grid {*}$first]
+    lset grid {*}$first [lindex $grid {*}$second]
+    lset grid {*}$second $value
+    return $grid
+}
+
+# centroid of every device of a folded order against the bank's centre
+proc grid_centroids {grid} {
+    set placement {}
+    set row 0
+    foreach order $grid {
+        set column 0
+        foreach group $order {
+            lappend placement [list $group $row $column]
+            incr column
+        }
+        incr row
+    }
+    lismat::place::centroids [llength $grid] [llength [lindex $grid 0]] $placement
+}
+
+# device of every finger of a netlist in row order, split into rows
+proc netlist_grid {path rows} {
+    set groups [lmap letter [instances $path {^XM([A-H])\d+ }] {string first $letter ABCDEFGH}]
+    set columns [expr {[llength $groups] / $rows}]
+    set grid {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend grid [lrange $groups [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    }
+    return $grid
+}
+
+# instance lines of the device fingers, without the dummies
+proc finger_lines {path} {
+    lsearch -all -inline -regexp [spice_lines $path] {^[XM]*[MC][A-H]\d+ }
+}
+
 test client_call {the client's call writes the cell and its netlist} -body {
     lassign [run_call client {lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1}] status message files
     list $status $message [lsearch -all -inline -glob $files mp.*]
@@ -87,6 +126,88 @@ test swapped_inner_fails {the two centre fingers of device D swapped with C fail
     lismat::mirror_check_order {2 2 2 2} [swap $order 4 5]
 } -returnCodes error -match glob -result {*group 2 has its centroid*off the centre*}
 
+test client_rows_one {-rows 1 writes exactly the netlists of the client's call} -body {
+    lassign [run_call rows_one {lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1 -rows 1}] status message files
+    list $status $message \
+        [expr {[spice_lines [file join $scratch rows_one mp.spice]] eq [spice_lines [file join $scratch client mp.spice]]}] \
+        [expr {[spice_lines [file join $scratch rows_one mp.cdl]] eq [spice_lines [file join $scratch client mp.cdl]]}]
+} -result {0 ok 1 1}
+
+test grid_one_row {one row is the order of mirror_order} -body {
+    lismat::mirror_grid test {1 2 1} 2 abba 1
+} -result {{0 1 2 1 1 2 1 0}}
+
+test folded_client_order {the client's bank in two rows, device A on two corners} -body {
+    lismat::mirror_grid test {1 1 1 1} 2 abba 2
+} -result {{0 2 3 1} {1 3 2 0}}
+
+test folded_client_centroids {every device of the client's bank in two rows has its centroid on the centre} -body {
+    grid_centroids [lismat::mirror_grid test {1 1 1 1} 2 abba 2]
+} -result {{0 2 0.0 0.0} {1 2 0.0 0.0} {2 2 0.0 0.0} {3 2 0.0 0.0}}
+
+test folded_sink_order {the sink bank in two rows} -body {
+    lismat::mirror_grid test {1 1} 2 abba 2
+} -result {{0 1} {1 0}}
+
+test folded_sink_centroids {both devices of the sink bank in two rows have their centroid on the centre} -body {
+    grid_centroids [lismat::mirror_grid test {1 1} 2 abba 2]
+} -result {{0 2 0.0 0.0} {1 2 0.0 0.0}}
+
+test folded_four_rows {four rows of {2 2} keep every centroid on the centre} -body {
+    grid_centroids [lismat::mirror_grid test {2 2} 2 abba 4]
+} -result {{0 4 0.0 0.0} {1 4 0.0 0.0}}
+
+test folded_client_call {the client's bank in two rows writes the cell, a dummy at both ends of each row} -body {
+    lassign [run_call folded_client {lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1 -rows 2}] status message files
+    list $status $message [lsearch -all -inline -glob $files mp.*] [instances [file join $scratch folded_client mp.spice] {^X(M[A-Z]+\d+) }]
+} -result {0 ok {mp.cdl mp.gds mp.spice} {MA1 MC1 MD1 MB1 MB2 MD2 MC2 MA2 MDUMMY1 MDUMMY2 MDUMMY3 MDUMMY4}}
+
+test folded_client_netlist_centroids {the netlist's row order puts every device on the centre} -body {
+    grid_centroids [netlist_grid [file join $scratch folded_client mp.spice] 2]
+} -result {{0 2 0.0 0.0} {1 2 0.0 0.0} {2 2 0.0 0.0} {3 2 0.0 0.0}}
+
+test folded_client_lines {the folded netlists hold the instance lines of the one-row bank in another order, no m=} -body {
+    set folded [file join $scratch folded_client mp]
+    set row [file join $scratch client mp]
+    set spice [finger_lines $folded.spice]
+    set cdl [finger_lines $folded.cdl]
+    list [llength $spice] [llength [lsort -unique [lmap line $spice {lindex $line 0}]]] \
+        [expr {[lsort $spice] eq [lsort [finger_lines $row.spice]]}] [expr {$spice ne [finger_lines $row.spice]}] \
+        [expr {[lsort $cdl] eq [lsort [finger_lines $row.cdl]]}] \
+        [llength [lsearch -all -regexp [spice_lines $folded.spice] { m=}]] \
+        [llength [lsearch -all -regexp [spice_lines $folded.spice] {^XMDUMMY\d S S S BULK sg13_lv_pmos w=2u l=4u ng=1$}]]
+} -result {8 8 1 1 1 0 4}
+
+test folded_sink_call {the sink bank in two rows holds every finger and cascode once} -body {
+    lassign [run_call folded_sink {lismat::mirror mn_ptat -dev sg13_lv_nmos -w 10 -l 64 -ratio {1 1} -pattern abba -dummies 1 -cascode 1 -rows 2}] status message files
+    lassign [run_call row_sink {lismat::mirror mn_ptat -dev sg13_lv_nmos -w 10 -l 64 -ratio {1 1} -pattern abba -dummies 1 -cascode 1}] row_status
+    set folded [file join $scratch folded_sink mn_ptat.spice]
+    set spice [finger_lines $folded]
+    list $status $message $row_status [llength $spice] [llength [lsort -unique [lmap line $spice {lindex $line 0}]]] \
+        [expr {[lsort $spice] eq [lsort [finger_lines [file join $scratch row_sink mn_ptat.spice]]]}] \
+        [llength [lsearch -all -regexp [spice_lines $folded] { m=}]] \
+        [llength [lsearch -all -regexp [spice_lines $folded] {^XMDUMMY\d S S S BULK sg13_lv_nmos w=5u l=65.25u ng=1$}]]
+} -result {0 ok 0 8 8 1 0 4}
+
+test folded_sink_netlist_centroids {the sink bank's netlist order puts both devices on the centre} -body {
+    grid_centroids [netlist_grid [file join $scratch folded_sink mn_ptat.spice] 2]
+} -result {{0 2 0.0 0.0} {1 2 0.0 0.0}}
+
+test folded_swap_fails {device A moved to the other row in its column fails the centroid check} -body {
+    set grid [lismat::mirror_grid test {1 1 1 1} 2 abba 2]
+    lismat::mirror_check_grid {2 2 2 2} [swap_places $grid {0 0} {1 0}]
+} -returnCodes error -match glob -result {*group 0 has its centroid 0.5 rows and 0 columns off the centre*}
+
+test folded_swap_fails_other_order {the same swap named the other way round fails} -body {
+    set grid [lismat::mirror_grid test {1 1 1 1} 2 abba 2]
+    lismat::mirror_check_grid {2 2 2 2} [swap_places $grid {1 0} {0 0}]
+} -returnCodes error -match glob -result {*group 0 has its centroid 0.5 rows and 0 columns off the centre*}
+
+test folded_sink_swap_fails {the two fingers of row 0 of the sink bank swapped fail} -body {
+    set grid [lismat::mirror_grid test {1 1} 2 abba 2]
+    lismat::mirror_check_grid {2 2} [swap_places $grid {0 0} {0 1}]
+} -returnCodes error -match glob -result {*group 0 has its centroid 0 rows and 0.5 columns off the centre*}
+
 # bad calls stop with a clear error and leave the output folder empty
 foreach {name call expected} {
     dev_nodevice {lismat::mirror mp -dev nodevice -w 4 -l 4 -ratio {1 1 1 1}}
@@ -123,6 +244,20 @@ foreach {name call expected} {
         {*-cascode expects a number of zero or more, got '-2'*}
     unknown_option {lismat::mirror mp -w 4 -l 4 -ratio {1 1} -guard ptap}
         {*unknown option '-guard'*}
+    rows_zero {lismat::mirror mp -w 4 -l 4 -ratio {1 1 1 1} -rows 0}
+        {*-rows expects a whole number above zero, got '0'*}
+    rows_word {lismat::mirror mp -w 4 -l 4 -ratio {1 1 1 1} -rows two}
+        {*-rows expects a whole number above zero, got 'two'*}
+    rows_fraction {lismat::mirror mp -w 4 -l 4 -ratio {1 1 1 1} -rows 1.5}
+        {*-rows expects a whole number above zero, got '1.5'*}
+    rows_above_fingers {lismat::mirror mp -w 4 -l 4 -ratio {1 1 1 1} -rows 9}
+        {*-rows 9 asks for more rows than the 8 fingers of -ratio {1 1 1 1} in pattern abba*}
+    rows_uneven {lismat::mirror mp -w 4 -l 4 -ratio {1 1 1 1} -rows 3}
+        {*-rows 3 does not split the 8 fingers of -ratio {1 1 1 1} in pattern abba into equal rows*}
+    rows_off_centroid {lismat::mirror mp -w 4 -l 4 -ratio {1 1} -pattern ab -rows 2}
+        {*-rows 2 leaves a device off the centroid: -ratio {1 1} in pattern ab has 2 devices with an odd finger count*}
+    rows_tie_reach {lismat::mirror mn -dev sg13_lv_nmos -w 10 -l 64 -ratio {4 4} -rows 8}
+        {*-rows 8 with fingers of 5 um puts active 39.20 um from the ptap ring, beyond the 20.0 um of the kit's rule LU.b*}
 } {
     test $name "refused with a clear error, nothing written: $call" -body {
         lassign [run_call $name $call] status message files

@@ -79,6 +79,18 @@ test count_fraction {a fractional count is refused} -body {
     lismat::parse_options call $spec {-name x -dummies 1.5}
 } -returnCodes error -match glob -result {*got '1.5'}
 
+test positive_zero {a positive count of zero is refused} -body {
+    lismat::parse_options call {{-rows positive 1}} {-rows 0}
+} -returnCodes error -result {call: -rows expects a whole number above zero, got '0'}
+
+test positive_one {a positive count of one passes} -body {
+    lismat::parse_options call {{-rows positive 1}} {-rows 1}
+} -result {rows 1}
+
+test positive_fraction {a fractional positive count is refused} -body {
+    lismat::parse_options call {{-rows positive 1}} {-rows 2.5}
+} -returnCodes error -result {call: -rows expects a whole number above zero, got '2.5'}
+
 test choice_unknown {a word outside the choices is refused} -body {
     lismat::parse_options call $spec {-name x -guard nwell}
 } -returnCodes error -result {call: -guard must be one of ptap, none, got 'nwell'}
