@@ -273,9 +273,9 @@ mirror
 
 ::
 
-    lismat::mirror NAME ?-dev sg13_lv_pmos|sg13_lv_nmos? ?-w 4? ?-l 4? ?-ratio {1 1}? ?-pattern abba|ab? ?-dummies 1? ?-cascode 0?
+    lismat::mirror NAME ?-dev sg13_lv_pmos|sg13_lv_nmos? ?-w 4? ?-l 4? ?-ratio {1 1}? ?-pattern abba|ab? ?-dummies 1? ?-cascode 0? ?-rows 1?
 
-Draws one row of matched MOS devices with a common gate and a common source, with dummy fingers at both ends, inside a closed tap ring of the device's own type. The devices are drawn in plain Magic paint (active, poly and contacts) rather than with the kit's generator, so that every finger is an island of its own whose columns the primitive routes. The client's call ``lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1`` gives four 4/4 devices, drawn as eight 2/4 fingers in the order A B C D D C B A.
+Draws a row of matched MOS devices with a common gate and a common source, with dummy fingers at both ends, inside a closed tap ring of the device's own type. The row can be folded into several rows that share the ring. The devices are drawn in plain Magic paint (active, poly and contacts) rather than with the kit's generator, so that every finger is an island of its own whose columns the primitive routes. The client's call ``lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1`` gives four 4/4 devices, drawn as eight 2/4 fingers in the order A B C D D C B A.
 
 .. list-table:: Options
    :header-rows: 1
@@ -304,6 +304,9 @@ Draws one row of matched MOS devices with a common gate and a common source, wit
    * - ``-cascode``
      - 0
      - Length in um of a cascode device drawn in series above every finger, in the same island and so in the same centroid order, with the finger's width and its own gate port ``CG``. 0 draws none. The least is 1 um, which leaves room for the cascode's gate contact between the drain and source straps.
+   * - ``-rows``
+     - 1
+     - Number of rows the bank is folded into (see Folded banks). The fingers must split into rows of equal length, and there can be no more rows than fingers.
 
 Fingers are placed by the pair rule of ``hbt_array`` on a row of ``ratio x fingers per unit`` places, which fills the row from the centre outwards. The two halves are then reversed, so the first device takes the ends and every device keeps its centroid on the row's centre. ``{1 2 1}`` in ``abba`` gives A B C B B C B A.
 
@@ -333,6 +336,32 @@ Each finger is an active island with a contact column, the gate and a second con
 
 The netlist holds one instance a finger (``XMA1`` and on, ``w`` of the finger, ``ng=1``) in row order. A cascoded finger adds ``XCA1`` and a node of its own between the two gates (``A_1``), because the layout has no contact there. Dummies are ``XMDUMMY1`` and on, with drain, gate and source on ``S``.
 
+Folded banks
+~~~~~~~~~~~~
+
+With ``-rows N`` the fingers are placed by the same pair rule on an array of N rows and fingers/N columns, and the two halves of every row are then reversed as in a single row. The array stays point symmetric about its centre, so every device has its centroid on the centre of the bank in both axes. The order is checked for this before anything is written, and ``-rows 1`` gives the single-row order and drawing unchanged.
+
+Each row is drawn as a single row would be, with its own dummies at both ends, gate bar, cascode bar and tracks. Row 0 is at the bottom, and each further row is placed 1 um above the gate rail of the row below. Every net (``G``, ``CG``, ``S`` and each drain) has its own vertical Metal3 strap, 0.4 um wide on a 0.8 um pitch, to the right of the rows. The Metal2 track of each row is extended to its strap and joined to it by one Via2. The Metal1 gate rail first steps up to a Metal2 stub through a Via1 pad. Ports are labelled on row 0 only, with the names and layers of a single row, and one tap ring encloses the rows and the straps.
+
+A folded call is refused when the fingers do not split into equal rows, when there are more rows than fingers, and when a device with an odd finger count would be left off the centroid (``-pattern ab -ratio {1 1} -rows 2``). Because the ring is the only tie, a call is also refused when any active would lie more than 20 um from it (rule LU.a for PMOS, LU.b for NMOS), which limits how many long rows can be stacked. The netlist lists the fingers row by row from row 0, followed by the dummies of all rows, two times ``-dummies`` for each row.
+
+The sink bank of tsfe is folded into two rows of two fingers by::
+
+    lismat::mirror mn_ptat -dev sg13_lv_nmos -w 10 -l 64 -ratio {1 1} -pattern abba -dummies 1 -cascode 1 -rows 2
+
+.. list-table:: Order of two folded banks, top row first (d is a dummy)
+   :header-rows: 1
+
+   * - Row
+     - ``mn_ptat`` as above
+     - ``mp``, the client's call with ``-rows 2``
+   * - 1
+     - d B A d
+     - d B D C A d
+   * - 0
+     - d A B d
+     - d A C D B d
+
 Banks of tsfe
 ~~~~~~~~~~~~~
 
@@ -360,9 +389,11 @@ The banks follow ``blocks/tsfe/monitor_1u.tcl``, which ``sizing/size.tcl`` write
    * - ``mn_ptat``, ``mn_ctat``
      - reference, sunk output, each with a 10/1 cascode
      - 10/64
-     - 4,923.4 each
+     - 6,091.2 each
 
-Units are sized for a current sigma of 0.18 % at -40 C with 10 % margin (design review, finding 6). By the sizing script's hand figures the 8/20 PMOS unit has 0.14 % and the 10/64 NMOS unit 0.16 % at -40 C, where the PTAT unit carries 1.69 uA. The NMOS needs four times the area of the PMOS because its threshold coefficient is 3.9 mV um against 2.2 mV um and it runs at a higher gm/ID. Each bank has one dummy finger at each end.
+The sink banks are folded into two rows (``-rows 2``). Their outline is 273.64 x 22.26 um, against 401.58 x 12.26 um (4,923.4 um2) in one row, and most of the extra area is taken by the dummies of the second row.
+
+Units are sized for a current sigma of 0.18 % at -40 C with 10 % margin (design review, finding 6). By the sizing script's hand figures the 8/20 PMOS unit has 0.14 % and the 10/64 NMOS unit 0.16 % at -40 C, where the PTAT unit carries 1.69 uA. The NMOS needs four times the area of the PMOS because its threshold coefficient is 3.9 mV um against 2.2 mV um and it runs at a higher gm/ID. Each bank has one dummy finger at each end of every row.
 
 The sink banks carry their cascodes inside the mirror row (``-cascode``) rather than as a second stacked bank, so that every cascode shares the island, centroid and drain routing of its own mirror finger. The banks are biased as a wide-swing cascode: the mirror gate sits at the reference cascode's drain and ``CG`` about 0.1 V above it. A 1 um cascode gave the widest bias window in a schematic study at tt, ss and ff and -40, 27 and 90 C, and at the fast corner and 90 C no fixed ``CG`` kept all four devices of a 10/80 sink in saturation. The block's cascode bias is designed in step 4 of the plan.
 
@@ -417,9 +448,11 @@ The bench ``benches/mirror.sp`` feeds 2 uA into the reference unit of each extra
 
 Every row of the block's banks is met. The client's ``mp`` meets its systematic row and misses its sigma rows by a factor of two to three, as expected of 16 um2 units (the plan measured 0.67 % on one 4/4 pair at 2 uA).
 
+The figures of the sink banks above were taken with each bank drawn in one row. Folded into two rows, their systematic error is -0.0002 % at tt and -40 C, and the sigma of output B is 0.214 / 0.177 / 0.152 % (``mn_ptat``) and 0.192 / 0.161 / 0.140 % (``mn_ctat``) at -40 / 27 / 90 C, within the 0.3 % of their rows (``signoff sim signoff/tsfe.toml mirror --corner tt --samples 40``). The slow and fast corners have not been run on the folded banks.
+
 The hand figure of a ratio sigma is sqrt(2) times the current sigma of one device, (gm/ID A_Vt)^2 / (W L) + A_beta^2 / (W L) + (dw / W_finger)^2 + (dl / L)^2 for each finger, divided by the number of fingers. The coefficients are read from the kit's ``sg13g2_moslv_mismatch.lib`` (``sizing/pelgrom.tcl``): A_Vt = 2.2 mV um and A_beta = 0.33 % um for the lv PMOS, 3.9 mV um and 0.5 % um for the lv NMOS, and dw = 4 nm and dl = 2 nm on every instance. For ``mp_ptat`` at tt and 27 C, gm/ID of a finger is 5.53 per V (``tests/pelgrom.test``), which gives 0.173 %. Forty schematic samples in the same test gave 0.195 %, and the extracted rows above 0.147 to 0.178 %. The test fails when the schematic sigma leaves 0.7 to 1.4 times the hand figure.
 
-The planted fault ``mirror_finger_halved`` draws the first finger of device B of every mirror at half its width and leaves the netlist as it is. It is caught by ``own_mirror_src_ptat_err`` (core leg B of ``mp_ptat`` 23.8 % low at tt and 27 C, faults run of the same CI run) and by ``lvs:mp_ptat``.
+The planted fault ``mirror_finger_halved`` draws the first finger of device B in each row of every mirror at half its width and leaves the netlist as it is. It is caught by ``own_mirror_src_ptat_err`` (core leg B of ``mp_ptat`` 23.8 % low at tt and 27 C, faults run of the same CI run) and by ``lvs:mp_ptat``.
 
 diffpair
 --------

@@ -27,9 +27,9 @@ if {[catch {
     dict set calls mp_ptat {lismat::mirror mp_ptat -dev sg13_lv_pmos -w $source_w -l $source_l -ratio {1 1 1 1} -pattern abba -dummies $mirror_dummies}
     dict set calls mp_ctat {lismat::mirror mp_ctat -dev sg13_lv_pmos -w $source_w -l $source_l -ratio {1 1 1} -pattern abba -dummies $mirror_dummies}
 
-    # sink banks: reference and output, cascoded
-    dict set calls mn_ptat {lismat::mirror mn_ptat -dev sg13_lv_nmos -w $sink_w -l $sink_l -ratio {1 1} -pattern abba -dummies $mirror_dummies -cascode $sink_cascode}
-    dict set calls mn_ctat {lismat::mirror mn_ctat -dev sg13_lv_nmos -w $sink_w -l $sink_l -ratio {1 1} -pattern abba -dummies $mirror_dummies -cascode $sink_cascode}
+    # sink banks: reference and output, cascoded, folded in two rows
+    dict set calls mn_ptat {lismat::mirror mn_ptat -dev sg13_lv_nmos -w $sink_w -l $sink_l -ratio {1 1} -pattern abba -dummies $mirror_dummies -cascode $sink_cascode -rows 2}
+    dict set calls mn_ctat {lismat::mirror mn_ctat -dev sg13_lv_nmos -w $sink_w -l $sink_l -ratio {1 1} -pattern abba -dummies $mirror_dummies -cascode $sink_cascode -rows 2}
 
     dict set calls ain {lismat::diffpair ain -dev sg13_lv_nmos -w 8 -l 2 -pattern cross}
 
