@@ -7,7 +7,7 @@ tsfe loop gain of the PTAT and CTAT loops, broken at each amplifier's output
 * The PTAT loop's probe is vpi and ipi, the CTAT loop's vci and ici.
 * rshunt puts 1e11 ohm (6 pA at 0.6 V) or 1e13 ohm (60 fA) from every
 * node to ground.
-.option rshunt=1e11
+.option rshunt=1e11 noopiter
 .csparam at_vdd={vdd}
 vdd vdd 0 {vdd}
 xcore vdd 0 psrc csrc psnk csnk ptat_a ptat_b ctat_b pgate_p pgate_c a1_bias a2_bias su_gate tsfe_core
@@ -27,10 +27,10 @@ vcsnk csnk 0 0.6
 * PTAT output must equal that of a DC sweep of VDD from 0 V within 0.2 %,
 * or the margins are void and print as 0. The op runs with ngspice's
 * default solver and rshunt at 1e11 ohm, and again at 1e13 ohm if it lands
-* on another solution of the DC equations. With the PTAT sink's cascodes
-* on snk_c, the op at 1e13 ohm failed at tt and 90 C (HBT thermal node
-* NaN), and KLU failed at 90 C with 1e11 ohm; this setting converged at
-* all nine points.
+* on another solution of the DC equations. It skips the plain Newton start
+* (noopiter) and begins with gmin stepping, because the first iterations
+* from the initial junction voltages sent the HBT thermal nodes to NaN at
+* tt and 90 C, and every later method then failed.
 dc vdd 0 $&at_vdd 0.01
 let last = length(v(vdd)) - 1
 let ramp = i(vpsrc)[last]

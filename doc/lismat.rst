@@ -395,7 +395,7 @@ The sink banks are folded into two rows (``-rows 2``). Their outline is 273.64 x
 
 Units are sized for a current sigma of 0.18 % at -40 C with 10 % margin (design review, finding 6). By the sizing script's hand figures the 8/20 PMOS unit has 0.14 % and the 10/64 NMOS unit 0.16 % at -40 C, where the PTAT unit carries 1.69 uA. The NMOS needs four times the area of the PMOS because its threshold coefficient is 3.9 mV um against 2.2 mV um and it runs at a higher gm/ID. Each bank has one dummy finger at each end of every row.
 
-The sink banks carry their cascodes inside the mirror row (``-cascode``) rather than as a second stacked bank, so that every cascode shares the island, centroid and drain routing of its own mirror finger. The banks are biased as a wide-swing cascode: the mirror gate sits at the reference cascode's drain and ``CG`` about 0.1 V above it. A 1 um cascode gave the widest bias window in a schematic study at tt, ss and ff and -40, 27 and 90 C, and at the fast corner and 90 C no fixed ``CG`` kept all four devices of a 10/80 sink in saturation. The block's cascode bias is designed in step 4 of the plan.
+The sink banks carry their cascodes inside the mirror row (``-cascode``) rather than as a second stacked bank, so that every cascode shares the island, centroid and drain routing of its own mirror finger. The banks are biased as a wide-swing cascode: the mirror gate sits at the reference cascode's drain and ``CG`` about 0.1 V above it. A 1 um cascode gave the widest bias window in a schematic study at tt, ss and ff and -40, 27 and 90 C, and at the fast corner and 90 C no fixed ``CG`` kept all four devices of a 10/80 sink in saturation. In tsfe both banks take ``CG`` from the CTAT bank's feed node (doc/tsfe.rst, sink bias).
 
 The gate leakage of these long thin-oxide devices is not small. At the fast corner and 90 C the whole bank draws 0.32 % (``mp_ptat``) and 0.30 % (``mn_ptat``) of the 2 uA reference current into its gates (``make test`` at commit 4bd00fb). A gate wired to the reference drain takes that current from the reference and moves every output by as much. The banks of the block therefore have their gates driven by an amplifier output or a buffer, which supplies the leakage: A1 and A2 drive the source banks, and the sink banks need a gate driver of their own, which step 4 adds. The client's ``mp`` keeps its wire (0.01 % at most).
 

@@ -59,7 +59,7 @@ A1 and A2 are biased by two 1/20 PMOS devices on ``pgate_p``, each at I_PTAT / 8
      - ``ctat_b``, ``ICTAT_SRC``, ``snk_c``, gate ``pgate_c``
    * - ``xnp``, ``xnc``
      - ``mn_ptat``, ``mn_ctat``
-     - two 10/64 sg13_lv_nmos units under 10/1 cascodes
+     - two 10/64 sg13_lv_nmos units under 10/1 cascodes, folded in two rows
      - reference ``snk_pg`` (``snk_cg``), output ``IPTAT_SNK`` (``ICTAT_SNK``), cascode gate ``snk_c`` for both
    * - ``xrsnk``
      - ``rsnk``
