@@ -166,6 +166,11 @@ Findings made while building
      - serious
      - The tempsense deck resets the circuit before each temperature. The mismatch draw survives the reset (sample 17 reads the dc bench's currents at -40 C and 90 C).
      - The tempsense bench. No test plants the history, because it needs the simulator.
+   * - B7
+     - The operating points of the block's benches are fragile. A netlist change that does not touch the circuit (a few dummy instances more, or another resistor array) moves which point fails: at commit b134c9d the dc bench lost one mismatch sample at slow and -40 C at 0.67 V of its VDD sweep, the loop bench lost tt and 90 C, and the amplifier bench lost its common-mode sweep at tt, 90 C and 1.32 V. Each failure starts with the temperature limiting of the npn13G2 model receiving NaN on its thermal node during the first Newton iterations. About a third of the dc bench's runs at slow reach their sweep points only through ngspice's transient fallback.
+     - serious
+     - Not mended at the root. Each bench got a setting that converges at every point it runs today (5 mV sweep steps, ``noopiter`` with 1e11 ohm of ``rshunt``, KLU), each found by trying a few. A start that does not depend on the first Newton iterations, for example an operating point continued from the supply sweep, is still to be found.
+     - Every sign-off run: a point that fails voids its rows, so CI fails rather than passing a wrong figure. No test plants the failure.
 
 Review of the block layout plan
 -------------------------------

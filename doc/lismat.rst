@@ -448,7 +448,7 @@ The bench ``benches/mirror.sp`` feeds 2 uA into the reference unit of each extra
 
 Every row of the block's banks is met. The client's ``mp`` meets its systematic row and misses its sigma rows by a factor of two to three, as expected of 16 um2 units (the plan measured 0.67 % on one 4/4 pair at 2 uA).
 
-The figures of the sink banks above were taken with each bank drawn in one row. Folded into two rows, their systematic error is -0.0002 % at tt and -40 C, and the sigma of output B is 0.214 / 0.177 / 0.152 % (``mn_ptat``) and 0.192 / 0.161 / 0.140 % (``mn_ctat``) at -40 / 27 / 90 C, within the 0.3 % of their rows (``signoff sim signoff/tsfe.toml mirror --corner tt --samples 40``). The slow and fast corners have not been run on the folded banks.
+The figures of the sink banks above were taken with each bank drawn in one row. Folded into two rows, their systematic error is -0.0002 % at worst over tt, slow and fast and -40, 27 and 90 C, and the sigma of output B is 0.214 / 0.177 / 0.152 % (``mn_ptat``) and 0.192 / 0.161 / 0.140 % (``mn_ctat``) at -40 / 27 / 90 C, within the 0.3 % of their rows (``signoff run signoff/tsfe.toml`` at commit 5a73796).
 
 The hand figure of a ratio sigma is sqrt(2) times the current sigma of one device, (gm/ID A_Vt)^2 / (W L) + A_beta^2 / (W L) + (dw / W_finger)^2 + (dl / L)^2 for each finger, divided by the number of fingers. The coefficients are read from the kit's ``sg13g2_moslv_mismatch.lib`` (``sizing/pelgrom.tcl``): A_Vt = 2.2 mV um and A_beta = 0.33 % um for the lv PMOS, 3.9 mV um and 0.5 % um for the lv NMOS, and dw = 4 nm and dl = 2 nm on every instance. For ``mp_ptat`` at tt and 27 C, gm/ID of a finger is 5.53 per V (``tests/pelgrom.test``), which gives 0.173 %. Forty schematic samples in the same test gave 0.195 %, and the extracted rows above 0.147 to 0.178 %. The test fails when the schematic sigma leaves 0.7 to 1.4 times the hand figure.
 

@@ -278,7 +278,7 @@ Every attempt was run on the same decks at the same 45 points. Resistor values w
      - 0.22
      - drawn
 
-The 37 segments of ``rsnk`` (dummies included) replace two resistors ahead of the amplifiers in the netlist, so the fixed-seed mismatch draws of A1 and A2 moved. The 40-sample sigma of ``ptat_vos_mv`` at tt and 27 C went from 0.361 mV to 0.504 mV, and that of ``ctat_vos_mv`` from 1.323 mV to 0.901 mV, with no change to either amplifier. Both stay well inside the 2 mV rows. The sigma of the sunk to sourced CTAT ratio went from 0.211 % to 0.254 % for the same reason (limit 0.5 %).
+The 37 segments of ``rsnk`` (dummies included) replace two resistors ahead of the amplifiers in the netlist, and the folded sink banks add two dummies each, so the fixed-seed mismatch draws of A1 and A2 moved twice with no change to either amplifier. The 40-sample sigma of ``ptat_vos_mv`` at tt and 27 C was 0.361 mV at commit 928b552, 0.504 mV with ``rsnk`` (729d603) and 0.455 mV with the folded banks (5a73796). That of ``ctat_vos_mv`` was 1.323, 0.901 and 1.157 mV. All stay well inside the 2 mV rows.
 
 Start-up
 --------
@@ -491,12 +491,12 @@ Every bench holds the four outputs at 0.6 V with ideal sources in the testbench.
 
 The startup bench prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when its DC solution has a PTAT or CTAT output below half of the sizing script's hand figure, when any output is below 0.5 uA, or when the hand figures are missing (DR12). The loop bench checks its operating point against the DC sweep and prints a phase margin of 0 when they differ by more than 0.2 %.
 
-The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm, because with the PTAT sink's cascodes on ``snk_c`` its operating point at 1e13 ohm failed at tt and 90 C (HBT thermal node NaN), and KLU failed at 90 C with 1e11 ohm. At the crossings this setting converged at fs but not at sf and 90 C, and the loop rows are not judged at the crossings. The extracted block may need these settings chosen again.
+The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point, and it sweeps VDD in 5 mV steps, because with 10 mV steps one sample at slow and -40 C lost the sweep at 0.67 V once the sink banks were folded. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm and starts its operating point with gmin stepping (``noopiter``), because the plain Newton start sent the HBT thermal nodes to NaN at tt and 90 C. With these settings the loop bench also converges at both crossings. The amplifier bench runs on KLU, because the default solver lost its common-mode sweep at tt, 90 C and 1.32 V. Each of these settings was found by trying a few on the decks that failed and then rerunning every point, and each is a workaround for the same weakness (finding B7 of the review table). The extracted block may need them chosen again.
 
 Figures on the schematic
 ------------------------
 
-All figures in this section come from ``signoff sim signoff/tsfe.toml dc``, ``startup`` and ``loop`` with ``--schematic`` at commit 15c7939, whose block is that of c952ddb, on which CI passed. Sigmas are over 40 fixed-seed mismatch samples. The supply is 1.2 V unless a column names the supply ends.
+All figures in this section come from a whole ``signoff run signoff/tsfe.toml`` at commit 5a73796, whose block rows are judged on the schematic. Sigmas are over 40 fixed-seed mismatch samples. The supply is 1.2 V unless a column names the supply ends.
 
 .. list-table:: DC rows at 1.2 V
    :header-rows: 1
@@ -504,63 +504,63 @@ All figures in this section come from ``signoff sim signoff/tsfe.toml dc``, ``st
    * - Corner, temperature
      - ``supply_current`` (uA)
      - ``line_regulation`` (%)
-     - ``mirror_error`` (%)
+     - ``mirror_error``, ``own_mirror_error_vdd_ends`` worse end (%)
      - ``mirror_sigma_ptat``, ``_ctat`` (%)
      - ``offset_sigma_ptat``, ``_ctat`` (mV)
    * - tt, -40 C
      - 16.76
-     - 0.173
-     - 0.181
-     - 0.334, 0.231
-     - 0.358, 1.328
+     - 0.176
+     - 0.189, 0.208 (1.14 V)
+     - 0.336, 0.264
+     - 0.453, 1.160
    * - tt, 27 C
      - 18.34
-     - 0.059
-     - 0.050
-     - 0.272, 0.211
-     - 0.361, 1.323
+     - 0.061
+     - 0.105, 0.125 (1.14 V)
+     - 0.272, 0.238
+     - 0.455, 1.157
    * - tt, 90 C
-     - 19.77
-     - 0.118
-     - 0.123
-     - 0.241, 0.197
-     - 0.366, 1.320
+     - 19.78
+     - 0.021
+     - 0.078, 0.098 (1.14 V)
+     - 0.235, 0.220
+     - 0.458, 1.156
    * - slow, -40 C
      - 15.23
-     - 0.147
-     - 0.247
-     - 0.343, 0.237
-     - 0.361, 1.336
+     - 0.150
+     - 0.193, 0.210 (1.14 V)
+     - 0.345, 0.270
+     - 0.456, 1.165
    * - slow, 27 C
-     - 16.73
+     - 16.69
      - 0.052
-     - 0.086
-     - 0.278, 0.215
-     - 0.364, 1.329
+     - 0.134, 0.150 (1.14 V)
+     - 0.279, 0.242
+     - 0.457, 1.161
    * - slow, 90 C
-     - 18.01
-     - 0.113
-     - 0.158
-     - 0.245, 0.201
-     - 0.368, 1.325
+     - 18.02
+     - 0.019
+     - 0.183, 0.193 (1.14 V)
+     - 0.244, 0.223
+     - 0.460, 1.159
    * - fast, -40 C
      - 18.63
-     - 0.218
-     - 0.116
-     - 0.325, 0.225
-     - 0.355, 1.320
+     - 0.220
+     - 0.163, 0.184 (1.14 V)
+     - 0.326, 0.258
+     - 0.450, 1.154
    * - fast, 27 C
      - 20.37
-     - 0.073
-     - 0.066
-     - 0.264, 0.205
-     - 0.359, 1.315
+     - 0.077
+     - 0.076, 0.080 (1.32 V)
+     - 0.265, 0.233
+     - 0.452, 1.152
    * - fast, 90 C
      - 21.95
-     - 0.127
-     - 0.321
-     - 0.238, 0.193
-     - 0.364, 1.313
+     - 0.024
+     - 0.195, 0.216 (1.32 V)
+     - 0.229, 0.216
+     - 0.456, 1.152
    * - limit
      - 25
      - 0.5
@@ -587,56 +587,56 @@ All figures in this section come from ``signoff sim signoff/tsfe.toml dc``, ``st
      - 0.023
    * - tt, 27 C
      - 0.006
-     - 0.034 (1.14 V)
+     - 0.036 (1.14 V)
      - 61.2, 71.5
      - -0.024 (1.14 V)
      - 66.5 (1.32 V)
      - 0.026
    * - tt, 90 C
-     - 0.074
-     - 0.108 (1.14 V)
+     - 0.075
+     - 0.105 (1.14 V)
      - 61.8, 74.1
      - -0.035 (1.14 V)
      - 74.5 (1.32 V)
      - 0.028
    * - slow, -40 C
      - 0.012
-     - 0.046 (1.14 V)
+     - 0.047 (1.14 V)
      - 62.6, 72.9
      - -0.014 (1.14 V)
      - 58.7 (1.32 V)
      - 0.021
    * - slow, 27 C
-     - 0.067
-     - 0.092 (1.14 V)
+     - 0.068
+     - 0.091 (1.14 V)
      - 62.9, 75.9
      - -0.022 (1.14 V)
-     - 66.5 (1.32 V)
+     - 69.6 (1.32 V)
      - 0.024
    * - slow, 90 C
-     - 0.097
-     - 0.587 (1.14 V)
-     - 63.3, 78.1
+     - 0.117
+     - 0.610 (1.14 V)
+     - 63.4, 78.1
      - -0.030 (1.14 V)
      - 76.6 (1.32 V)
      - 0.025
    * - fast, -40 C
      - 0.005
      - 0.008 (1.14 V)
-     - 58.7, 62.7
+     - 58.7, 62.8
      - -0.016 (1.14 V)
-     - 50.2 (1.32 V)
+     - 50.1 (1.32 V)
      - 0.026
    * - fast, 27 C
      - 0.010
-     - 0.016 (1.14 V)
+     - 0.015 (1.14 V)
      - 59.2, 66.4
      - -0.030 (1.14 V)
      - 64.0 (1.32 V)
      - 0.029
    * - fast, 90 C
-     - 0.013
-     - 0.047 (1.14 V)
+     - 0.016
+     - 0.052 (1.14 V)
      - 59.8, 69.3
      - -0.049 (1.14 V)
      - 72.7 (1.32 V)
@@ -651,12 +651,12 @@ All figures in this section come from ``signoff sim signoff/tsfe.toml dc``, ``st
 
 Two own rows are judged at one point. ``own_iptat_nominal`` reads +0.09 % at tt and 27 C (I_PTAT 2.186 uA against the hand figure of 2.184 uA, limit 3 %), and ``own_su_leak`` reads 0.0079 % of I_PTAT at fast, 90 C and 1.32 V (limit 0.05 %). ``tests/dc_post.test`` compares the dc bench at tt and 27 C with hand figures: I_PTAT with kT/q ln 8 over ``rptat``, I_CTAT with Vbe over ``rctat`` (2.178 uA), and the supply current with the branch table.
 
-The worst margins are on the start-up row at the supply ends (0.59 % against 1 % at slow, 90 C and 1.14 V), the mirror error (0.321 % against 0.5 % at fast and 90 C) and the PTAT loop's phase margin (58.7 degrees against 45 at fast and -40 C).
+The worst margins are on the start-up row at the supply ends (0.61 % against 1 % at slow, 90 C and 1.14 V), the PTAT loop's phase margin (58.7 degrees against 45 at fast and -40 C) and the mirror error (0.22 % against 0.5 % at fast, 90 C and 1.32 V).
 
 Crossing corners
 ----------------
 
-The dc and startup decks were run outside CI at two crossings that the specification's ranges allow: slow MOS with fast resistors, capacitors and HBT (``sf``), and fast MOS with slow ones (``fs``), at -40, 27 and 90 C and at 1.14, 1.2 and 1.32 V, 36 runs in all. The decks were those of ``benches/dc.sp`` and ``benches/startup.sp`` on the block of commit c952ddb, with the kit's libraries picked by hand and the same figure scripts. Every run printed all its figures, and no block was dead.
+The dc and startup decks were run outside CI at two crossings that the specification's ranges allow: slow MOS with fast resistors, capacitors and HBT (``sf``), and fast MOS with slow ones (``fs``), at -40, 27 and 90 C and at 1.14, 1.2 and 1.32 V, 36 runs in all. The decks were those of ``benches/dc.sp`` and ``benches/startup.sp`` on the block of commit c952ddb, with the kit's corner libraries named in a scratch header rather than by signoff, and the same figure scripts. Every run printed all its figures, and no block was dead.
 
 .. list-table:: Crossing corners (scratch runs of the block of c952ddb)
    :header-rows: 1
@@ -711,7 +711,7 @@ The dc and startup decks were run outside CI at two crossings that the specifica
      - 69.3
      - 0.0104
 
-Every row passes at 1.2 V at both crossings. At sf, 90 C and 1.14 V the sunk PTAT output was 0.76 % below the sourced one (finding B4), because the slow NMOS and 2.93 uA raised the cascode gate and left the feed unit 0.43 V. The same effect gave the 0.444 % of line regulation there. The sink bias was mended for it (see the section on the sink bias), and the crossing case of the mirror error now stays in this study rather than in an own row, because a corner added to ``signoff/tsfe.toml`` would put every row of the specification there. ``make study-crossings`` runs the dc, startup and loop benches at sf and fs with ``studies/crossings.toml``. After the mend the dc bench gives 0.23 % of mirror error at worst at the crossings (fs, -40 C, 1.14 V), line regulation of 0.208 % at worst (sf, -40 C) and start-up within 0.24 % at both supply ends (sf, 90 C, 1.14 V). The loop bench's operating point did not converge at sf and 90 C. The study has not been run on the extracted block.
+Every row passes at 1.2 V at both crossings. At sf, 90 C and 1.14 V the sunk PTAT output was 0.76 % below the sourced one (finding B4), because the slow NMOS and 2.93 uA raised the cascode gate and left the feed unit 0.43 V. The same effect gave the 0.444 % of line regulation there. The sink bias was mended for it (see the section on the sink bias), and the crossing case of the mirror error now stays in this study rather than in an own row, because a corner added to ``signoff/tsfe.toml`` would put every row of the specification there. ``make study-crossings`` runs the dc, startup and loop benches at sf and fs with ``studies/crossings.toml``. After the mend the dc bench gives 0.23 % of mirror error at worst at the crossings (fs, -40 C, 1.14 V), line regulation of 0.212 % at worst (sf, -40 C) and start-up within 0.24 % at both supply ends (sf, 90 C, 1.14 V). The loop bench gives phase margins of 59.1 and 63.2 degrees at worst (sf, -40 C). These figures are from ``make study-crossings`` at commit 5a73796. The study has not been run on the extracted block.
 
 Readout
 -------
@@ -763,7 +763,7 @@ The command exits 1, which fails every row that reads it, when ngspice exits wit
    * - ``count_m40`` to ``count_90``
      - count of the DC currents at each temperature
 
-.. list-table:: Temperature error on the schematic (``signoff sim signoff/tsfe.toml tempsense --schematic`` on the block of commit 729d603)
+.. list-table:: Temperature error on the schematic (``signoff run signoff/tsfe.toml`` at commit 5a73796, the same figures as ``signoff sim signoff/tsfe.toml tempsense --schematic`` on the block of 729d603)
    :header-rows: 1
 
    * - Corner
@@ -798,7 +798,7 @@ The worst corner is slow, with 0.97 C of margin. Its error grows towards 90 C (-
 
 The plot (``make plot``) draws the ``own_temp_error_at_*`` rows of signoff's ``spec/values.csv`` with ``readout/plot.tcl`` and ``readout/temp_error.gp``. Its title names the run.
 
-The stretch row ``temp_error_mismatch`` misses on the schematic. Over 40 fixed-seed samples at tt the error has a mean of 1.12 C, a sigma of 0.70 C and a worst of 2.68 C (sample 27), and 7 samples exceed 2 C (the run of the table above). At commit 7f069f2 the same row read a mean of 1.05 C, a sigma of 0.64 C and a worst of 2.61 C, with 6 samples over 2 C. The signed error at 90 C had a sigma of 1.11 C there, and a least-squares fit on the offsets and ratios that the dc bench reads on the same samples explains 46 % of its variance, most of it A1's offset (-1.7 C per mV, against a sigma of 0.36 mV) and the sunk to sourced PTAT ratio (-1.5 C per %). The remainder is not traced. A stretch row gates nothing, and signoff refuses a pending row for it, so the miss is printed in the notes of every sign-off run.
+The stretch row ``temp_error_mismatch`` misses on the schematic. Over 40 fixed-seed samples at tt the error has a mean of 1.04 C, a sigma of 0.54 C and a worst of 2.15 C (sample 27), and 3 samples exceed 2 C (the run of the table above). The draws of A1 and A2 moved with the netlist (see the section on the sink bias), and with ``rsnk`` alone (729d603) the row read a mean of 1.12 C and a worst of 2.68 C with 7 samples over 2 C. At commit 7f069f2 the same row read a mean of 1.05 C, a sigma of 0.64 C and a worst of 2.61 C, with 6 samples over 2 C. The signed error at 90 C had a sigma of 1.11 C there, and a least-squares fit on the offsets and ratios that the dc bench reads on the same samples explains 46 % of its variance, most of it A1's offset (-1.7 C per mV, against a sigma of 0.36 mV) and the sunk to sourced PTAT ratio (-1.5 C per %). The remainder is not traced. A stretch row gates nothing, and signoff refuses a pending row for it, so the miss is printed in the notes of every sign-off run.
 
 Planted faults through the readout
 ----------------------------------
