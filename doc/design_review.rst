@@ -223,4 +223,4 @@ Review of the block layout plan
      - One make rule redraws all 18 cells (66 s) on any change, so five block faults cost at least 5.5 minutes before the block is drawn.
      - minor
      - A make rule per cell.
-     - Covered. Each cell has its own rule in the ``Makefile`` with the files its drawing reads, so ``make qsense.gds`` draws qsense alone, and a ring cell redraws only its inner cell with it. ``make cells`` draws every out-of-date cell in one Magic session. After a change to ``lismat/hbt_array.tcl`` it draws qsense and qsense_ring in 9 s, against 52 s for every cell.
+     - Covered. Each cell has its own rule in the ``Makefile`` with the files its drawing reads, so ``make qsense.gds`` draws qsense alone, and a ring cell redraws only its inner cell with it. ``make cells`` draws every out-of-date cell in one Magic session. After a change to ``lismat/hbt_array.tcl`` it draws qsense and qsense_ring in 9 s, against 52 s for every cell (8 cores, at commit 729d603).

@@ -222,7 +222,7 @@ The choice was judged at tt, slow and fast and at the crossings ``sf`` (slow MOS
      - 0.5
      - 0.5
 
-The worst of the 45 points falls from 0.76 % (sf, 90 C, 1.14 V) to 0.23 % (fs, -40 C, 1.14 V). At tt, slow and fast the worst is 0.22 % at fast, 90 C and 1.32 V, and 0.20 % at 1.2 V. Line regulation falls from 0.444 % at sf and 90 C to 0.216 % at worst (fast, -40 C).
+The worst of the 45 points falls from 0.76 % (sf, 90 C, 1.14 V) to 0.23 % (fs, -40 C, 1.14 V). Folding the sink banks afterwards (b134c9d) added only dummies, and ``make study-crossings`` and the whole sign-off run at 5a73796 read the same worst figures. At tt, slow and fast the worst is 0.22 % at fast, 90 C and 1.32 V, and 0.20 % at 1.2 V. Line regulation falls from 0.444 % at sf and 90 C to 0.216 % at worst (fast, -40 C).
 
 Every attempt was run on the same decks at the same 45 points. Resistor values were swept with ``signoff sim`` on scratch copies of commit 928b552. The cascode and bias variants were run by ngspice alone on the decks that ``signoff sim`` wrote, with the cell netlists edited. Their resistors were single rppd devices of the given squares.
 
