@@ -1,11 +1,10 @@
 reference amplifiers open loop at the gate voltage that their bank needs
-* The gains of the DC sweeps add 1e-12 inside db(): where two points of a
-* sweep are equal the gain reads -240 dB, which fails, instead of voiding
-* the run (slow, 90 C, 1.32 V did so once).
+* The output sweeps add 1e-12 inside db(): where the output stops moving
+* the gain reads -240 dB, which fails, instead of voiding the run.
 * Linear sources and more iterations for the first point of each DC
 * analysis: with the B-form servo, a reordered extraction failed to converge.
-* KLU: with the default solver the common-mode sweep lost convergence at
-* tt, 90 C and 1.32 V on one build (HBT thermal node NaN at the step from
+* KLU: with the default solver a DC sweep of the common mode lost convergence
+* at tt, 90 C and 1.32 V on one build (HBT thermal node NaN at the step from
 * one common mode to the next); KLU converged at all 18 points there.
 .option klu itl1=400 itl2=400
 * An ideal core gives the corner's I_PTAT = dVbe / rptat, I_CTAT = Vbe / rctat
@@ -122,22 +121,6 @@ end
 let margin = 1000*($gate - low)
 echo "a1_out_margin_mv = $&margin"
 
-* least gain over the input common mode from 0.55 to 0.80 V, at the gate voltage
-dc va1_target -0.002 0.002 0.004 va1_cm 0.55 0.8 0.05
-let out = v(a1_out)
-let input = v(a1_p) - v(a1_n)
-let least = 1000
-let index = 0
-while index < length(out)
-  let gain = db(abs((out[index + 1] - out[index])/(input[index + 1] - input[index])) + 1e-12)
-  if gain < least
-    let least = gain
-  end
-  let index = index + 2
-end
-alter va1_cm dc = $vbe
-echo "a1_gain_cm_db = $&least"
-
 * a2 at the gate voltage; it needs 50 dB
 op
 let vos = 1000*(v(a2_p) - v(a2_n))
@@ -173,20 +156,47 @@ end
 let margin = 1000*($gate - low)
 echo "a2_out_margin_mv = $&margin"
 
-* least gain over the input common mode from 0.55 to 0.80 V, at the gate voltage
-dc va2_target -0.002 0.002 0.004 va2_cm 0.55 0.8 0.05
-let out = v(a2_out)
-let input = v(a2_p) - v(a2_n)
-let least = 1000
-let index = 0
-while index < length(out)
-  let gain = db(abs((out[index + 1] - out[index])/(input[index + 1] - input[index])) + 1e-12)
-  if gain < least
-    let least = gain
+* least gain over the input common mode from 0.55 to 0.80 V at the gate
+* voltage: one ac point at each common mode, both amplifiers in one analysis
+* Each point is read in a new empty plot, so that a failed ac leaves nothing
+* to read instead of the last point's vectors. A point counts only if its
+* gain is finite (abs() < 1000 is false for nan), and a figure is printed
+* only if all six points count.
+* cm gain begin
+set a1_least = 1000
+set a2_least = 1000
+set a1_points = 0
+set a2_points = 0
+foreach cm 0.55 0.60 0.65 0.70 0.75 0.80
+  alter va1_cm dc = $cm
+  alter va2_cm dc = $cm
+  setplot new
+  ac lin 1 0.01 0.01
+  let a1_gain = db(v(a1_out)/(v(a1_p) - v(a1_n)))
+  let a2_gain = db(v(a2_out)/(v(a2_p) - v(a2_n)))
+  if a1_gain < $a1_least
+    set a1_least = "$&a1_gain"
   end
-  let index = index + 2
+  if a2_gain < $a2_least
+    set a2_least = "$&a2_gain"
+  end
+  if abs(a1_gain) < 1000
+    let count = $a1_points + 1
+    set a1_points = "$&count"
+  end
+  if abs(a2_gain) < 1000
+    let count = $a2_points + 1
+    set a2_points = "$&count"
+  end
 end
+alter va1_cm dc = $vbe
 alter va2_cm dc = $vbe
-echo "a2_gain_cm_db = $&least"
+if $a1_points = 6
+  echo "a1_gain_cm_db = $a1_least"
+end
+if $a2_points = 6
+  echo "a2_gain_cm_db = $a2_least"
+end
+* cm gain end
 .endc
 .end
