@@ -1,0 +1,171 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests amp]
+file delete -force $scratch
+file mkdir $scratch
+
+# The common-mode gain lines of benches/amp.sp run on stand-in amplifiers of
+# known gain (tests/cases/amp_*.sp) and on the kit's models against a second
+# method.
+proc block {text} {
+    if {![regexp {\* cm gain begin\n(.*?)\* cm gain end} $text -> lines]} {
+        error "amp: no cm gain block"
+    }
+    return $lines
+}
+
+proc bench_block {} {
+    set channel [open [file join $::root benches amp.sp]]
+    set text [read $channel]
+    close $channel
+    return [block $text]
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# one ngspice run of a case deck with the bench's block in place of BLOCK
+proc run_deck {deck {map {}} {files {}}} {
+    global root scratch
+    set folder [file join $scratch [file rootname $deck]]
+    file delete -force $folder
+    file mkdir $folder
+    foreach file $files {
+        file copy $file $folder
+    }
+    # the kit's .spiceinit leaves ngspice at two threads
+    if {[file exists [file join $folder .spiceinit]]} {
+        set channel [open [file join $folder .spiceinit] a]
+        puts $channel "set num_threads=1"
+        close $channel
+    }
+    set channel [open [file join $root tests cases $deck]]
+    set text [string map [list BLOCK [bench_block] {*}$map] [read $channel]]
+    close $channel
+    write_file [file join $folder $deck] $text
+    set here [pwd]
+    cd $folder
+    catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $deck 2>@1} output
+    cd $here
+    return $output
+}
+
+proc number {value} {
+    regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![number $value]} {
+        error "amp: no $name figure in the ngspice output"
+    }
+    return $value
+}
+
+proc figure_lines {output name} {
+    regexp -all -line "^$name = " $output
+}
+
+# gains at 0.55 to 0.80 V, with a gain of 10 just outside each end
+proc table {gains} {
+    set rows {0.54 10}
+    foreach cm {0.55 0.60 0.65 0.70 0.75 0.80} gain $gains {
+        lappend rows $cm $gain
+    }
+    lappend rows 0.81 10
+    join $rows ", "
+}
+
+proc least_db {gains} {
+    expr {20 * log10([tcl::mathfunc::min {*}$gains])}
+}
+
+proc known {a1 a2} {
+    set output [run_deck amp_known.sp [list GAINS_A1 [table $a1] GAINS_A2 [table $a2]]]
+    set checks {}
+    foreach name {a1 a2} gains [list $a1 $a2] {
+        set simulated [figure $output ${name}_gain_cm_db]
+        lappend checks [expr {abs($simulated - [least_db $gains]) < 0.1}]
+    }
+    return $checks
+}
+
+test known_least_low_end {a1's least gain at 0.55 V and a2's at 0.80 V read within 0.1 dB} -body {
+    known {2000 2600 3300 4100 5000 6000} {900 750 600 480 400 350}
+} -result {1 1}
+
+test known_least_high_end {a1's least gain at 0.80 V and a2's at 0.55 V read within 0.1 dB} -body {
+    known {6000 5000 4100 3300 2600 2000} {350 400 480 600 750 900}
+} -result {1 1}
+
+test known_least_inside {least gains at 0.70 V and 0.65 V, between larger ones, read within 0.1 dB} -body {
+    known {3000 2200 4000 2100 5000 2500} {900 700 650 800 1200 1000}
+} -result {1 1}
+
+test hand_values {the hand figures of the known tables} -body {
+    list [format %.2f [least_db {2000 2600 3300 4100 5000 6000}]] [format %.2f [least_db {900 750 600 480 400 350}]]
+} -result {66.02 50.88}
+
+test missing_output {with no a1_out or a2_out vector no gain figure is printed} -body {
+    set output [run_deck amp_missing.sp]
+    list [figure_lines $output a1_gain_cm_db] [figure_lines $output a2_gain_cm_db]
+} -result {0 0}
+
+test failed_op {an op that fails at one common mode leaves both figures out} -body {
+    set output [run_deck amp_diverge.sp]
+    list [regexp {simulation\(s\) aborted} $output] [figure_lines $output a1_gain_cm_db] [figure_lines $output a2_gain_cm_db]
+} -result {1 0 0}
+
+test nan_reading {a nan reading on a1 leaves its figure out, and a2 still reads 3000} -body {
+    set output [run_deck amp_garbled.sp]
+    list [figure_lines $output a1_gain_cm_db] [expr {abs([figure $output a2_gain_cm_db] - 20 * log10(3000)) < 0.1}]
+} -result {0 1}
+
+test no_block {a bench without the block markers is refused} -body {
+    block "foreach cm 0.55 0.60\nend\n"
+} -returnCodes error -result {amp: no cm gain block}
+
+# second method on the kit's models at tt, 27 C and 1.2 V
+test second_method {the least gain of each amplifier from the block lies within 1 dB of a DC reading with 40 mV output steps} -body {
+    set files {}
+    foreach name {a1 a2} {
+        set pair [file join $root build gds ${name}_pair.spice]
+        if {![file exists $pair]} {
+            error "amp: $pair is missing; run make cells first"
+        }
+        lappend files $pair [file join $root blocks tsfe ${name}amp.spice]
+    }
+    lappend files [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set output [run_deck amp_kit.sp {} $files]
+    set steps [regexp -all -inline -line {^step (\S+) (\S+) (\S+) (\S+) (\S+)$} $output]
+    if {[llength $steps] != 36} {
+        error "amp: [expr {[llength $steps] / 6}] of 6 DC points in the ngspice output"
+    }
+    set dc {a1 {} a2 {}}
+    foreach {line cm a1 a2 swing1 swing2} $steps {
+        foreach value [list $a1 $a2 $swing1 $swing2] {
+            if {![number $value]} {
+                error "amp: garbled DC point at $cm V: $a1 $a2 $swing1 $swing2"
+            }
+        }
+        # the servo must have moved each output by the 40 mV step
+        if {abs($swing1 - 40) > 0.5 || abs($swing2 - 40) > 0.5} {
+            error "amp: output swings of $swing1 and $swing2 mV at $cm V, not 40 mV"
+        }
+        dict lappend dc a1 $a1
+        dict lappend dc a2 $a2
+    }
+    set checks {}
+    foreach name {a1 a2} {
+        set ac [figure $output ${name}_gain_cm_db]
+        set step [tcl::mathfunc::min {*}[dict get $dc $name]]
+        puts "amp: $name least gain [format %.3f $ac] dB by ac, [format %.3f $step] dB by DC steps, difference [format %.3f [expr {$ac - $step}]] dB"
+        lappend checks [expr {abs($ac - $step) < 1}]
+    }
+    return $checks
+} -result {1 1}
+
+cleanupTests

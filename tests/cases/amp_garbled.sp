@@ -1,0 +1,33 @@
+stand-in amplifiers with a nan ac drive on a1
+* A nan ac magnitude on va1_p makes every a1 reading nan, while a2 reads
+* 3000 at every common mode.
+ba1 a1_out 0 v = 2000*(v(a1_p) - v(a1_n))
+ca1_load a1_out 0 5.4p
+va1_cm a1_pdc 0 0.7
+va1_p a1_p a1_pdc dc 0 ac 1
+la1_choke a1_out a1_slow 1e9
+ca1_choke a1_slow 0 1
+va1_target a1_target gp 0
+vgp gp 0 0.49
+ea1_n a1_n a1_nx a1_pdc 0 1
+ea1_nx a1_nx 0 a1_slow a1_target 1
+
+ba2 a2_out 0 v = 3000*(v(a2_p) - v(a2_n))
+ca2_load a2_out 0 4.1p
+va2_cm a2_pdc 0 0.7
+va2_p a2_p a2_pdc dc 0 ac 1
+la2_choke a2_out a2_slow 1e9
+ca2_choke a2_slow 0 1
+va2_target a2_target gc 0
+vgc gc 0 0.49
+ea2_n a2_n a2_nx a2_pdc 0 1
+ea2_nx a2_nx 0 a2_slow a2_target 1
+
+.control
+set vbe = 0.7
+let infinite = log10(0)
+let garbled = infinite - infinite
+alter va1_p acmag = garbled
+BLOCK
+.endc
+.end
