@@ -45,9 +45,9 @@ BLOCK
 
 * second method: two ops at each common mode with the servo's target 20 mV
 * either side of the gate voltage, gain as d out / d input, tight tolerances.
-* With vntol under 1e-7 V some ops fall back to ngspice's transient op, which
-* cannot settle the 1 F servo and so gives a wrong point; the output swing is
-* printed so that such a point is caught.
+* A vntol under 1e-7 V sends some ops to ngspice's fallbacks, down to the
+* transient op, which cannot settle the 1 F servo and so gives a wrong point.
+* The output swing is printed so that such a point is caught.
 option reltol=1e-6 vntol=1e-7 abstol=1e-13
 foreach cm 0.55 0.60 0.65 0.70 0.75 0.80
   alter va1_cm dc = $cm
