@@ -412,14 +412,34 @@ proc lismat::draw_mirror {name frame grid dummies ports} {
         draw::translate 0 0
     }
 
+    # A device may have no finger in a row of a deep fold; its port is then
+    # labelled on the first row that holds it.
+    set row 0
+    foreach piece $pieces {
+        if {$row > 0} {
+            foreach net $ports {
+                if {$net ne "BULK" && [dict exists $piece $net] && ![dict exists [lindex $pieces 0] $net] && ![info exists labelled($net)]} {
+                    lassign [dict get $piece $net] x1 y1 x2 y2
+                    set base [expr {$row * $row_pitch}]
+                    set layer [expr {$net eq "G" ? "metal1" : "metal2"}]
+                    draw::port $net $layer [expr {[lsearch -exact $ports $net] + 1}] $x1 [expr {$base + $y1}] $x2 [expr {$base + $y2}]
+                    set labelled($net) 1
+                }
+            }
+        }
+        incr row
+    }
+
     # each row's track out to its strap, with a Via2 up to it
     dict for {net x} $straps {
         set boxes {}
         set row 0
         foreach piece $pieces {
-            lassign [dict get $piece $net] x1 y1 x2 y2
-            set base [expr {$row * $row_pitch}]
-            lappend boxes [list $x1 [expr {$base + $y1}] $x2 [expr {$base + $y2}]]
+            if {[dict exists $piece $net]} {
+                lassign [dict get $piece $net] x1 y1 x2 y2
+                set base [expr {$row * $row_pitch}]
+                lappend boxes [list $x1 [expr {$base + $y1}] $x2 [expr {$base + $y2}]]
+            }
             incr row
         }
         foreach box $boxes {
@@ -536,8 +556,11 @@ proc lismat::draw_mirror_row {frame order dummies ports label} {
     mirror_piece $label S metal2 [incr port_index] $left $source_y1 $right [expr {$source_y1 + $track_width}]
     dict set pieces S [list $left $source_y1 $right [expr {$source_y1 + $track_width}]]
 
-    # one drain track for every device
+    # one drain track for every device that has a finger in the row
     for {set group 0} {$group < $devices} {incr group} {
+        if {![dict exists $drains $group]} {
+            continue
+        }
         set track_y1 [expr {$drain_y0 - $group * $track_pitch}]
         set centres [lsort -real [dict get $drains $group]]
         foreach centre $centres {

@@ -193,6 +193,22 @@ test folded_sink_netlist_centroids {the sink bank's netlist order puts both devi
     grid_centroids [netlist_grid [file join $scratch folded_sink mn_ptat.spice] 2]
 } -result {{0 2 0.0 0.0} {1 2 0.0 0.0}}
 
+# A1's bias bank: {1 2 2} in five rows of two puts the diode's two fingers
+# in the middle row alone
+test folded_row_without_device {a deep fold leaves a device out of some rows} -body {
+    set grid [lismat::mirror_grid test {1 2 2} 2 abba 5]
+    list $grid [grid_centroids $grid]
+} -result {{{1 2} {1 2} {0 0} {2 1} {2 1}} {{0 2 0.0 0.0} {1 4 0.0 0.0} {2 4 0.0 0.0}}}
+
+test folded_row_without_device_call {a bank whose row 0 lacks a device is drawn with every port labelled and every finger once} -body {
+    lassign [run_call folded_gaps {
+        lismat::mirror bias -dev sg13_lv_nmos -w 2 -l 4 -ratio {1 2 2} -pattern abba -dummies 1 -rows 5
+        lismat::cell_labels bias {DA DB DC G S BULK}
+    }] status message files
+    set spice [finger_lines [file join $scratch folded_gaps bias.spice]]
+    list $status $message [llength $spice] [llength [lsearch -all -regexp $spice {^XMA\d+ DA G S BULK}]]
+} -result {0 ok 10 2}
+
 test folded_swap_fails {device A moved to the other row in its column fails the centroid check} -body {
     set grid [lismat::mirror_grid test {1 1 1 1} 2 abba 2]
     lismat::mirror_check_grid {2 2 2 2} [swap_places $grid {0 0} {1 0}]
