@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF := signoff run signoff/tsfe.toml
 CELLS := qsense rptat rctat rref rsnk mp mp_ptat mp_ctat mn_ptat mn_ctat ain a1_pair a2_pair \
-	ain_ring a1_pair_ring a2_pair_ring qsense_ring rptat_ring mp_ring
+	ain_ring a1_pair_ring a2_pair_ring qsense_ring rptat_ring mp_ring a1amp a2amp
 CELL_COMMON := lismat/lismat.tcl lismat/options.tcl lismat/place.tcl lismat/netlist.tcl lismat/draw.tcl \
 	lismat/klayout/gds_fix.py blocks/tsfe/cells.tcl blocks/tsfe/monitor_1u.tcl
 N ?= 500
@@ -38,6 +38,12 @@ build/gds/ain.gds build/gds/a1_pair.gds build/gds/a2_pair.gds: lismat/diffpair.t
 
 # a ring cell redraws its inner cell in its own session
 $(foreach ring,$(filter %_ring,$(CELLS)),$(eval build/gds/$(ring).gds: build/gds/$(ring:_ring=).gds lismat/guard_ring.tcl))
+
+# an amplifier redraws its pair and the pair's ring
+AMP_SOURCES := blocks/tsfe/amp_layout.tcl blocks/tsfe/amps.tcl lismat/mirror.tcl lismat/res_array.tcl \
+	lismat/diffpair.tcl lismat/guard_ring.tcl
+build/gds/a1amp.gds: build/gds/a1_pair_ring.gds $(AMP_SOURCES)
+build/gds/a2amp.gds: build/gds/a2_pair_ring.gds $(AMP_SOURCES)
 
 # monitor_1u and the amplifier netlists are committed; this remakes them
 sizing:

@@ -1,7 +1,10 @@
 reference amplifiers, input offset at the gate voltage that their bank needs
 * Linear sources and more iterations for the first point of each DC
 * analysis: with the B-form servo, a reordered extraction failed to converge.
-.option itl1=400 itl2=400
+* KLU: both operating points of the extracted amplifiers start by gmin
+* stepping, which took 21.7 s a sample with the default solver and 5.6 s
+* with KLU, to the same offsets (tt, 27 C, sample 1).
+.option klu itl1=400 itl2=400
 * An ideal core gives the corner's I_PTAT = dVbe / rptat, I_CTAT = Vbe / rctat
 * and the common mode Vbe. The first op measures them, and plain current
 * sources then carry them, because ops with current sources that divide node

@@ -25,7 +25,8 @@ set choices {
 
     bias_fraction 0.125
     bias_unit_w 2
-    bias_unit_l 32
+    a1_bias_unit_l 32
+    a2_bias_unit_l 16
     a1_tail 2
     a1_stage 2
     a1_load_w 6
@@ -41,8 +42,7 @@ set choices {
 
     miller_factor 1.5
     nulling_factor 1.4
-    rppd_sheet_ohm 260
-    nulling_squares 460
+    nulling_segments 37
     nulling_tolerance_pct 10
 
     supply_budget_ua 25

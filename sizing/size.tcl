@@ -31,14 +31,14 @@ namespace eval size {
         unit_sigma_target_pct unit_sigma_margin_pct unit_width_floor
         source_l sink_l sink_cascode a1_pair_w a1_pair_l a2_pair_w a2_pair_l
         pair_current_ua startup_ua
-        bias_fraction a1_tail a1_stage a2_tail a2_stage bias_unit_w bias_unit_l
+        bias_fraction a1_tail a1_stage a2_tail a2_stage bias_unit_w a1_bias_unit_l a2_bias_unit_l
         a1_load_w a1_load_l a2_load_w a2_load_l a1_load_pf a2_load_pf
-        miller_factor nulling_factor rppd_sheet_ohm nulling_squares nulling_tolerance_pct
+        miller_factor nulling_factor nulling_tolerance_pct
         supply_budget_ua amplifier_budget_ua unit_sigma_budget_pct a1_offset_target_mv a2_offset_target_mv
         count_floor count_ceiling cycles
     }
     variable counts {res_dummies mirror_dummies pair_dummies a1_load_fingers a2_load_fingers
-        sink_bias_ptat_segments sink_bias_ctat_segments}
+        sink_bias_ptat_segments sink_bias_ctat_segments nulling_segments}
 }
 source [file join $size::root sizing pelgrom.tcl]
 source [file join $size::root sizing figures.tcl]
@@ -99,6 +99,9 @@ proc size::check_choices {choices} {
         if {[dict get $choices $key] < 1} {
             error "size: choice $key is 0, the sink bias resistor needs a segment"
         }
+    }
+    if {[dict get $choices nulling_segments] < 1} {
+        error "size: choice nulling_segments is 0, the nulling resistor needs a segment"
     }
 }
 
@@ -447,7 +450,7 @@ proc size::amplifier_name {amplifier} {
 # smallest diode giving whole units
 proc size::bias_units {choices amplifier} {
     variable diode_ceiling
-    set unit "[dict get $choices bias_unit_w]/[dict get $choices bias_unit_l]"
+    set unit "[dict get $choices bias_unit_w]/[dict get $choices ${amplifier}_bias_unit_l]"
     set multiples [list tail [dict get $choices ${amplifier}_tail] "second stage" [dict get $choices ${amplifier}_stage]]
     foreach {part multiple} $multiples {
         set whole 0
@@ -701,8 +704,9 @@ proc size::derive {choices figures} {
         dict set result ${amplifier}_miller_pf $need
         dict set result ${amplifier}_miller_side [cmim_side $cmim $need]
         # Rz at 1/gm6 only cancels the zero; above it the zero moves into the
-        # left half-plane and adds phase near the unity-gain frequency
-        dict set result ${amplifier}_nulling_need [expr {1e6 * $nulling_factor / ($gm6 * $rppd_sheet_ohm)}]
+        # left half-plane and adds phase near the unity-gain frequency. The
+        # segment's figure holds its two head contacts, as the layout does.
+        dict set result ${amplifier}_nulling_need [expr {1e6 * $nulling_factor / ($gm6 * $r27)}]
     }
 
     # the larger need sizes both
@@ -711,10 +715,10 @@ proc size::derive {choices figures} {
     dict set result miller_pf [cmim_pf $cmim $side]
     set need [expr {max([dict get $result a1_nulling_need], [dict get $result a2_nulling_need])}]
     dict set result nulling_need $need
-    if {abs($need - $nulling_squares) <= $nulling_tolerance_pct / 100.0 * $nulling_squares} {
-        dict set result nulling_squares $nulling_squares
+    if {abs($need - $nulling_segments) <= $nulling_tolerance_pct / 100.0 * $nulling_segments} {
+        dict set result nulling_segments $nulling_segments
     } else {
-        dict set result nulling_squares [expr {int(round($need))}]
+        dict set result nulling_segments [expr {max(1, int(round($need)))}]
     }
     return $result
 }
@@ -889,17 +893,17 @@ proc size::table {config choices result} {
         set finger "[dict get $choices ${amplifier}_load_w]/[dict get $choices ${amplifier}_load_l]"
         lappend lines [format "%s bias diode %d, tail %d and sink %d units of %g/%g um at %s; load %d x %s um a side, second stage %d x %s um" \
             [amplifier_name $amplifier] [dict get $result ${amplifier}_bias_units] [dict get $result ${amplifier}_tail_units] [dict get $result ${amplifier}_sink_units] \
-            $bias_unit_w $bias_unit_l $bias [dict get $choices ${amplifier}_load_fingers] $finger [dict get $result ${amplifier}_stage_fingers] $finger]
+            $bias_unit_w [dict get $choices ${amplifier}_bias_unit_l] $bias [dict get $choices ${amplifier}_load_fingers] $finger [dict get $result ${amplifier}_stage_fingers] $finger]
     }
     lappend lines [format "Miller cap at %g gm1 C_load / gm6: A1 needs %.2f pF (%d um) into %g pF, A2 %.2f pF (%d um) into %g pF; both take %d x %d um, %.2f pF" \
         $miller_factor [dict get $result a1_miller_pf] [dict get $result a1_miller_side] $a1_load_pf \
         [dict get $result a2_miller_pf] [dict get $result a2_miller_side] $a2_load_pf \
         [dict get $result miller_side] [dict get $result miller_side] [dict get $result miller_pf]]
     set need [dict get $result nulling_need]
-    set squares [dict get $result nulling_squares]
-    set kept [expr {$squares == $nulling_squares ? "$squares squares kept, [format %.0f [expr {100 * abs($need - $squares) / $squares}]] % from the larger" : "$squares squares, as $nulling_squares lies more than $nulling_tolerance_pct % from the larger"}]
-    lappend lines [format "nulling resistor at %g / gm6 and %g ohm/sq: A1 %.0f squares, A2 %.0f; %s" \
-        $nulling_factor $rppd_sheet_ohm [dict get $result a1_nulling_need] [dict get $result a2_nulling_need] $kept]
+    set segments [dict get $result nulling_segments]
+    set kept [expr {$segments == $nulling_segments ? "$segments segments kept, [format %.0f [expr {100 * abs($need - $segments) / $segments}]] % from the larger" : "$segments segments, as $nulling_segments lies more than $nulling_tolerance_pct % from the larger"}]
+    lappend lines [format "nulling resistor at %g / gm6 in %g/%g um segments of %.2f kohm at 27 C, contacts included: A1 %.1f segments, A2 %.1f; %s" \
+        $nulling_factor $rppd_w $rppd_l [expr {$r27 / 1000}] [dict get $result a1_nulling_need] [dict get $result a2_nulling_need] $kept]
     dict for {type fit} [dict get $result fit] {
         lappend lines [format "%s fit at 27 C, %g/%g um finger at %g uA, gm/ID %.2f: sigma %.3f mV over 40 samples against %.3f mV by the kit, A_Vt %.2f mV um against %.2f" \
             $type [dict get $fit width] [dict get $fit length] [dict get $fit current] [dict get $fit gm_id] \
@@ -915,10 +919,10 @@ proc size::configuration {config command choices result} {
         sink_bias_ptat_segments sink_bias_ctat_segments
         a1_pair_w a1_pair_l a2_pair_w a2_pair_l pair_dummies
         iptat_ua ictat_ua pair_current_ua
-        bias_unit_w bias_unit_l
+        bias_unit_w a1_bias_unit_l a2_bias_unit_l
         a1_bias_units a1_tail_units a1_sink_units a1_load_w a1_load_l a1_load_fingers a1_stage_fingers
         a2_bias_units a2_tail_units a2_sink_units a2_load_w a2_load_l a2_load_fingers a2_stage_fingers
-        miller_side nulling_squares
+        miller_side nulling_segments
     }
     set values [dict merge $choices $result]
     dict set values iptat_ua [format %.4g [dict get $result tt 27 iptat]]

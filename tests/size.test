@@ -253,7 +253,7 @@ test sink_bias_one_segment {one segment is a resistor} -body {
 
 test tail_not_whole {a tail of 0.3 times the bias is not a whole number of units and is refused} -body {
     size::derive [dict replace $choices a2_tail 0.3] $figures
-} -returnCodes error -result {size: A2's tail of 0.3 times the bias is not a whole number of 2/32 units against a bias diode of 1 to 4 units}
+} -returnCodes error -result {size: A2's tail of 0.3 times the bias is not a whole number of 2/16 units against a bias diode of 1 to 4 units}
 
 test stage_not_whole {a second stage that needs half a load finger is refused} -body {
     size::stage_fingers [dict replace $choices a2_stage 1.125] a2
@@ -288,11 +288,32 @@ test miller_default {A1 needs the 58 um side at the default choices and A2 takes
     list [dict get $result a1_miller_side] [expr {[dict get $result a2_miller_side] < 58}] [dict get $result miller_side]
 } -result {58 1 58}
 
-test nulling_far {a nulling rule that lands more than 10 % from 460 squares writes its own figure} -body {
+test nulling_far {a nulling rule that lands more than 10 % from 37 segments writes its own figure} -body {
     set derived [size::derive [dict replace $choices nulling_factor 1.0] $figures]
-    set squares [dict get $derived nulling_squares]
-    list [expr {$squares == round([dict get $derived nulling_need])}] [expr {abs($squares - 460) > 46}]
+    set segments [dict get $derived nulling_segments]
+    list [expr {$segments == round([dict get $derived nulling_need])}] [expr {abs($segments - 37) > 3.7}]
 } -result {1 1}
+
+# The need is 37.2 segments. A choice is kept within 10 % of itself: 42 is
+# 4.8 off (11.4 %) and 33 is 4.2 off (12.7 %), both replaced; 41 (9.3 %) and
+# 34 (9.4 %) are kept.
+test nulling_tolerance {segment choices just past 10 % on either side are replaced, ones just within are kept} -body {
+    set need [dict get $result nulling_need]
+    set kept {}
+    foreach segments {42 41 33 34} {
+        lappend kept [dict get [size::derive [dict replace $choices nulling_segments $segments] $figures] nulling_segments]
+    }
+    list [format %.1f $need] {*}$kept
+} -result {37.2 37 41 37 34}
+
+# the nulling need at one point: 1.4 / 11.929 uS is 117.4 kohm, or 37.2
+# segments of 3.15 kohm with their contacts
+test nulling_hand {the nulling need against the hand figure from gm6 and the segment's resistance} -body {
+    set gm6 [dict get $result tt 27 a1_gm6]
+    set segment [dict get $result tt 27 segment_ohm]
+    set hand [expr {1.4 / ($gm6 * 1e-6) / $segment}]
+    list [expr {abs([dict get $result a1_nulling_need] - $hand) < 1e-6}] [expr {$segment > 3120 && $segment < 3200}] [format %.1f $hand]
+} -result {1 1 37.2}
 
 # deck results
 set geometry [size::geometry $choices]
@@ -363,7 +384,9 @@ test cell_keys {the configuration has every key that cells.tcl reads and every k
     foreach {match names} [regexp -all -inline {(?:foreach|dict for)\s+\{?([\w ]+)\}?\s} $text] {
         lappend local {*}$names
     }
-    lappend local env
+    # the whole configuration goes to the amplifiers' layout, whose keys
+    # amps.tcl reads (amps_derived)
+    lappend local env monitor_1u
     set missing {}
     foreach {match name} [regexp -all -inline {\$(\w+)} $text] {
         if {$name ni $local && ![dict exists $written $name]} {

@@ -4,6 +4,7 @@ if {[catch {
     set here [file dirname [file normalize [info script]]]
     source [file join $here .. .. lismat lismat.tcl]
     source [file join $here monitor_1u.tcl]
+    source [file join $here amp_layout.tcl]
     file mkdir build/gds
     lismat::output build/gds
     dict with monitor_1u {}
@@ -50,8 +51,15 @@ if {[catch {
         dict set inner $ring $around
     }
 
-    # A ring needs its inner cell drawn in the same session, so a ring drawn
-    # alone draws its inner cell again, with the same files.
+    # reference amplifiers around their pairs' rings
+    foreach amplifier {a1 a2} {
+        dict set calls ${amplifier}amp [list amp_layout::draw $amplifier $monitor_1u]
+        dict set inner ${amplifier}amp [list ${amplifier}_pair ${amplifier}_pair_ring]
+    }
+
+    # A cell built on others needs them drawn in the same session, so a ring
+    # or an amplifier drawn alone draws its inner cells again, with the same
+    # files.
     set wanted [dict keys $calls]
     if {[info exists env(LISMAT_CELLS)]} {
         set wanted [string trim $env(LISMAT_CELLS)]
@@ -63,7 +71,7 @@ if {[catch {
                 error "LISMAT_CELLS names '$cell', which is no cell of tsfe; the cells are [join [dict keys $calls] {, }]"
             }
             if {[dict exists $inner $cell]} {
-                lappend wanted [dict get $inner $cell]
+                lappend wanted {*}[dict get $inner $cell]
             }
         }
     }

@@ -23,7 +23,8 @@ set monitor_1u {
     ictat_ua 2.176
     pair_current_ua 0.25
     bias_unit_w 2
-    bias_unit_l 32
+    a1_bias_unit_l 32
+    a2_bias_unit_l 16
     a1_bias_units 1
     a1_tail_units 2
     a1_sink_units 2
@@ -39,5 +40,5 @@ set monitor_1u {
     a2_load_fingers 1
     a2_stage_fingers 8
     miller_side 58
-    nulling_squares 460
+    nulling_segments 37
 }

@@ -1,0 +1,487 @@
+namespace eval amp_layout {
+    variable here [file dirname [file normalize [info script]]]
+
+    # outline in um
+    variable gap 4.0
+    variable bias_row_max 160.0
+    variable wire 0.4
+    variable track_pitch 0.8
+    variable spacing 0.3
+
+    # GDS layers that the routing keeps clear of
+    variable gds_layers {metal2 10/0 metal3 30/0 metal5 67/0 metal6 126/0 mim 36/0}
+
+    # nets of the amplifier, in the order of its subcircuit's ports first
+    variable ports {INP INN OUT IBIAS VDD VSS}
+    variable nets {INP INN OUT IBIAS VDD VSS da db tail}
+}
+
+source [file join $amp_layout::here amps.tcl]
+
+# Boxes of some layers of a cell's GDS, flattened, in the cell's own um
+proc amp_layout::gds_boxes {path layers} {
+    variable gds_layers
+    if {![file readable $path]} {
+        error "amp_layout: $path is missing; the cell must be drawn first"
+    }
+    set wanted {}
+    foreach layer $layers {
+        lappend wanted "[dict get $gds_layers $layer]=$layer"
+    }
+    set script {
+import pya
+layout = pya.Layout()
+layout.read(path)
+top = layout.top_cell()
+for pair in wanted.split(","):
+    number, name = pair.split("=")
+    layer, datatype = number.split("/")
+    index = layout.find_layer(int(layer), int(datatype))
+    if index is None:
+        continue
+    region = pya.Region(top.begin_shapes_rec(index)).merged()
+    for polygon in region.each():
+        box = polygon.bbox()
+        print("%s %.3f %.3f %.3f %.3f" % (name, box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu))
+}
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] amp_layout_[pid]_[expr {int(rand() * 1e9)}]]
+    file mkdir $folder
+    set script_path [file join $folder boxes.py]
+    set channel [open $script_path w]
+    puts $channel $script
+    close $channel
+    set failed [catch {exec klayout -zz -rd path=$path -rd wanted=[join $wanted ,] -r $script_path 2>@1} text]
+    file delete -force $folder
+    if {$failed} {
+        error "amp_layout: the boxes of $path could not be read: $text"
+    }
+    set boxes {}
+    foreach line [split $text \n] {
+        if {[llength $line] == 5 && [lindex $line 0] in $layers} {
+            dict lappend boxes [lindex $line 0] [lrange $line 1 4]
+        }
+    }
+    return $boxes
+}
+
+# one more entry in the list under two keys
+proc amp_layout::add {state key sub value} {
+    set list {}
+    if {[dict exists $state $key $sub]} {
+        set list [dict get $state $key $sub]
+    }
+    lappend list $value
+    dict set state $key $sub $list
+    return $state
+}
+
+proc amp_layout::shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+proc amp_layout::grow {box by} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]
+}
+
+proc amp_layout::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 < $bx2 - 1e-6 && $bx1 < $ax2 - 1e-6 && $ay1 < $by2 - 1e-6 && $by1 < $ay2 - 1e-6}
+}
+
+# placed subcells: origin, bounding box, port labels and the metal that
+# the routing must keep clear of, all in the amplifier's um
+proc amp_layout::place {state cell x y} {
+    lassign [lismat::cell_bbox $cell] x1 y1 x2 y2
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    set ports [dict get $lismat::drawn $cell ports]
+    set labels {}
+    dict for {port place} [lismat::cell_labels $cell $ports] {
+        lassign $place layer box
+        dict set labels $port [list $layer [shift $box $dx $dy]]
+    }
+    magic::load [dict get $state name]
+    lismat::draw::place $cell $dx $dy
+    set boxes [gds_boxes [file join [lismat::output] $cell.gds] {metal2 metal3}]
+    dict for {layer list} $boxes {
+        foreach box $list {
+            set state [add $state obstacles $layer [shift $box $dx $dy]]
+        }
+    }
+    dict set state cells $cell [dict create box [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]] labels $labels]
+    return $state
+}
+
+proc amp_layout::cell_box {state cell} {
+    dict get $state cells $cell box
+}
+
+proc amp_layout::label {state cell port} {
+    dict get $state cells $cell labels $port
+}
+
+# A box of one net on one layer, kept for the clearance of later wires.
+# Wires of the same net keep their spacing too, which leaves no notch.
+proc amp_layout::paint {state net layer box} {
+    lismat::draw::paint $layer {*}$box
+    set state [add $state wires $layer [list $net $box]]
+    return $state
+}
+
+proc amp_layout::clear {state net layer box} {
+    variable spacing
+    set grown [grow $box $spacing]
+    if {[dict exists $state obstacles $layer]} {
+        foreach other [dict get $state obstacles $layer] {
+            if {[overlaps $grown $other]} {
+                return 0
+            }
+        }
+    }
+    if {[dict exists $state wires $layer]} {
+        foreach entry [dict get $state wires $layer] {
+            lassign $entry owner other
+            if {[overlaps $grown $other]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Metal3 from a port of a placed cell to the net's track in the channel.
+# The column is the first position along the port, from its middle out,
+# where the Metal3 and the pad keep their spacing.
+proc amp_layout::drop {state net cell port track_y} {
+    variable wire
+    lassign [label $state $cell $port] layer box
+    lassign $box x1 y1 x2 y2
+    set centre_y [expr {($y1 + $y2) / 2.0}]
+    set half [expr {$wire / 2.0}]
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set reach [expr {($x2 - $x1 - $wire) / 2.0}]
+    if {$reach < -1e-6} {
+        error "amp_layout: port $port of $cell is [format %.2f [expr {$x2 - $x1}]] um wide, too narrow for a via"
+    }
+    set low [expr {min($centre_y, $track_y) - $half}]
+    set high [expr {max($centre_y, $track_y) + $half}]
+    for {set step 0} {$step * 0.1 <= $reach + 1e-6} {incr step} {
+        foreach sign {1 -1} {
+            set x [lismat::draw::snap [expr {$middle + $sign * $step * 0.1}]]
+            set column [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+            set pad [list [expr {$x - $half}] [expr {$centre_y - $half}] [expr {$x + $half}] [expr {$centre_y + $half}]]
+            if {![clear $state $net metal3 $column]} {
+                continue
+            }
+            if {$layer eq "metal1" && ![clear $state $net metal2 $pad]} {
+                continue
+            }
+            set cut [grow $pad -0.05]
+            if {$layer eq "metal1"} {
+                set state [paint $state $net metal1 $pad]
+                lismat::draw::paint via1 {*}$cut
+                set state [paint $state $net metal2 $pad]
+            } elseif {$layer ne "metal2"} {
+                error "amp_layout: port $port of $cell is on $layer; the router takes Metal1 and Metal2 ports"
+            }
+            lismat::draw::paint via2 {*}$cut
+            set state [paint $state $net metal3 $column]
+            set state [add $state columns $net $x]
+            return $state
+        }
+    }
+    error "amp_layout: no free column for net $net at port $port of $cell"
+}
+
+# the net's Metal4 track over its columns, with a Via3 on each
+proc amp_layout::track {state net track_y {extra {}}} {
+    variable wire
+    set half [expr {$wire / 2.0}]
+    set xs [concat [dict get $state columns $net] $extra]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+    set box [list $left [expr {$track_y - $half}] $right [expr {$track_y + $half}]]
+    set state [paint $state $net metal4 $box]
+    foreach x [dict get $state columns $net] {
+        lismat::draw::paint via3 [expr {$x - $half + 0.05}] [expr {$track_y - $half + 0.05}] [expr {$x + $half - 0.05}] [expr {$track_y + $half - 0.05}]
+    }
+    dict set state tracks $net $box
+    return $state
+}
+
+# The Miller capacitor from the kit's generator, as n x n units; returns
+# its cell
+proc amp_layout::capacitor {name miller} {
+    set scratch ${name}_scratch
+    lismat::draw::new_cell $scratch
+    magic::box values 0 0 0 0
+    set unit [dict get $miller unit]
+    set pieces [dict get $miller pieces]
+    magic::gencell sg13g2::cap_cmim ${name} w $unit l $unit nx $pieces ny $pieces doports 0
+    set cell [lindex [magic::cellname list children $scratch] 0]
+    if {$cell eq ""} {
+        error "amp_layout: the kit's cap_cmim generator drew no cell"
+    }
+    return $cell
+}
+
+# Bias bank rows: the fewest that keep the row within bias_row_max, or the
+# shortest row where no fold does. A fold that the mirror would refuse, for
+# its centroid or for its tie reach, is passed over.
+proc amp_layout::bias_rows {bias dummies} {
+    variable bias_row_max
+    set ratio [dict get $bias ratio]
+    set finger [expr {[dict get $bias w] / 2.0}]
+    set length [dict get $bias l]
+    set fingers [expr {2 * [tcl::mathop::+ {*}$ratio]}]
+    set pitch [expr {[lismat::mirror_island_width $length 0] + $lismat::mos_island_gap}]
+    set ports {}
+    foreach index [lsearch -all $ratio *] {
+        lappend ports D[string index ABCDEFGH $index]
+    }
+    lappend ports G S BULK
+    set best ""
+    set shortest Inf
+    for {set rows 1} {$rows <= $fingers} {incr rows} {
+        if {$fingers % $rows} {
+            continue
+        }
+        if {[catch {
+            set grid [lismat::mirror_grid amp_layout $ratio 2 abba $rows]
+            lismat::check_tie_reach amp_layout [lismat::mirror_frame sg13_lv_nmos $finger $length 0 $grid $dummies $ports]
+        }]} {
+            continue
+        }
+        set row [expr {($fingers / $rows + 2 * $dummies) * $pitch}]
+        if {$row <= $bias_row_max} {
+            return $rows
+        }
+        if {$row < $shortest} {
+            set best $rows
+            set shortest $row
+        }
+    }
+    if {$best eq ""} {
+        error "amp_layout: the mirror accepts no fold of the bias bank {$ratio}"
+    }
+    return $best
+}
+
+proc amp_layout::draw {amplifier sizes} {
+    variable gap
+    variable track_pitch
+    variable wire
+    variable ports
+    variable nets
+
+    # sizes checked before anything is drawn
+    set parts [amps::parts $amplifier $sizes]
+    set name ${amplifier}amp
+    set ring ${amplifier}_pair_ring
+    if {![dict exists $lismat::drawn $ring]} {
+        error "amp_layout: $ring is not drawn in this session; draw ${amplifier}_pair and its ring first"
+    }
+    set mirror_dummies [dict get $parts dummies mirror]
+    set res_dummies [dict get $parts dummies res]
+    set bias [dict get $parts bias]
+    set rows [bias_rows $bias $mirror_dummies]
+
+    # matched groups
+    foreach part {load stage} {
+        set group [dict get $parts $part]
+        lismat::mirror ${amplifier}_$part -dev sg13_lv_pmos -w [dict get $group w] -l [dict get $group l] \
+            -ratio [dict get $group ratio] -pattern abba -dummies $mirror_dummies
+    }
+    lismat::mirror ${amplifier}_bias -dev sg13_lv_nmos -w [dict get $bias w] -l [dict get $bias l] \
+        -ratio [dict get $bias ratio] -pattern abba -dummies $mirror_dummies -rows $rows
+    set nulling [dict get $parts nulling]
+    lismat::res_array ${amplifier}_rz -dev rppd -w [dict get $nulling w] -l [dict get $nulling l] \
+        -segments [dict get $nulling segments] -dummies $res_dummies
+    set cap [capacitor ${amplifier}_cc [dict get $parts miller]]
+
+    # floorplan: bias bank below, the channel of tracks, pair and load on
+    # the left, nulling resistor and second stage on the right, and the
+    # capacitor over the right side from the bottom
+    lismat::draw::new_cell $name
+    set state [dict create name $name obstacles {} wires {} columns {} tracks {} cells {}]
+    set state [place $state ${amplifier}_bias 0 0]
+    lassign [cell_box $state ${amplifier}_bias] - - bias_x2 bias_y2
+    set channel_y1 [expr {$bias_y2 + $gap}]
+    set channel_y2 [expr {$channel_y1 + [llength $nets] * $track_pitch}]
+    set upper [expr {$channel_y2 + $gap}]
+
+    set state [place $state $ring 0 $upper]
+    lassign [cell_box $state $ring] - - ring_x2 ring_y2
+    set state [place $state ${amplifier}_load 0 [expr {$ring_y2 + $gap}]]
+    lassign [cell_box $state ${amplifier}_load] - - load_x2 load_y2
+    set right [expr {max($ring_x2, $load_x2) + $gap}]
+    set state [place $state ${amplifier}_rz $right $upper]
+    lassign [cell_box $state ${amplifier}_rz] - - rz_x2 rz_y2
+    set state [place $state ${amplifier}_stage $right [expr {$rz_y2 + $gap}]]
+    lassign [cell_box $state ${amplifier}_stage] - - stage_x2 stage_y2
+
+    set state [capacitor_place $state $cap $right]
+
+    # tracks of the channel, one a net
+    set track {}
+    set index 0
+    foreach net $nets {
+        dict set track $net [expr {$channel_y1 + ($index + 0.5) * $track_pitch}]
+        incr index
+    }
+
+    # every port to its net's track
+    set connections [list \
+        $ring DA da $ring DB db $ring GA INN $ring GB INP $ring S tail $ring BULK VSS $ring RING VDD \
+        ${amplifier}_load DA da ${amplifier}_load DB db ${amplifier}_load G da ${amplifier}_load S VDD ${amplifier}_load BULK VDD \
+        ${amplifier}_stage DA OUT ${amplifier}_stage DB OUT ${amplifier}_stage G db ${amplifier}_stage S VDD ${amplifier}_stage BULK VDD \
+        ${amplifier}_bias DA IBIAS ${amplifier}_bias DB tail ${amplifier}_bias DC OUT ${amplifier}_bias G IBIAS \
+        ${amplifier}_bias S VSS ${amplifier}_bias BULK VSS \
+        ${amplifier}_rz A1 db ${amplifier}_rz VSS VSS]
+    # narrow ports first, as they have the fewest columns to choose from
+    set order {}
+    foreach {cell port net} $connections {
+        lassign [lindex [label $state $cell $port] 1] x1 - x2 -
+        lappend order [list [expr {$x2 - $x1}] $cell $port $net]
+    }
+    foreach entry [lsort -real -index 0 $order] {
+        lassign $entry - cell port net
+        set state [drop $state $net $cell $port [dict get $track $net]]
+    }
+    set state [capacitor_zero $state $amplifier]
+    foreach net $nets {
+        set extra {}
+        if {$net eq "OUT"} {
+            lappend extra [dict get $state cap via_x]
+        }
+        set state [track $state $net [dict get $track $net] $extra]
+    }
+    set state [capacitor_out $state [dict get $track OUT]]
+
+    # port labels on the tracks
+    set index 1
+    foreach port $ports {
+        lismat::draw::port $port metal4 $index {*}[dict get $state tracks $port]
+        incr index
+    }
+    magic::select clear
+
+    # Magic leaves the pSD out of the rppd generator cell when it writes it a
+    # second time in a session, so the resistor's own GDS replaces its copy.
+    set path [file join [lismat::output] $name.gds]
+    lismat::draw::write_gds $name $path
+    lismat::ring_inner_gds $name $path ${amplifier}_rz [file join [lismat::output] ${amplifier}_rz.gds]
+    lassign [lismat::cell_bbox $name] x1 y1 x2 y2
+    puts [format "%s: outline %.2f x %.2f um, %.0f um2" $name [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    return $state
+}
+
+# The capacitor with its lower left corner at {x 0}; its plates, read back
+# from a GDS of the generator cell, are kept for the wiring.
+proc amp_layout::capacitor_place {state cap x} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] amp_layout_[pid]_[expr {int(rand() * 1e9)}]]
+    file mkdir $folder
+    set probe [file join $folder $cap.gds]
+    magic::load $cap
+    magic::gds write $probe
+    set boxes [gds_boxes $probe {metal5 metal6 mim}]
+    file delete -force $folder
+    lassign [lismat::cell_bbox $cap] x1 y1 x2 y2
+    set dx [expr {$x - $x1}]
+    set dy [expr {0 - $y1}]
+    magic::load [dict get $state name]
+    lismat::draw::place $cap $dx $dy
+    foreach layer {metal5 metal6 mim} {
+        if {![dict exists $boxes $layer]} {
+            error "amp_layout: the capacitor $cap has no $layer"
+        }
+        set shifted {}
+        foreach box [dict get $boxes $layer] {
+            lappend shifted [shift $box $dx $dy]
+        }
+        dict set state cap $layer $shifted
+    }
+
+    # one bottom plate over the gaps between the columns
+    set plate [union [dict get $state cap metal5]]
+    set state [paint $state OUT metal5 $plate]
+    dict set state cap plate $plate
+
+    # Via4 to the bottom plate between two columns of MIM, or beside the
+    # only one, never under the MIM itself
+    set mim [union [dict get $state cap mim]]
+    lassign $mim mim_x1 mim_y1 mim_x2 mim_y2
+    set xs {}
+    foreach box [dict get $state cap mim] {
+        lappend xs [lindex $box 0] [lindex $box 2]
+    }
+    set xs [lsort -real -unique $xs]
+    set via_x [expr {([lindex $plate 0] + $mim_x1) / 2.0}]
+    for {set index 1} {$index + 1 < [llength $xs]} {incr index 2} {
+        set via_x [expr {([lindex $xs $index] + [lindex $xs [expr {$index + 1}]]) / 2.0}]
+        break
+    }
+    dict set state cap via_x [lismat::draw::snap $via_x]
+    dict set state cap mim_box $mim
+    dict set state obstacles metal5 [list $plate]
+    return $state
+}
+
+proc amp_layout::union {boxes} {
+    set x1 Inf
+    set y1 Inf
+    set x2 -Inf
+    set y2 -Inf
+    foreach box $boxes {
+        lassign $box a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
+# bottom plate to the OUT track
+proc amp_layout::capacitor_out {state track_y} {
+    set x [dict get $state cap via_x]
+    lassign [dict get $state cap plate] - plate_y1 - plate_y2
+    if {$track_y - 0.2 < $plate_y1 || $track_y + 0.2 > $plate_y2} {
+        error "amp_layout: the OUT track at $track_y um does not pass under the capacitor's bottom plate"
+    }
+    lismat::draw::paint via4 [expr {$x - 0.15}] [expr {$track_y - 0.15}] [expr {$x + 0.15}] [expr {$track_y + 0.15}]
+    return $state
+}
+
+# Top plates joined above the MIM, and taken to the nulling resistor by a
+# TopVia1 onto a Metal5 pad above the bottom plate, a Via4 and a Metal4
+# jog to the resistor's Metal3 column.
+proc amp_layout::capacitor_zero {state amplifier} {
+    lassign [dict get $state cap mim_box] mim_x1 mim_y1 mim_x2 mim_y2
+    lassign [union [dict get $state cap metal6]] top_x1 top_y1 top_x2 top_y2
+    lassign [dict get $state cap plate] plate_x1 plate_y1 plate_x2 plate_y2
+    set bridge_y1 [expr {$mim_y2 - 0.4}]
+    set bridge_y2 [expr {$top_y2 + 1.0}]
+    set state [paint $state zero metal6 [list $top_x1 $bridge_y1 $top_x2 $bridge_y2]]
+    set pad_y [expr {$plate_y2 + 2.8}]
+
+    set state [drop $state zero ${amplifier}_rz A2 $pad_y]
+    set column [lindex [dict get $state columns zero] end]
+    set via4_x [expr {$column + 1.0}]
+    set via5_x [expr {min(max($via4_x + 1.6, $top_x1 + 1.3), $top_x2 - 1.3)}]
+    if {abs($via5_x - $via4_x) < 1.6} {
+        error "amp_layout: no room for the TopVia1 of the top plate beside the Via4 at $via4_x um"
+    }
+    set left [expr {min($via4_x, $via5_x) - 0.8}]
+    set right [expr {max($via4_x, $via5_x) + 0.8}]
+    set state [paint $state zero metal4 [list [expr {$column - 0.2}] [expr {$pad_y - 0.4}] [expr {$via4_x + 0.4}] [expr {$pad_y + 0.4}]]]
+    lismat::draw::paint via3 [expr {$column - 0.15}] [expr {$pad_y - 0.15}] [expr {$column + 0.15}] [expr {$pad_y + 0.15}]
+    set state [paint $state zero metal5 [list $left [expr {$pad_y - 0.8}] $right [expr {$pad_y + 0.8}]]]
+    lismat::draw::paint via4 [expr {$via4_x - 0.4}] [expr {$pad_y - 0.4}] [expr {$via4_x + 0.4}] [expr {$pad_y + 0.4}]
+    set state [paint $state zero metal6 [list [expr {$via5_x - 1.3}] $bridge_y1 [expr {$via5_x + 1.3}] [expr {$pad_y + 1.3}]]]
+    lismat::draw::paint via5 [expr {$via5_x - 0.8}] [expr {$pad_y - 0.8}] [expr {$via5_x + 0.8}] [expr {$pad_y + 0.8}]
+    return $state
+}
