@@ -6,7 +6,10 @@ reference amplifiers open loop at the gate voltage that their bank needs
 * KLU: with the default solver a DC sweep of the common mode lost convergence
 * at tt, 90 C and 1.32 V on one build (HBT thermal node NaN at the step from
 * one common mode to the next); KLU converged at all 18 points there.
-.option klu itl1=400 itl2=400
+* rshunt of 1e13 ohm: at slow and -40 C the first operating point of the
+* extracted amplifiers failed gmin and source stepping and hung in the
+* transient fallback; with the shunt it converges (0.1 pA a volt).
+.option klu itl1=400 itl2=400 rshunt=1e13
 * An ideal core gives the corner's I_PTAT = dVbe / rptat, I_CTAT = Vbe / rctat
 * and the common mode Vbe. The first op measures them, and plain current
 * sources then carry them, because ops with current sources that divide node

@@ -341,7 +341,7 @@ Folded banks
 
 With ``-rows N`` the fingers are placed by the same pair rule on an array of N rows and fingers/N columns, and the two halves of every row are then reversed as in a single row. The array stays point symmetric about its centre, so every device has its centroid on the centre of the bank in both axes. The order is checked for this before anything is written, and ``-rows 1`` gives the single-row order and drawing unchanged.
 
-Each row is drawn as a single row would be, with its own dummies at both ends, gate bar, cascode bar and tracks. Row 0 is at the bottom, and each further row is placed 1 um above the gate rail of the row below. Every net (``G``, ``CG``, ``S`` and each drain) has its own vertical Metal3 strap, 0.4 um wide on a 0.8 um pitch, to the right of the rows. The Metal2 track of each row is extended to its strap and joined to it by one Via2. The Metal1 gate rail first steps up to a Metal2 stub through a Via1 pad. Ports are labelled on row 0 only, with the names and layers of a single row, and one tap ring encloses the rows and the straps.
+Each row is drawn as a single row would be, with its own dummies at both ends, gate bar, cascode bar and tracks. Row 0 is at the bottom, and each further row is placed 1 um above the gate rail of the row below. Every net (``G``, ``CG``, ``S`` and each drain) has its own vertical Metal3 strap, 0.4 um wide on a 0.8 um pitch, to the right of the rows. The Metal2 track of each row is extended to its strap and joined to it by one Via2. The Metal1 gate rail first steps up to a Metal2 stub through a Via1 pad. Ports are labelled on row 0, with the names and layers of a single row, and one tap ring encloses the rows and the straps. In a deep fold a device can be missing from some rows (``-ratio {1 2 2} -rows 5`` puts the diode's two fingers in the middle row alone). Such a row has no track for that device, its strap joins only the rows that hold it, and its port is labelled on the first of them.
 
 A folded call is refused when the fingers do not split into equal rows, when there are more rows than fingers, and when a device with an odd finger count would be left off the centroid (``-pattern ab -ratio {1 1} -rows 2``). Because the ring is the only tie, a call is also refused when any active would lie more than 20 um from it (rule LU.a for PMOS, LU.b for NMOS), which limits how many long rows can be stacked. The netlist lists the fingers row by row from row 0, followed by the dummies of all rows, two times ``-dummies`` for each row.
 

@@ -40,11 +40,13 @@ proc tempsense::deck {header netlist} {
         "xdut vdd 0 psrc csrc psnk csnk tsfe" \
         "vpsrc psrc 0 0.6" "vcsrc csrc 0 0.6" "vpsnk psnk 0 0.6" "vcsnk csnk 0 0.6" \
         ".csparam at_vdd={vdd}" ".control"]
-    # The operating point comes from a DC sweep of VDD from 0 V, as in the dc
-    # bench. Each temperature starts from a reset: without it the slow corner
-    # at -20 C, run after -40 and -30 C, settled 2.4 % low in I_PTAT.
+    # The operating point comes from a DC sweep of VDD from 0 V in 5 mV steps,
+    # as in the dc bench: with 10 mV steps the sweep at the slow corner lost
+    # convergence at 0.23 V once the amplifiers were drawn (finding B7). Each
+    # temperature starts from a reset: without it the slow corner at -20 C,
+    # run after -40 and -30 C, settled 2.4 % low in I_PTAT.
     foreach temp $temps {
-        lappend lines "reset" "option temp = $temp" "dc vdd 0 \$&at_vdd 0.01" \
+        lappend lines "reset" "option temp = $temp" "dc vdd 0 \$&at_vdd 0.005" \
             "let last = length(v(vdd)) - 1" \
             "let ips = i(vpsrc)\[last\]*1e6" "let ics = i(vcsrc)\[last\]*1e6" \
             "let ipk = -i(vpsnk)\[last\]*1e6" "let ick = -i(vcsnk)\[last\]*1e6" \
