@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 4 are built (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, ``lismat::guard_ring`` with their rings, ``sizing/size.tcl``, the schematics of A1 and A2, the schematic of tsfe with its dc, startup and loop benches, and the sigma-delta readout of step 6 with its tempsense bench). The block has no layout yet, so every row on the block is judged on its schematic. DR8 and DR10 are covered in full. DR3, DR5, DR12 and cases R2.1 and R2.2 are covered on the schematic.
+Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 4 are built (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, ``lismat::guard_ring`` with their rings, ``sizing/size.tcl``, A1 and A2, drawn as the cells ``a1amp`` and ``a2amp`` (step 5), the schematic of tsfe with its dc, startup and loop benches, and the sigma-delta readout of step 6 with its tempsense bench). The block has no layout yet, so every row on the block is judged on its schematic. DR8 and DR10 are covered in full. DR3, DR5, DR12 and cases R2.1 and R2.2 are covered on the schematic.
 
 Design review of the plan
 -------------------------
@@ -24,7 +24,7 @@ Design review of the plan
      - An offset at the input of A1 adds Vos/R to I_PTAT (4.7 % per 2 mV at -40 C, 3.0 % at 90 C), which calibration cannot remove. 2 mV gives 3.06 C while both offset rows pass.
      - serious
      - The systematic offset of A1 plus its finite-gain error stays within 0.3 mV at every corner, temperature and supply end (at least 66 dB of DC gain), with a random sigma near 0.5 mV. A2 keeps the 2 mV of the specification.
-     - Partly, for A1 alone. ``own_a1_vos`` holds A1's systematic offset, finite gain included, within 0.3 mV at its bank's gate voltage at tt, slow and fast, -40, 27 and 90 C and 1.14 and 1.32 V, ``own_a1_gain`` its gain at 66 dB there, and ``own_a1_vos_sigma`` its random offset at 0.6 mV (``benches/amp.sp`` and ``benches/amp_offset.sp`` on the schematic of ``a1amp``). In the closed loop ``own_ptat_vos`` holds ``ptat_vos_mv`` of the ``dc`` bench, without mismatch, within 0.3 mV at tt, slow and fast, -40, 27 and 90 C and 1.14, 1.2 and 1.32 V on the schematic of tsfe (worst -0.049 mV at fast, 90 C and 1.14 V), and ``offset_sigma_ptat`` reads 0.368 mV at worst. The extracted block is not covered yet (step 5), nor is the effect on the temperature error (step 6, the mismatch stretch row among them).
+     - Partly, for A1 alone. ``own_a1_vos`` holds A1's systematic offset, finite gain included, within 0.3 mV at its bank's gate voltage at tt, slow and fast, -40, 27 and 90 C and 1.14 and 1.32 V, ``own_a1_gain`` its gain at 66 dB there, and ``own_a1_vos_sigma`` its random offset at 0.6 mV (``benches/amp.sp`` and ``benches/amp_offset.sp``). Since ``a1amp`` is drawn, these rows are judged on its extracted netlist (``parasitics = "rc"``), whose offset holds the drawn source, tail and load wiring: -0.025 mV at worst (slow, 90 C, 1.14 V), 73.84 dB of gain and a sigma of 0.460 mV (doc/tsfe.rst, reference amplifiers). In the closed loop ``own_ptat_vos`` holds ``ptat_vos_mv`` of the ``dc`` bench, without mismatch, within 0.3 mV at tt, slow and fast, -40, 27 and 90 C and 1.14, 1.2 and 1.32 V on the schematic of tsfe (worst -0.049 mV at fast, 90 C and 1.14 V), and ``offset_sigma_ptat`` reads 0.368 mV at worst. The extracted block is not covered yet (step 5c), nor is the effect on the temperature error (step 6, the mismatch stretch row among them).
    * - DR3
      - Once I_CTAT exceeds 2 I_PTAT the loop stops counting and returns 0 as a valid reading (ratio 1.1 with A1 10 mV off, at -40 C).
      - serious
@@ -59,7 +59,7 @@ Design review of the plan
      - The CTAT loop has about twelve times the gain of the PTAT loop, and A2 cannot copy the compensation of A1.
      - minor
      - Each amplifier gets its own compensation, and each loop a stability bench at every corner.
-     - On the schematic. A2 has its own compensation and a quarter of A1's input gm. ``benches/loop.sp`` breaks each loop at its amplifier's output, and ``own_ptat_loop_pm`` and ``own_ctat_loop_pm`` hold both phase margins at 45 degrees or more at tt, slow and fast and -40, 27 and 90 C (least 58.7 and 62.7 degrees, both at fast and -40 C). ``tests/loop.test`` runs the bench's loop-gain lines on a loop with a closed-form margin. The extracted block is not covered yet: step 5.
+     - On the schematic. A2 has its own compensation and a quarter of A1's input gm. ``benches/loop.sp`` breaks each loop at its amplifier's output, and ``own_ptat_loop_pm`` and ``own_ctat_loop_pm`` hold both phase margins at 45 degrees or more at tt, slow and fast and -40, 27 and 90 C (least 58.7 and 62.7 degrees, both at fast and -40 C). ``tests/loop.test`` runs the bench's loop-gain lines on a loop with a closed-form margin. The loop bench now runs the extracted ``a1amp`` and ``a2amp`` inside the schematic of ``tsfe_core``. Its operating point fails at 90 C there (finding B7), so both loop rows stand in ``signoff/pending``, while the points that converge give at least 58.2 degrees (PTAT) and 60.1 degrees (CTAT, both at fast and -40 C, ``signoff sim signoff/tsfe.toml loop --samples 0`` with 1e12 ohm of ``rshunt`` and ngspice's transient fallback cut to 2 ns, on a scratch copy of commit cf20be6; seven of nine points converged). The amplifier bench prints each amplifier's own margin into its bank's gate capacitance on the extracted cells (51.3 degrees at least for A1, 83.9 for A2). The extracted ``tsfe_core`` is not covered yet: step 5c.
    * - DR10
      - Four single-unit devices in ``abba`` order cannot share one centroid.
      - minor
@@ -159,8 +159,8 @@ Findings made while building
    * - B5
      - The amplifier bench read the common-mode gain from the output step of a 4 mV DC sweep of the servo's target. The input then moves by under 1 uV, within the solver's tolerance, and one clean build's extraction order read -240 dB for A2 at slow, 90 C and 1.32 V while the same deck read 72 dB on another build.
      - serious
-     - Not mended. Reading the gain by AC at each common mode (with rshunt of 1e13 ohm) was tried: its fresh operating point did not converge at tt, 90 C and 1.32 V with another build's node order, so the DC sweep was restored. A reading that is exact for every node order is still to be found, for example AC from an operating point reached by continuation.
-     - ``own_a1_cm_gain`` and ``own_a2_cm_gain`` keep the DC reading and can fail CI on a numerical glitch rather than on the amplifier. The output-range rows read the gain from 5 mV DC steps and share the weakness.
+     - The bench reads the gain by one AC point at 0.01 Hz at each of the six common modes, each in a new plot, and prints the least only when all six are finite. A first attempt with AC (rshunt of 1e13 ohm, issue 16) lost its operating point at tt, 90 C and 1.32 V on one build; the reading now shares the ``ac`` operating point of both amplifiers and converged at all 18 points on the schematic and on the extracted cells.
+     - Covered. ``tests/amp.test`` runs the bench's marked lines on stand-in amplifiers of known gain with the least at either end of the range and inside it (within 0.1 dB), and on a missing output vector, an operating point that fails at one common mode and a nan reading, each of which must print no figure. On the kit's models at tt, 27 C and 1.2 V it compares the reading with a DC reading of 40 mV output steps at tight tolerances within 1 dB (``second_method``: 0.13 dB for A1 and 0.04 dB for A2 at commit cf20be6). The output-range rows still read the gain from 5 mV DC steps; their margins did not move with tighter tolerances at tt, 27 C and 1.2 V, and no test plants a glitch there.
    * - B6
      - In one ngspice run that steps the temperature with ``option temp``, the slow corner at -20 C, run after -40 C and -30 C, settled with I_PTAT 2.4 % low, and a fresh run at -20 C did not.
      - serious
@@ -169,8 +169,8 @@ Findings made while building
    * - B7
      - The operating points of the block's benches are fragile. A netlist change that does not touch the circuit (a few dummy instances more, or another resistor array) moves which point fails: at commit b134c9d the dc bench lost one mismatch sample at slow and -40 C at 0.67 V of its VDD sweep, the loop bench lost tt and 90 C, and the amplifier bench lost its common-mode sweep at tt, 90 C and 1.32 V. Each failure starts with the temperature limiting of the npn13G2 model receiving NaN on its thermal node during the first Newton iterations. About a third of the dc bench's runs at slow reach their sweep points only through ngspice's transient fallback.
      - serious
-     - Not mended at the root. Each bench got a setting that converges at every point it runs today (5 mV sweep steps, ``noopiter`` with 1e11 ohm of ``rshunt``, KLU), each found by trying a few. A start that does not depend on the first Newton iterations, for example an operating point continued from the supply sweep, is still to be found.
-     - Every sign-off run: a point that fails voids its rows, so CI fails rather than passing a wrong figure. No test plants the failure.
+     - Not mended at the root. Each bench got a setting that converges at every point it runs today (5 mV sweep steps, ``noopiter`` with 1e11 ohm of ``rshunt``, KLU), each found by trying a few. A start that does not depend on the first Newton iterations, for example an operating point continued from the supply sweep, is still to be found. With the drawn amplifiers (issue 17) the weakness grew. The block's benches now run the extracted ``a1amp`` and ``a2amp``, and two extractions of the same GDS name the pieces of a wire differently (``OUT__label2xt4`` in one, ``OUT__label2xt7`` in the next), so the matrix order, and with it the failing points, changes from run to run. The tempsense deck's sweeps failed at slow and 0.23 V with 10 mV steps and passed with 5 mV, as the dc bench's do. The extracted amplifiers' first operating point failed at slow and -40 C and passed with 1e13 ohm of ``rshunt`` at all 18 points. The loop bench lost its operating point at 90 C at every corner in the signoff run at 15114d4. Tried on that deck: KLU, ``rshunt`` of 1e9 to 1e13 ohm, ``gmin``, ``itl1``, node sets on the HBT and gate nodes, source stepping alone, and ngspice's transient operating point with a supply ramp (``optran``). Some converged on one extraction and failed on the next, and 1e9 ohm moved the loop gain by 20 dB. The loop rows stand in ``signoff/pending`` with this reason.
+     - Every sign-off run: a point that fails voids its rows, so CI fails rather than passing a wrong figure, except for the loop rows, which are pending. No test plants the failure.
 
 Review of the block layout plan
 -------------------------------
@@ -193,7 +193,7 @@ Review of the block layout plan
      - The cells of the block at the schematic's sizes come to about 45,000 um2 before routing, over the 0.04 mm2 stretch row.
      - serious
      - Every cell is counted, the Miller capacitors go over other circuitry, the amplifiers' bias units get shorter and long rows are folded.
-     - In part. ``lismat::mirror -rows`` folds a bank, and ``mn_ptat`` and ``mn_ctat`` are drawn in two rows. The amplifiers and the block's outline are not covered yet: steps 5b and 5c.
+     - In part. ``lismat::mirror -rows`` folds a bank, and ``mn_ptat`` and ``mn_ctat`` are drawn in two rows. The amplifiers are drawn (``a1amp`` 16,131 um2, ``a2amp`` 11,397 um2, the ``drc`` figures of the signoff run at 15114d4): A1's bias bank is folded into five rows of 132.9 um, A2's units are shortened to 2/16 and folded into two rows of 155.0 um, and each Miller capacitor lies over the bias bank, the routing channel and the nulling resistor. A1's units stay at 2/32, because shorter ones break the start-up row at slow, 90 C and 1.14 V (70.6 % with A1 at 2/16, doc/tsfe.rst). The block's outline is not covered yet: step 5c.
    * - L3
      - The loop bench breaks each loop at an amplifier's output on ``tsfe_core``, ``a1amp`` and ``a2amp``, which a flat block does not have.
      - serious
@@ -213,12 +213,12 @@ Review of the block layout plan
      - The plan said the schematic items keep running once the layout exists, which signoff does not do.
      - minor
      - The schematic's figures stay in the documents with their runs.
-     - Not covered yet: step 5d.
+     - For the amplifiers. doc/tsfe.rst gives every own row of A1 and A2 on the schematic beside its extracted figure, each with its run. The block is not covered yet: step 5d.
    * - L7
      - A patch to a primitive reaches every cell drawn with it, the amplifiers' loads and the bias resistors too.
      - minor
      - Each patch names the one cell or instance it breaks.
-     - Not covered yet: step 5d.
+     - Not covered yet: step 5d. The amplifiers now share ``mirror.tcl`` and ``res_array.tcl``, so the planted mirror and resistor faults redraw them too; the faults' own rows are still caught (faults 8 of 8 in the signoff run at 15114d4).
    * - L8
      - One make rule redraws all 18 cells (66 s) on any change, so five block faults cost at least 5.5 minutes before the block is drawn.
      - minor

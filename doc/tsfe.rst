@@ -1,7 +1,7 @@
 tsfe front end
 ==============
 
-tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The block exists as a schematic (``blocks/tsfe/tsfe.spice``) built from the drawn cells ``qsense``, ``rref``, ``rsnk``, ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat``, the input pairs ``a1_pair`` and ``a2_pair``, and the schematics of A1 and A2. Its layout is not drawn yet, so sign-off holds every row of the block to the schematic, and the layout item of each row stands in ``signoff/pending``.
+tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The block exists as a schematic (``blocks/tsfe/tsfe.spice``) built from the drawn cells ``qsense``, ``rref``, ``rsnk``, ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat``, and the reference amplifiers A1 and A2, which are drawn as the cells ``a1amp`` and ``a2amp`` around the input pairs ``a1_pair`` and ``a2_pair``. The block's own layout is not drawn yet, so sign-off holds every row of the block to the schematic, and the layout item of each row stands in ``signoff/pending``.
 
 Ports
 -----
@@ -312,7 +312,7 @@ Six circuits failed before the one drawn. Each was judged on the startup bench (
 Sizing
 ------
 
-``tclsh sizing/size.tcl monitor_1u`` runs the characterisation decks of ``sizing/`` on the kit's models (gm/ID, Vgs and gds of both MOS types, Vbe of one and eight npn13G2 units, one rppd segment, and a 40-sample mismatch run of a pair of each MOS type), derives the segment counts and unit sizes from the designer's targets in ``sizing/monitor_1u.choices.tcl``, and writes ``blocks/tsfe/monitor_1u.tcl``, which says that it is generated. A choice that breaks the supply budget, the unit sigma budget, an amplifier pair's offset target or a count bound of the readout is refused with a message that names the budget. For A1 and A2 it derives the unit counts of bias diode, tail and sink from their current multiples, the second stage's finger count from the balance of the first stage, the Miller capacitor from 1.5 gm1 C_load / gm6 and the nulling resistor from 1.4 / gm6, and ``tclsh blocks/tsfe/amps.tcl`` writes both netlists from ``monitor_1u`` (``make sizing`` runs both).
+``tclsh sizing/size.tcl monitor_1u`` runs the characterisation decks of ``sizing/`` on the kit's models (gm/ID, Vgs and gds of both MOS types, Vbe of one and eight npn13G2 units, one rppd segment, and a 40-sample mismatch run of a pair of each MOS type), derives the segment counts and unit sizes from the designer's targets in ``sizing/monitor_1u.choices.tcl``, and writes ``blocks/tsfe/monitor_1u.tcl``, which says that it is generated. A choice that breaks the supply budget, the unit sigma budget, an amplifier pair's offset target or a count bound of the readout is refused with a message that names the budget. For A1 and A2 it derives the unit counts of bias diode, tail and sink from their current multiples, the second stage's finger count from the balance of the first stage, the Miller capacitor from 1.5 gm1 C_load / gm6 and the nulling resistor from 1.4 / gm6 as a count of rppd segments whose characterised resistance holds their two head contacts, and ``tclsh blocks/tsfe/amps.tcl`` writes both netlists from ``monitor_1u`` (``make sizing`` runs both).
 
 .. list-table:: Hand figures of ``sizing/size.tcl monitor_1u`` (run of commit 8721b86)
    :header-rows: 1
@@ -378,12 +378,12 @@ Sizing
      - 
      - 
 
-The resistors stay at 8 and 100 segments of 1 x 12 um. The source unit stays at 8 um, the floor of the choices, although 6 um would meet 0.18 % with 10 % margin at -40 C. The sink unit grows from 8 to 10 um, because the PTAT unit carries only 1.69 uA at -40 C. The readout slope is 2.046 counts/C at the typical corner. The supply current at the fast corner and 90 C is 21.41 uA against the 25 uA of the specification, with 3.11 uA for the two amplifiers. A1 needs a 4.95 pF Miller capacitor (58 um side) into 5.4 pF and A2 0.93 pF into 4.1 pF; both take the 58 um one, because the CTAT loop feeds back about 3.5 of A2's output and crosses well above A2's own unity-gain frequency. The nulling resistor comes to 451 squares for A1 and 389 for A2, so the drawn 460 squares are kept. The mismatch fit gave A_Vt = 3.76 mV um for the NMOS and 1.84 mV um for the PMOS against the kit's 3.9 and 2.2, and the script sizes with the larger of each pair.
+The resistors stay at 8 and 100 segments of 1 x 12 um. The source unit stays at 8 um, the floor of the choices, although 6 um would meet 0.18 % with 10 % margin at -40 C. The sink unit grows from 8 to 10 um, because the PTAT unit carries only 1.69 uA at -40 C. The readout slope is 2.046 counts/C at the typical corner. The supply current at the fast corner and 90 C is 21.41 uA against the 25 uA of the specification, with 3.11 uA for the two amplifiers. A1 needs a 4.95 pF Miller capacitor (58 um side) into 5.4 pF and A2 0.93 pF into 4.1 pF; both take the 58 um one, because the CTAT loop feeds back about 3.5 of A2's output and crosses well above A2's own unity-gain frequency. The nulling resistor comes to 37.2 segments of 1 x 12 um for A1 (3.15 kohm each at tt and 27 C, contacts included) and 32.1 for A2, so both take the 37 segments of the choices. The mismatch fit gave A_Vt = 3.76 mV um for the NMOS and 1.84 mV um for the PMOS against the kit's 3.9 and 2.2, and the script sizes with the larger of each pair.
 
 Reference amplifiers
 --------------------
 
-A1 holds ``ptat_b`` equal to ``ptat_a`` and drives ``pgate_p``. A2 holds ``ctat_b`` equal to ``ptat_a`` and drives ``pgate_c``. Both are two-stage amplifiers with an NMOS input pair, written as the schematic subcircuits ``blocks/tsfe/a1amp.spice`` and ``blocks/tsfe/a2amp.spice``. Neither has a layout yet, so sign-off holds their rows on the schematic.
+A1 holds ``ptat_b`` equal to ``ptat_a`` and drives ``pgate_p``. A2 holds ``ctat_b`` equal to ``ptat_a`` and drives ``pgate_c``. Both are two-stage amplifiers with an NMOS input pair. ``tclsh blocks/tsfe/amps.tcl`` writes their schematics ``blocks/tsfe/a1amp.spice`` and ``blocks/tsfe/a2amp.spice`` from ``monitor_1u``, and ``blocks/tsfe/amp_layout.tcl`` draws the cells ``a1amp`` and ``a2amp`` from the same sizes on the primitives, in the Magic session of ``make cells``. Both cells are listed in ``signoff/tsfe.toml`` with their layouts and ``parasitics = "rc"``, and their own rows are judged on the extracted netlists.
 
 .. list-table:: Ports of a1amp and a2amp
    :header-rows: 1
@@ -401,68 +401,162 @@ A1 holds ``ptat_b`` equal to ``ptat_a`` and drives ``pgate_p``. A2 holds ``ctat_
    * - ``VDD``, ``VSS``
      - supply
 
-The input pair is the diffpair cell of the block (``a1_pair``, ``a2_pair``). Its load is a PMOS mirror, and the second stage is a PMOS common-source device whose current sink is an NMOS mirror of the bias diode. The NMOS bias diode, tail and sink are 2/32 units. A1 has its tail and its second stage at twice the bias current each (0.55 uA at tt and 27 C), a load of two 6/6 fingers a side and a second stage of four, so that the second stage sits at the load's diode voltage when the outputs balance. A2 has half the bias current in its tail, which lowers its input gm by four against A1, because the CTAT loop's core gain is about twelve times that of the PTAT loop. Its load is one 4/4 finger a side and its second stage eight, at twice the bias current. Each amplifier is compensated by a 58 x 58 um cap_cmim in series with 460 squares of rppd from the output to the first stage's output.
+The input pair is the diffpair cell of the block (``a1_pair``, ``a2_pair``). Its load is a PMOS mirror, and the second stage is a PMOS common-source device whose current sink is an NMOS mirror of the bias diode. A1 has its tail and its second stage at twice the bias current each (0.55 uA at tt and 27 C), a load of two 6/6 fingers a side and a second stage of four, so that the second stage sits at the load's diode voltage when the outputs balance. Its bias diode, tail and sink are 2/32 units. A2 has half the bias current in its tail, which lowers its input gm by four against A1, because the CTAT loop's core gain is about twelve times that of the PTAT loop. Its load is one 4/4 finger a side, its second stage eight, and its bias units 2/16. Each amplifier is compensated from the output to the first stage's output by 58 x 58 um of MIM, drawn and netlisted as 2 x 2 cap_cmim units of 29 um (the kit's Magic generator draws up to 30 um a side), in series with 37 rppd segments of 1 x 12 um (116.6 kohm at tt and 27 C, contacts included).
 
-The bench ``benches/amp.sp`` runs each amplifier open loop at the gate voltage that its bank needs. An ideal core gives the corner's I_PTAT (dVbe over the extracted ``rptat``), I_CTAT (Vbe over ``rctat``) and the common mode Vbe. Each extracted bank, diode-connected at its current, sets the output voltage, which a DC servo through a 1e9 H choke holds while the loop stays open for AC. The bench ``benches/amp_offset.sp`` repeats only the offset, for the mismatch samples.
+Layout
+~~~~~~
 
-.. list-table:: Own rows of the amplifiers, on the schematic (``make test`` at commit 4bd00fb)
+Every matched group of an amplifier is a primitive call, so it has its dummies and its centroid order.
+
+.. list-table:: Parts of a1amp and a2amp
+   :header-rows: 1
+
+   * - Part
+     - Drawn by
+     - A1
+     - A2
+   * - input pair
+     - ``a1_pair_ring``, ``a2_pair_ring`` (diffpair in its ntap ring)
+     - 20/14 a side, cross quad
+     - 8/4 a side, cross quad
+   * - load
+     - ``lismat::mirror NAME_load``, abba
+     - ratio {2 2} of 6/6
+     - ratio {1 1} of 4/4
+   * - second stage
+     - ``lismat::mirror NAME_stage``, abba, both outputs on ``OUT``
+     - ratio {2 2} of 6/6
+     - ratio {4 4} of 4/4
+   * - bias diode, tail and sink
+     - ``lismat::mirror NAME_bias``, abba, one call
+     - ratio {1 2 2} of 2/32, 5 rows of 2 fingers, 132.9 um long
+     - ratio {2 1 4} of 2/16, 2 rows of 7 fingers, 155.0 um long
+   * - nulling resistor
+     - ``lismat::res_array NAME_rz``, series segments, 2 dummies a side
+     - 37 x 1/12 um
+     - 37 x 1/12 um
+   * - Miller capacitor
+     - the kit's ``sg13g2::cap_cmim`` generator
+     - 2 x 2 x 29 um
+     - 2 x 2 x 29 um
+
+The bias bank lies along the bottom. Above it runs a channel with one Metal4 track for each net (``INP``, ``INN``, ``OUT``, ``IBIAS``, ``VDD``, ``VSS``, ``da``, ``db``, ``tail``), and above the channel the pair's ring with the load over it sits on the left, the nulling resistor with the second stage over it on the right. Every port of a part is taken to its net's track by a Metal3 column with stacked vias, placed where it keeps 0.3 um from every other Metal3 of the cell. The ports of the amplifier are labelled on their tracks. The MIM sits over the right side from the bottom edge, above the bias bank, the channel and the nulling resistor. Its bottom plates are joined into one Metal5 plate, which a Via4 between the MIM columns ties to the ``OUT`` track. Its top plates are joined by TopMetal1 above the MIM and taken through a TopVia1 and a Metal5 pad above the bottom plate, a Via4 and a Metal4 jog to the Metal3 column of the nulling resistor's free end. The bias bank is folded into the fewest rows that keep it within 160 um and that ``mirror`` accepts (A2's 14 fingers at 2/32 would have needed two rows of 299 um, because seven rows put active 23.2 um from the ring, beyond rule LU.b).
+
+.. list-table:: Outline and area (``make cells`` and ``signoff run signoff/tsfe.toml`` at commit 15114d4)
+   :header-rows: 1
+
+   * - Cell
+     - Outline (um)
+     - Area (um2)
+   * - ``a1amp``
+     - 155.90 x 103.40
+     - 16,131
+   * - ``a2amp``
+     - 162.68 x 70.00
+     - 11,397
+
+The review's count (finding L2) gave the amplifiers' parts, the pairs' rings included, about 23,900 um2 before routing, with bias rows 401 and 534 um long. Drawn, the two amplifiers take 27,528 um2 with their routing, and the two capacitors' 7,515 um2 lie over the bias banks, the channels and the nulling resistors. The bias units were to be shortened where the amplifiers' rows allow it. A first drawing with 2/16 units in both amplifiers (not committed) met every own row of A1 and A2 on the extracted cells (A1 gain 70.6 dB, cm gain 68.5 dB, output margin 154.9 mV, from ``signoff sim signoff/tsfe.toml amp --samples 0``), but the block's start-up row was not met: at slow, 90 C and 1.14 V the outputs are still 54.9 % off 20 us after the ramp. The same bench point gave the following, with only the units' length changed in the schematics of commit 15114d4 (``signoff sim signoff/tsfe.toml startup --schematic --samples 0 --corner slow --at temp=90 --at vdd=1.14`` on scratch copies):
+
+.. list-table:: Start-up row at slow, 90 C and 1.14 V against the bias units' length (limit 1 %)
+   :header-rows: 1
+
+   * - A1 units
+     - A2 units
+     - ``settle_pct``
+   * - 2/16
+     - 2/16
+     - 54.9 %
+   * - 2/20
+     - 2/20
+     - 10.1 %
+   * - 2/24
+     - 2/24
+     - 1.16 %
+   * - 2/28
+     - 2/28
+     - 0.98 %
+   * - 2/32
+     - 2/32
+     - 0.62 %
+   * - 2/16
+     - 2/32
+     - 70.6 %
+   * - 2/32
+     - 2/16
+     - 0.59 %
+
+Only A2's units are shortened, and A1 keeps 2/32. Why A1's start-up depends so strongly on the length of its bias units has not been analysed; the row is run at every corner, temperature and supply end.
+
+Figures
+~~~~~~~
+
+The bench ``benches/amp.sp`` runs each amplifier open loop at the gate voltage that its bank needs. An ideal core gives the corner's I_PTAT (dVbe over the extracted ``rptat``), I_CTAT (Vbe over ``rctat``) and the common mode Vbe. Each extracted bank, diode-connected at its current, sets the output voltage, which a DC servo through a 1e9 H choke holds while the loop stays open for AC. The common-mode row reads the gain by one AC point at 0.01 Hz at each common mode from 0.55 to 0.80 V in 50 mV steps, and prints it only when all six points give a finite gain (finding B5). The bench ``benches/amp_offset.sp`` repeats only the offset, for the mismatch samples. Both run on KLU, and ``benches/amp.sp`` with 1e13 ohm of ``rshunt``, because the first operating point of the extracted amplifiers failed every method at slow and -40 C without it.
+
+.. list-table:: Own rows of the amplifiers, worst over tt, slow and fast, -40, 27 and 90 C and 1.14 and 1.32 V
    :header-rows: 1
 
    * - Row
-     - Figure
      - Limit
-     - A1, worst
-     - A2, worst
+     - A1, schematic
+     - A1, extracted
+     - A2, schematic
+     - A2, extracted
    * - ``own_a1_gain``, ``own_a2_gain``
-     - open-loop DC gain at the gate voltage
-     - A1 66 dB (0.3 V of output range within 0.15 mV), A2 50 dB
-     - 73.4 dB (slow, 90 C, 1.14 V)
-     - 70.5 dB (slow, 90 C, 1.14 V)
+     - A1 66 dB, A2 50 dB
+     - 73.43 dB
+     - 73.84 dB
+     - 67.14 dB
+     - 67.61 dB
    * - ``own_a1_out_low``, ``own_a2_out_low``
-     - gate voltage less the lowest output at which the gain still meets its row
      - at least 100 mV
-     - 124.9 mV (slow, 90 C, 1.14 V)
-     - 284.8 mV (slow, 90 C, 1.14 V)
+     - 124.9 mV
+     - 130.0 mV
+     - 299.8 mV
+     - 299.8 mV
    * - ``own_a1_cm_gain``, ``own_a2_cm_gain``
-     - least gain over an input common mode of 0.55 to 0.80 V
      - as the gain row
-     - 71.4 dB (slow, 90 C, 1.14 V)
-     - 68.6 dB (slow, 90 C, 1.14 V)
+     - 71.29 dB
+     - 71.73 dB
+     - 65.10 dB
+     - 65.55 dB
    * - ``own_a1_vos``
-     - systematic input offset at the gate voltage, finite gain included
      - within 0.3 mV
-     - -0.024 mV (slow, 90 C, 1.14 V)
-     - 
+     - -0.025 mV
+     - -0.025 mV
+     -
+     -
    * - ``own_a1_vos_sigma``, ``own_a2_vos_sigma``
-     - input offset sigma, pair and load, 40 fixed-seed samples at tt and 27 C
      - A1 0.6 mV, A2 2 mV
      - 0.444 mV
-     - 1.082 mV
+     - 0.460 mV
+     - 0.965 mV
+     - 1.023 mV
    * - ``own_a1_idd``, ``own_a2_idd``
-     - supply current with the bias, fast corner and 90 C
      - at most 2.0 uA
-     - 1.865 uA (1.32 V)
-     - 1.335 uA (1.32 V)
+     - 1.865 uA
+     - 1.863 uA
+     - 1.380 uA
+     - 1.375 uA
 
-The common-mode row is read from the output step of a 4 mV DC sweep, which moves the input by under 1 uV, within the solver's tolerance. With one clean build's extraction node order it read -240 dB at slow, 90 C and 1.32 V, and failed CI once (finding B5). Gain, output and common-mode rows are judged at tt, slow and fast, at -40, 27 and 90 C and at 1.14 and 1.32 V. The 2.0 uA of each amplifier is the 5.5 uA that the review left at the fast corner and 90 C for amplifiers, bias, cascode bias and start-up (DR7), less 0.3 uA of start-up and 1.2 uA held for the gate drivers and cascode bias of the sink banks, split over two amplifiers.
+Gain, output and common-mode rows have their worst point at slow, 90 C and 1.14 V, and the supply rows at fast, 90 C and 1.32 V. The schematic columns come from ``signoff sim signoff/tsfe.toml amp --schematic --samples 0`` and ``amp_offset --schematic`` at commit cf20be6, the extracted ones from ``signoff sim signoff/tsfe.toml amp --samples 0`` at commit cf20be6 and, for the sigmas, the ``amp_offset`` bench of ``signoff run signoff/tsfe.toml`` at commit 15114d4 (the same cells and deck). The sigmas are over 40 fixed-seed mismatch samples at tt and 27 C. The systematic offset of A1 includes the drawn source and tail wiring and the load's routing. Extraction moved every row by less than 0.5 dB, 5.1 mV, 0.06 mV of sigma or 0.005 uA. The 2.0 uA of each amplifier is the 5.5 uA that the review left at the fast corner and 90 C for amplifiers, bias, cascode bias and start-up (DR7), less 0.3 uA of start-up and 1.2 uA held for the gate drivers and cascode bias of the sink banks, split over two amplifiers.
 
 Stability is judged in the closed loops with the real load. Into the bank's gate capacitance alone (5.4 pF for ``mp_ptat``, 4.1 pF for ``mp_ctat``, from an AC run of the bank's schematic at tt and 27 C) and with unity feedback, the bench prints the unity-gain frequency and phase margin:
 
-.. list-table:: Unity-gain frequency and phase margin into the bank's gate capacitance (``make test`` at commit 4bd00fb)
+.. list-table:: Unity-gain frequency and phase margin into the bank's gate capacitance, extracted (schematic in brackets), from the same runs
    :header-rows: 1
 
    * - Corner
      - A1 (kHz, degrees)
      - A2 (kHz, degrees)
    * - tt
-     - 192 to 208, 58.0 to 58.9
-     - 66.7 to 69.2, 86.1 to 86.5
+     - 188 to 203, 56.4 to 57.2 (191 to 207, 57.7 to 58.5)
+     - 67.6 to 70.3, 85.4 to 86.1 (68.3 to 71.1, 86.2 to 86.8)
    * - slow
-     - 164 to 178, 62.7 to 63.6
-     - 55.1 to 57.0, 87.2 to 87.7
+     - 161 to 174, 60.9 to 61.8 (163 to 177, 62.2 to 63.1)
+     - 55.6 to 57.7, 86.6 to 87.2 (56.1 to 58.3, 87.2 to 87.9)
    * - fast
-     - 227 to 246, 52.7 to 53.8
-     - 82.2 to 85.6, 84.5 to 84.9
+     - 221 to 240, 51.3 to 52.3 (226 to 245, 52.5 to 53.5)
+     - 83.7 to 87.4, 83.9 to 84.5 (84.5 to 88.4, 84.7 to 85.3)
 
 Each range runs over -40, 27 and 90 C and 1.14 and 1.32 V. These are printed figures and no row judges them.
 
@@ -491,7 +585,7 @@ Every bench holds the four outputs at 0.6 V with ideal sources in the testbench.
 
 The startup bench prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when its DC solution has a PTAT or CTAT output below half of the sizing script's hand figure, when any output is below 0.5 uA, or when the hand figures are missing (DR12). The loop bench checks its operating point against the DC sweep and prints a phase margin of 0 when they differ by more than 0.2 %.
 
-The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point, and it sweeps VDD in 5 mV steps, because with 10 mV steps one sample at slow and -40 C lost the sweep at 0.67 V once the sink banks were folded. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm and starts its operating point with gmin stepping (``noopiter``), because the plain Newton start sent the HBT thermal nodes to NaN at tt and 90 C. With these settings the loop bench also converges at both crossings. The amplifier bench runs on KLU, because the default solver lost its common-mode sweep at tt, 90 C and 1.32 V. Each of these settings was found by trying a few on the decks that failed and then rerunning every point, and each is a workaround for the same weakness (finding B7 of the review table). The extracted block may need them chosen again.
+The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point, and it sweeps VDD in 5 mV steps, because with 10 mV steps one sample at slow and -40 C lost the sweep at 0.67 V once the sink banks were folded. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm and starts its operating point with gmin stepping (``noopiter``), because the plain Newton start sent the HBT thermal nodes to NaN at tt and 90 C. With these settings the loop bench also converges at both crossings. The amplifier bench runs on KLU, because the default solver lost its common-mode sweep at tt, 90 C and 1.32 V, and with 1e13 ohm of ``rshunt``, because the extracted amplifiers' first operating point failed at slow and -40 C. The tempsense deck sweeps VDD in 5 mV steps, as the dc bench does, because with 10 mV steps its sweep at the slow corner failed at 0.23 V once the amplifiers were drawn. Each of these settings was found by trying a few on the decks that failed and then rerunning every point, and each is a workaround for the same weakness (finding B7 of the review table). The block's benches now run the extracted ``a1amp`` and ``a2amp``, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C with them, and its two rows stand in ``signoff/pending``. The extracted block may need every setting chosen again.
 
 Figures on the schematic
 ------------------------
@@ -826,4 +920,4 @@ As DR1 predicted, the opened HBT unit passes ``temp_error`` at every corner and 
 Rows still open
 ---------------
 
-The temperature rows are met on the schematic and wait for the layout of the block, as do the fault entries against the block's rows. All of them are listed in ``signoff/pending`` with their reasons. The stretch row ``temp_error_mismatch`` misses on the schematic (see Readout).
+The temperature rows are met on the schematic and wait for the layout of the block, as do the fault entries against the block's rows. The own rows of A1 and A2 are met on the extracted cells and have left ``signoff/pending``. The loop rows stand there because the loop bench's operating point fails at 90 C with the extracted amplifiers (finding B7). All of them are listed in ``signoff/pending`` with their reasons. The stretch row ``temp_error_mismatch`` misses on the schematic (see Readout).
