@@ -31,6 +31,10 @@ vcsnk csnk 0 0.6
 * (noopiter) and begins with gmin stepping, because the first iterations
 * from the initial junction voltages sent the HBT thermal nodes to NaN at
 * tt and 90 C, and every later method then failed.
+* ngspice's transient operating point is left out (a stop time of 0): an
+* operating point that needs it is not taken as one, and with the extracted
+* amplifiers it took about 8 minutes to fail at each 90 C point.
+optran 1 1 1 0 0 0
 dc vdd 0 $&at_vdd 0.01
 let last = length(v(vdd)) - 1
 let ramp = i(vpsrc)[last]
