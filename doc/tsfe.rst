@@ -585,7 +585,7 @@ Every bench holds the four outputs at 0.6 V with ideal sources in the testbench.
 
 The startup bench prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when its DC solution has a PTAT or CTAT output below half of the sizing script's hand figure, when any output is below 0.5 uA, or when the hand figures are missing (DR12). The loop bench checks its operating point against the DC sweep and prints a phase margin of 0 when they differ by more than 0.2 %.
 
-The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point, and it sweeps VDD in 5 mV steps, because with 10 mV steps one sample at slow and -40 C lost the sweep at 0.67 V once the sink banks were folded. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm and starts its operating point with gmin stepping (``noopiter``), because the plain Newton start sent the HBT thermal nodes to NaN at tt and 90 C. With these settings the loop bench also converges at both crossings. The amplifier bench runs on KLU, because the default solver lost its common-mode sweep at tt, 90 C and 1.32 V, and with 1e13 ohm of ``rshunt``, because the extracted amplifiers' first operating point failed at slow and -40 C. The tempsense deck sweeps VDD in 5 mV steps, as the dc bench does, because with 10 mV steps its sweep at the slow corner failed at 0.23 V once the amplifiers were drawn. Each of these settings was found by trying a few on the decks that failed and then rerunning every point, and each is a workaround for the same weakness (finding B7 of the review table). The block's benches now run the extracted ``a1amp`` and ``a2amp``, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C with them, and its two rows stand in ``signoff/pending``. The extracted block may need every setting chosen again.
+The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point, and it sweeps VDD in 5 mV steps, because with 10 mV steps one sample at slow and -40 C lost the sweep at 0.67 V once the sink banks were folded. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm and starts its operating point with gmin stepping (``noopiter``), because the plain Newton start sent the HBT thermal nodes to NaN at tt and 90 C. With these settings the loop bench also converges at both crossings. The amplifier bench runs on KLU, because the default solver lost its common-mode sweep at tt, 90 C and 1.32 V, and with 1e13 ohm of ``rshunt``, because the extracted amplifiers' first operating point failed at slow and -40 C. The tempsense deck sweeps VDD in 5 mV steps, as the dc bench does, because with 10 mV steps its sweep at the slow corner failed at 0.23 V once the amplifiers were drawn. Each of these settings was found by trying a few on the decks that failed and then rerunning every point, and each is a workaround for the same weakness (finding B7 of the review table). The block's benches now run the extracted ``a1amp`` and ``a2amp``, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C with them, and its two rows stand in ``signoff/pending``. It leaves out ngspice's transient operating point (``optran`` with a stop time of 0), so a point that fails does so in under a minute. The extracted block may need every setting chosen again.
 
 Figures on the schematic
 ------------------------
