@@ -37,11 +37,11 @@ build/gds/mp.gds build/gds/mp_ptat.gds build/gds/mp_ctat.gds build/gds/mn_ptat.g
 build/gds/ain.gds build/gds/a1_pair.gds build/gds/a2_pair.gds: lismat/diffpair.tcl
 
 # a ring cell redraws its inner cell in its own session
-$(foreach ring,$(filter %_ring,$(CELLS)),$(eval build/gds/$(ring).gds: build/gds/$(ring:_ring=).gds lismat/guard_ring.tcl))
+$(foreach ring,$(filter %_ring,$(CELLS)),$(eval build/gds/$(ring).gds: build/gds/$(ring:_ring=).gds lismat/guard_ring.tcl lismat/klayout/inner_gds.py))
 
 # an amplifier redraws its pair and the pair's ring
 AMP_SOURCES := blocks/tsfe/amp_layout.tcl blocks/tsfe/amps.tcl lismat/mirror.tcl lismat/res_array.tcl \
-	lismat/diffpair.tcl lismat/guard_ring.tcl
+	lismat/diffpair.tcl lismat/guard_ring.tcl lismat/klayout/inner_gds.py lismat/klayout/gds_boxes.py
 build/gds/a1amp.gds: build/gds/a1_pair_ring.gds $(AMP_SOURCES)
 build/gds/a2amp.gds: build/gds/a2_pair_ring.gds $(AMP_SOURCES)
 

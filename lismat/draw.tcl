@@ -93,9 +93,19 @@ proc lismat::draw::write_gds {cell path} {
     if {![file exists $path]} {
         error "lismat: magic wrote no GDS for $cell at $path"
     }
-    set script [file join $::lismat::root klayout gds_fix.py]
-    if {[catch {exec klayout -zz -rd path=$path -r $script 2>@1} text]} {
+    if {[catch {klayout gds_fix.py [list path $path]} text]} {
         file delete $path
         error "lismat: the GDS fix-up of $cell failed: $text"
     }
+}
+
+# One of lismat's KLayout scripts with its variables {name value ...};
+# returns what it printed and fails where KLayout does.
+proc lismat::draw::klayout {script variables} {
+    set command [list klayout -zz]
+    dict for {name value} $variables {
+        lappend command -rd $name=$value
+    }
+    lappend command -r [file join $::lismat::root klayout $script]
+    exec {*}$command 2>@1
 }

@@ -146,24 +146,7 @@ proc lismat::guard_ring {args} {
 # Magic leaves the pSD out of an rppd generator cell when it writes that
 # cell a second time in a session, as it does for the ring.
 proc lismat::ring_inner_gds {cell path inner inner_path} {
-    set script {
-import pya
-layout = pya.Layout()
-layout.read(path)
-options = pya.LoadLayoutOptions()
-options.cell_conflict_resolution = pya.LoadLayoutOptions.CellConflictResolution.OverwriteCell
-layout.read(inner_path, options)
-layout.write(path)
-}
-    set temporary [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lismat_[pid]_[expr {int(rand() * 1e9)}]]
-    file mkdir $temporary
-    set script_path [file join $temporary inner_gds.py]
-    set channel [open $script_path w]
-    puts $channel $script
-    close $channel
-    set failed [catch {exec klayout -zz -rd path=$path -rd inner_path=$inner_path -r $script_path 2>@1} text]
-    file delete -force $temporary
-    if {$failed} {
+    if {[catch {draw::klayout inner_gds.py [list path $path inner_path $inner_path]} text]} {
         file delete $path
         error "lismat: the GDS of $inner could not replace its copy in $cell: $text"
     }

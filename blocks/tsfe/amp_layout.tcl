@@ -28,31 +28,7 @@ proc amp_layout::gds_boxes {path layers} {
     foreach layer $layers {
         lappend wanted "[dict get $gds_layers $layer]=$layer"
     }
-    set script {
-import pya
-layout = pya.Layout()
-layout.read(path)
-top = layout.top_cell()
-for pair in wanted.split(","):
-    number, name = pair.split("=")
-    layer, datatype = number.split("/")
-    index = layout.find_layer(int(layer), int(datatype))
-    if index is None:
-        continue
-    region = pya.Region(top.begin_shapes_rec(index)).merged()
-    for polygon in region.each():
-        box = polygon.bbox()
-        print("%s %.3f %.3f %.3f %.3f" % (name, box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu))
-}
-    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] amp_layout_[pid]_[expr {int(rand() * 1e9)}]]
-    file mkdir $folder
-    set script_path [file join $folder boxes.py]
-    set channel [open $script_path w]
-    puts $channel $script
-    close $channel
-    set failed [catch {exec klayout -zz -rd path=$path -rd wanted=[join $wanted ,] -r $script_path 2>@1} text]
-    file delete -force $folder
-    if {$failed} {
+    if {[catch {lismat::draw::klayout gds_boxes.py [list path $path wanted [join $wanted ,]]} text]} {
         error "amp_layout: the boxes of $path could not be read: $text"
     }
     set boxes {}
@@ -426,7 +402,6 @@ proc amp_layout::capacitor_place {state cap x} {
     }
     dict set state cap via_x [lismat::draw::snap $via_x]
     dict set state cap mim_box $mim
-    dict set state obstacles metal5 [list $plate]
     return $state
 }
 
