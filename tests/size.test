@@ -247,6 +247,14 @@ test sink_bias_no_segment {a sink bias resistor of no segments is refused} -body
     size::check_choices [dict replace $choices sink_bias_ctat_segments 0]
 } -returnCodes error -result {size: choice sink_bias_ctat_segments is 0, the sink bias resistor needs a segment}
 
+test nulling_no_segment {a nulling resistor of no segments is refused} -body {
+    size::check_choices [dict replace $choices nulling_segments 0]
+} -returnCodes error -result {size: choice nulling_segments is 0, the nulling resistor needs a segment}
+
+test nulling_one_segment {one nulling segment is a resistor} -body {
+    size::check_choices [dict replace $choices nulling_segments 1]
+} -result {}
+
 test sink_bias_one_segment {one segment is a resistor} -body {
     size::check_choices [dict replace $choices sink_bias_ptat_segments 1]
 } -result {}
