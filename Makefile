@@ -9,7 +9,7 @@ CELL_COMMON := lismat/lismat.tcl lismat/options.tcl lismat/place.tcl lismat/netl
 	lismat/klayout/gds_fix.py blocks/tsfe/cells.tcl blocks/tsfe/monitor_1u.tcl
 N ?= 500
 
-.PHONY: all cells sizing readout-fit plot drc lvs pex check test signoff mc study-crossings clean $(CELLS:%=%.gds)
+.PHONY: all cells sizing readout-fit plot picture drc lvs pex check test signoff mc study-crossings clean $(CELLS:%=%.gds)
 
 all: cells plot
 
@@ -69,6 +69,12 @@ doc/temp_error.svg build/doc/temp_error.svg: $(VALUES) readout/plot.tcl readout/
 	@mkdir -p build/doc
 	tclsh readout/plot.tcl $(VALUES) build/doc/temp_error.dat
 	gnuplot -e "data='build/doc/temp_error.dat'; output='$@'; run='$(RUN)'" readout/temp_error.gp
+
+# the block's floorplan for the documents, captioned with the commit it was drawn from
+picture: doc/tsfe_layout.png
+
+doc/tsfe_layout.png: build/gds/tsfe.gds lismat/klayout/picture.py
+	klayout -zz -rd gds=$< -rd cell=tsfe -rd out=$@ -rd commit=$(shell git rev-parse --short HEAD) -r lismat/klayout/picture.py
 
 drc lvs pex: cells
 	$(SIGNOFF) --only $@
