@@ -32,6 +32,15 @@ xleak3 leak3_d leak_g vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
 
 .control
 dc vdd 0 1.32 0.005
+* stop when a probed net is missing: an E source would make it afresh and rshunt hold it at 0 V
+foreach net ptat_a ptat_b ctat_b su_gate a1_bias
+  let level = 0
+  let level = vecmax(abs(v(xdut.$net)))
+  if level = 0
+    echo "Error: tsfe has no net $net"
+    quit 1
+  end
+end
 let ips = i(vpsrc)*1e6
 let ics = i(vcsrc)*1e6
 let ipk = -i(vpsnk)*1e6
