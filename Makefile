@@ -6,10 +6,11 @@ SIGNOFF := signoff run signoff/tsfe.toml
 CELLS := qsense rptat rctat rref rsnk mp mp_ptat mp_ctat mn_ptat mn_ctat ain a1_pair a2_pair \
 	ain_ring a1_pair_ring a2_pair_ring qsense_ring rptat_ring mp_ring a1amp a2amp
 CELL_COMMON := lismat/lismat.tcl lismat/options.tcl lismat/place.tcl lismat/netlist.tcl lismat/draw.tcl \
-	lismat/klayout/gds_fix.py blocks/tsfe/cells.tcl blocks/tsfe/monitor_1u.tcl
+	lismat/block.tcl lismat/klayout/gds_fix.py blocks/tsfe/cells.tcl blocks/tsfe/floorplan.tcl \
+	blocks/tsfe/amp_layout.tcl blocks/tsfe/amps.tcl blocks/tsfe/monitor_1u.tcl
 N ?= 500
 
-.PHONY: all cells sizing readout-fit plot picture drc lvs pex check test signoff mc study-crossings clean $(CELLS:%=%.gds)
+.PHONY: all cells tsfe.gds sizing readout-fit plot picture drc lvs pex check test signoff mc study-crossings clean $(CELLS:%=%.gds)
 
 all: cells plot
 
@@ -45,6 +46,16 @@ AMP_SOURCES := blocks/tsfe/amp_layout.tcl blocks/tsfe/amps.tcl lismat/mirror.tcl
 build/gds/a1amp.gds: build/gds/a1_pair_ring.gds $(AMP_SOURCES)
 build/gds/a2amp.gds: build/gds/a2_pair_ring.gds $(AMP_SOURCES)
 
+# The block call draws every cell of tsfe again in its own session, then
+# tsfe_core and the top cell.
+BLOCK_SOURCES := $(CELL_COMMON) $(AMP_SOURCES) blocks/tsfe/block.tcl lismat/hbt_array.tcl lismat/klayout/pcell_unit.py
+tsfe.gds: build/gds/tsfe.gds
+
+build/gds/tsfe.gds: $(BLOCK_SOURCES)
+	@mkdir -p build/gds
+	$(MAGIC) blocks/tsfe/block.tcl </dev/null > build/gds/tsfe.log 2>&1 || { tail -n 30 build/gds/tsfe.log; exit 1; }
+	@grep outline build/gds/tsfe.log
+
 # monitor_1u and the amplifier netlists are committed; this remakes them
 sizing:
 	tclsh sizing/size.tcl monitor_1u
@@ -76,16 +87,16 @@ picture: doc/tsfe_layout.png
 doc/tsfe_layout.png: build/gds/tsfe.gds lismat/klayout/picture.py
 	klayout -zz -rd gds=$< -rd cell=tsfe -rd out=$@ -rd commit=$(shell git rev-parse --short HEAD) -r lismat/klayout/picture.py
 
-drc lvs pex: cells
+drc lvs pex: cells build/gds/tsfe.gds
 	$(SIGNOFF) --only $@
 
 check:
 	tclsh tests/all.tcl
 
-signoff: cells
+signoff: cells build/gds/tsfe.gds
 	$(SIGNOFF)
 
-test: cells
+test: cells build/gds/tsfe.gds
 	tclsh tests/all.tcl
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF)

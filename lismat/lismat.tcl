@@ -23,6 +23,7 @@ source [file join $::lismat::root res_array.tcl]
 source [file join $::lismat::root mirror.tcl]
 source [file join $::lismat::root diffpair.tcl]
 source [file join $::lismat::root guard_ring.tcl]
+source [file join $::lismat::root block.tcl]
 
 proc lismat::output {{dir ""}} {
     variable outdir

@@ -181,21 +181,6 @@ test bias_rows_refused_fold {a fold that the mirror refuses for its tie reach is
     amp_layout::bias_rows {w 2 l 32 ratio {2 1 4}} 1
 } -result 2
 
-# routing geometry
-test overlap_spacing {a box 0.3 um away is clear, 0.29 um is not} -body {
-    set state [dict create obstacles [dict create metal3 [list {0 0 1 1}]] wires {}]
-    list [amp_layout::clear $state n metal3 {1.3 0 2 1}] [amp_layout::clear $state n metal3 {1.29 0 2 1}]
-} -result {1 0}
-
-test union_order {the union of two boxes is the same in both orders} -body {
-    list [amp_layout::union {{0 1 2 3} {-1 2 5 2.5}}] [amp_layout::union {{-1 2 5 2.5} {0 1 2 3}}]
-} -result {{-1 1 5 3} {-1 1 5 3}}
-
-test same_net_spacing {a wire of the same net keeps its spacing too} -body {
-    set state [dict create obstacles {} wires [dict create metal3 [list {n {0 0 0.4 5}}]]]
-    list [amp_layout::clear $state n metal3 {0.6 0 1.0 5}] [amp_layout::clear $state n metal3 {0.7 0 1.1 5}]
-} -result {0 1}
-
 # refusals in magic, before any file is written
 test refused_stage {magic refuses a one-finger stage and writes nothing} -body {
     run_call refused_stage [string map [list @ROOT@ $root] {

@@ -6,10 +6,6 @@ namespace eval amp_layout {
     variable bias_row_max 160.0
     variable wire 0.4
     variable track_pitch 0.8
-    variable spacing 0.3
-
-    # GDS layers that the routing keeps clear of
-    variable gds_layers {metal2 10/0 metal3 30/0 metal5 67/0 metal6 126/0 mim 36/0}
 
     # nets of the amplifier, in the order of its subcircuit's ports first
     variable ports {INP INN OUT IBIAS VDD VSS}
@@ -17,175 +13,11 @@ namespace eval amp_layout {
 }
 
 source [file join $amp_layout::here amps.tcl]
-
-# Boxes of some layers of a cell's GDS, flattened, in the cell's own um
-proc amp_layout::gds_boxes {path layers} {
-    variable gds_layers
-    if {![file readable $path]} {
-        error "amp_layout: $path is missing; the cell must be drawn first"
-    }
-    set wanted {}
-    foreach layer $layers {
-        lappend wanted "[dict get $gds_layers $layer]=$layer"
-    }
-    if {[catch {lismat::draw::klayout gds_boxes.py [list path $path wanted [join $wanted ,]]} text]} {
-        error "amp_layout: the boxes of $path could not be read: $text"
-    }
-    set boxes {}
-    foreach line [split $text \n] {
-        if {[llength $line] == 5 && [lindex $line 0] in $layers} {
-            dict lappend boxes [lindex $line 0] [lrange $line 1 4]
-        }
-    }
-    return $boxes
+if {![namespace exists ::lismat::route]} {
+    source [file join $amp_layout::here .. .. lismat block.tcl]
 }
-
-# one more entry in the list under two keys
-proc amp_layout::add {state key sub value} {
-    set list {}
-    if {[dict exists $state $key $sub]} {
-        set list [dict get $state $key $sub]
-    }
-    lappend list $value
-    dict set state $key $sub $list
-    return $state
-}
-
-proc amp_layout::shift {box dx dy} {
-    lassign $box x1 y1 x2 y2
-    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-}
-
-proc amp_layout::grow {box by} {
-    lassign $box x1 y1 x2 y2
-    list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]
-}
-
-proc amp_layout::overlaps {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    expr {$ax1 < $bx2 - 1e-6 && $bx1 < $ax2 - 1e-6 && $ay1 < $by2 - 1e-6 && $by1 < $ay2 - 1e-6}
-}
-
-# placed subcells: origin, bounding box, port labels and the metal that
-# the routing must keep clear of, all in the amplifier's um
-proc amp_layout::place {state cell x y} {
-    lassign [lismat::cell_bbox $cell] x1 y1 x2 y2
-    set dx [expr {$x - $x1}]
-    set dy [expr {$y - $y1}]
-    set ports [dict get $lismat::drawn $cell ports]
-    set labels {}
-    dict for {port place} [lismat::cell_labels $cell $ports] {
-        lassign $place layer box
-        dict set labels $port [list $layer [shift $box $dx $dy]]
-    }
-    magic::load [dict get $state name]
-    lismat::draw::place $cell $dx $dy
-    set boxes [gds_boxes [file join [lismat::output] $cell.gds] {metal2 metal3}]
-    dict for {layer list} $boxes {
-        foreach box $list {
-            set state [add $state obstacles $layer [shift $box $dx $dy]]
-        }
-    }
-    dict set state cells $cell [dict create box [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]] labels $labels]
-    return $state
-}
-
-proc amp_layout::cell_box {state cell} {
-    dict get $state cells $cell box
-}
-
-proc amp_layout::label {state cell port} {
-    dict get $state cells $cell labels $port
-}
-
-# A box of one net on one layer, kept for the clearance of later wires.
-# Wires of the same net keep their spacing too, which leaves no notch.
-proc amp_layout::paint {state net layer box} {
-    lismat::draw::paint $layer {*}$box
-    set state [add $state wires $layer [list $net $box]]
-    return $state
-}
-
-proc amp_layout::clear {state net layer box} {
-    variable spacing
-    set grown [grow $box $spacing]
-    if {[dict exists $state obstacles $layer]} {
-        foreach other [dict get $state obstacles $layer] {
-            if {[overlaps $grown $other]} {
-                return 0
-            }
-        }
-    }
-    if {[dict exists $state wires $layer]} {
-        foreach entry [dict get $state wires $layer] {
-            lassign $entry owner other
-            if {[overlaps $grown $other]} {
-                return 0
-            }
-        }
-    }
-    return 1
-}
-
-# Metal3 from a port of a placed cell to the net's track in the channel.
-# The column is the first position along the port, from its middle out,
-# where the Metal3 and the pad keep their spacing.
-proc amp_layout::drop {state net cell port track_y} {
-    variable wire
-    lassign [label $state $cell $port] layer box
-    lassign $box x1 y1 x2 y2
-    set centre_y [expr {($y1 + $y2) / 2.0}]
-    set half [expr {$wire / 2.0}]
-    set middle [expr {($x1 + $x2) / 2.0}]
-    set reach [expr {($x2 - $x1 - $wire) / 2.0}]
-    if {$reach < -1e-6} {
-        error "amp_layout: port $port of $cell is [format %.2f [expr {$x2 - $x1}]] um wide, too narrow for a via"
-    }
-    set low [expr {min($centre_y, $track_y) - $half}]
-    set high [expr {max($centre_y, $track_y) + $half}]
-    for {set step 0} {$step * 0.1 <= $reach + 1e-6} {incr step} {
-        foreach sign {1 -1} {
-            set x [lismat::draw::snap [expr {$middle + $sign * $step * 0.1}]]
-            set column [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
-            set pad [list [expr {$x - $half}] [expr {$centre_y - $half}] [expr {$x + $half}] [expr {$centre_y + $half}]]
-            if {![clear $state $net metal3 $column]} {
-                continue
-            }
-            if {$layer eq "metal1" && ![clear $state $net metal2 $pad]} {
-                continue
-            }
-            set cut [grow $pad -0.05]
-            if {$layer eq "metal1"} {
-                set state [paint $state $net metal1 $pad]
-                lismat::draw::paint via1 {*}$cut
-                set state [paint $state $net metal2 $pad]
-            } elseif {$layer ne "metal2"} {
-                error "amp_layout: port $port of $cell is on $layer; the router takes Metal1 and Metal2 ports"
-            }
-            lismat::draw::paint via2 {*}$cut
-            set state [paint $state $net metal3 $column]
-            set state [add $state columns $net $x]
-            return $state
-        }
-    }
-    error "amp_layout: no free column for net $net at port $port of $cell"
-}
-
-# the net's Metal4 track over its columns, with a Via3 on each
-proc amp_layout::track {state net track_y {extra {}}} {
-    variable wire
-    set half [expr {$wire / 2.0}]
-    set xs [concat [dict get $state columns $net] $extra]
-    set left [expr {[tcl::mathfunc::min {*}$xs] - $half}]
-    set right [expr {[tcl::mathfunc::max {*}$xs] + $half}]
-    set box [list $left [expr {$track_y - $half}] $right [expr {$track_y + $half}]]
-    set state [paint $state $net metal4 $box]
-    foreach x [dict get $state columns $net] {
-        lismat::draw::paint via3 [expr {$x - $half + 0.05}] [expr {$track_y - $half + 0.05}] [expr {$x + $half - 0.05}] [expr {$track_y + $half - 0.05}]
-    }
-    dict set state tracks $net $box
-    return $state
+namespace eval amp_layout {
+    namespace path ::lismat::route
 }
 
 # The Miller capacitor from the kit's generator, as n x n units; returns
@@ -403,21 +235,6 @@ proc amp_layout::capacitor_place {state cap x} {
     dict set state cap via_x [lismat::draw::snap $via_x]
     dict set state cap mim_box $mim
     return $state
-}
-
-proc amp_layout::union {boxes} {
-    set x1 Inf
-    set y1 Inf
-    set x2 -Inf
-    set y2 -Inf
-    foreach box $boxes {
-        lassign $box a b c d
-        set x1 [expr {min($x1, $a)}]
-        set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]
-        set y2 [expr {max($y2, $d)}]
-    }
-    list $x1 $y1 $x2 $y2
 }
 
 # bottom plate to the OUT track

@@ -1,0 +1,1 @@
+set odd_config {rppd_w 1.0 rppd_l}
