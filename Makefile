@@ -12,7 +12,7 @@ N ?= 500
 
 .PHONY: all cells tsfe.gds sizing readout-fit plot picture drc lvs pex check test signoff mc study-crossings clean $(CELLS:%=%.gds)
 
-all: cells plot
+all: build/gds/tsfe.gds cells plot picture
 
 .DELETE_ON_ERROR:
 
@@ -47,7 +47,8 @@ build/gds/a1amp.gds: build/gds/a1_pair_ring.gds $(AMP_SOURCES)
 build/gds/a2amp.gds: build/gds/a2_pair_ring.gds $(AMP_SOURCES)
 
 # The block call draws every cell of tsfe again in its own session, then
-# tsfe_core and the top cell.
+# tsfe_core and the top cell. Targets that need both make the block first,
+# so that make cells then finds the block's cells up to date.
 BLOCK_SOURCES := $(CELL_COMMON) $(AMP_SOURCES) blocks/tsfe/block.tcl lismat/hbt_array.tcl lismat/klayout/pcell_unit.py
 tsfe.gds: build/gds/tsfe.gds
 
@@ -87,16 +88,16 @@ picture: doc/tsfe_layout.png
 doc/tsfe_layout.png: build/gds/tsfe.gds lismat/klayout/picture.py
 	klayout -zz -rd gds=$< -rd cell=tsfe -rd out=$@ -rd commit=$(shell git rev-parse --short HEAD) -r lismat/klayout/picture.py
 
-drc lvs pex: cells build/gds/tsfe.gds
+drc lvs pex: build/gds/tsfe.gds cells
 	$(SIGNOFF) --only $@
 
 check:
 	tclsh tests/all.tcl
 
-signoff: cells build/gds/tsfe.gds
+signoff: build/gds/tsfe.gds cells
 	$(SIGNOFF)
 
-test: cells build/gds/tsfe.gds
+test: build/gds/tsfe.gds cells
 	tclsh tests/all.tcl
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF)

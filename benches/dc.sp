@@ -1,14 +1,15 @@
 tsfe operating point and VDD sweep, every output held at 0.6 V
 * The operating point is reached by a DC sweep of VDD from 0 V up in
-* 5 mV steps, which follows the block through its start-up. A plain op
+* 10 mV steps, which follows the block through its start-up. A plain op
 * failed to converge at some corners (HBT thermal node NaN) and once, at
 * slow, -40 C and 1.32 V, ended on a solution with a negative sourced
 * current. The sweep prints the block at every 20 mV from 1.14 to 1.32 V;
 * benches/dc_post.tcl takes the figures at {vdd} and the line regulation.
 * rshunt (1e13 ohm, 60 fA at 0.6 V) and gmin 1e-13: without them 8 of 360
 * mismatch samples at slow, -40 C failed to converge at a sweep point.
-* With 10 mV steps one sample at slow, -40 C lost the sweep at 0.67 V
-* (HBT thermal node NaN) once the sink banks were folded.
+* On the schematic one sample at slow, -40 C lost a 10 mV sweep at 0.67 V
+* (HBT thermal node NaN), so 5 mV steps were used there; the extracted
+* block converges at every point in 10 mV steps.
 .option klu rshunt=1e13 gmin=1e-13
 .csparam at_vdd={vdd}
 vdd vdd 0 1.2
@@ -31,7 +32,7 @@ vleak3 leak3_d leak3_dx 0
 xleak3 leak3_d leak_g vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
 
 .control
-dc vdd 0 1.32 0.005
+dc vdd 0 1.32 0.01
 * stop when a probed net is missing: an E source would make it afresh and rshunt hold it at 0 V
 foreach net ptat_a ptat_b ctat_b su_gate a1_bias
   let level = 0
@@ -53,9 +54,9 @@ let leak = (2*i(vleak) + i(vleak3))*1e9
 let vbe = v(xdut.ptat_a)
 let sweep = v(vdd)
 echo "at_vdd = $&at_vdd"
-* sweep index 228 is 1.14 V, 240 is 1.2 V and 264 is 1.32 V
-let index = 228
-while index <= 264
+* sweep index 114 is 1.14 V, 120 is 1.2 V and 132 is 1.32 V
+let index = 114
+while index <= 132
   let value = sweep[index]
   echo "sweep_vdd = $&value"
   let value = ips[index]
@@ -82,7 +83,7 @@ while index <= 264
   echo "sweep_su_leak_na = $&value"
   let value = vbe[index]
   echo "sweep_vbe_v = $&value"
-  let index = index + 4
+  let index = index + 2
 end
 .endc
 .end

@@ -6,7 +6,9 @@ tsfe loop gain of the PTAT and CTAT loops, broken at each amplifier's output
 * gain T with the loading of both sides (voltage and current injection).
 * The PTAT loop's probe is vpi and ipi, the CTAT loop's vci and ici.
 * rshunt puts 1e11 ohm (6 pA at 0.6 V) or 1e13 ohm (60 fA) from every
-* node to ground.
+* node to ground. KLU solved the extracted block's operating points about
+* three times faster but found none at 5 of 9 points, against 3 of 9 with
+* the default solver.
 .option rshunt=1e11 noopiter
 .csparam at_vdd={vdd}
 vdd vdd 0 {vdd}
@@ -41,16 +43,25 @@ let ramp = i(vpsrc)[last]
 set ramp = "$&ramp"
 op
 let error = 1
+let solved = 0
 if length(i(vpsrc)) = 1
+  let solved = 1
   let error = abs(i(vpsrc)/$ramp - 1)
 end
 if error > 0.002
   option rshunt=1e13
   op
   let error = 1
+  let solved = 0
   if length(i(vpsrc)) = 1
+    let solved = 1
     let error = abs(i(vpsrc)/$ramp - 1)
   end
+end
+* without an operating point every AC run would fail the same way
+if solved = 0
+  echo "Error: loop: no operating point, so no loop gain"
+  quit 1
 end
 echo "loop_op_error = $&error"
 set error = "$&error"

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 4 are built (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, ``lismat::guard_ring`` with their rings, ``sizing/size.tcl``, A1 and A2, drawn as the cells ``a1amp`` and ``a2amp`` (step 5), the schematic of tsfe with its dc, startup and loop benches, and the sigma-delta readout of step 6 with its tempsense bench). The block has no layout yet, so every row on the block is judged on its schematic. DR8 and DR10 are covered in full. DR3, DR5, DR12 and cases R2.1 and R2.2 are covered on the schematic.
+Every finding of the design review of the plan and every case of the second review (issue 5) has one row here, with the test or sign-off run that covers it. Until that test or run exists, the row says "not covered yet" and names the step of the plan's order of work that will add it. Steps 1 to 4 are built (the package skeleton, ``lismat::hbt_array`` with the cell qsense, ``lismat::res_array`` with rptat, rctat and rref, ``lismat::mirror`` with mp and the banks, ``lismat::diffpair`` with ain and the input pairs of A1 and A2, ``lismat::guard_ring`` with their rings, ``sizing/size.tcl``, A1 and A2, drawn as the cells ``a1amp`` and ``a2amp`` (step 5), the schematic of tsfe with its dc, startup and loop benches, and the sigma-delta readout of step 6 with its tempsense bench). Step 5's block layout is drawn (``lismat::block tsfe -config monitor_1u``), and every row of the block is judged on its extracted netlist. DR8 and DR10 are covered in full. DR3, DR5, DR12 and cases R2.1 and R2.2 are covered on the schematic.
 
 Design review of the plan
 -------------------------
@@ -193,22 +193,22 @@ Review of the block layout plan
      - The cells of the block at the schematic's sizes come to about 45,000 um2 before routing, over the 0.04 mm2 stretch row.
      - serious
      - Every cell is counted, the Miller capacitors go over other circuitry, the amplifiers' bias units get shorter and long rows are folded.
-     - In part. ``lismat::mirror -rows`` folds a bank, and ``mn_ptat`` and ``mn_ctat`` are drawn in two rows. The amplifiers are drawn (``a1amp`` 16,131 um2, ``a2amp`` 11,397 um2, the ``drc`` figures of the signoff run at 15114d4): A1's bias bank is folded into five rows of 132.9 um, A2's units are shortened to 2/16 and folded into two rows of 155.0 um, and each Miller capacitor lies over the bias bank, the routing channel and the nulling resistor. A1's units stay at 2/32, because shorter ones break the start-up row at slow, 90 C and 1.14 V (70.6 % with A1 at 2/16, doc/tsfe.rst). The block's outline is not covered yet: step 5c.
+     - In part, and the row misses. ``lismat::mirror -rows`` folds a bank, and ``mn_ptat`` and ``mn_ctat`` are drawn in two rows (273.6 um against 402 um). A1's bias bank is folded into five rows of 132.9 um, A2's units are shortened to 2/16 and folded into two rows of 155.0 um, each Miller capacitor lies over its bias bank, routing channel and nulling resistor, and the loose devices fill the length that the source banks leave. The block is drawn (``lismat::block tsfe -config monitor_1u``), and the stretch row ``area`` is printed from its outline: 83,511 um2 against 40,000 um2 (signoff run at b311885). The cells alone come to 51,203 um2, so the row cannot be met at these sizes. doc/tsfe.rst (block layout) gives every cell's area and the space left in the top level.
    * - L3
      - The loop bench breaks each loop at an amplifier's output on ``tsfe_core``, ``a1amp`` and ``a2amp``, which a flat block does not have.
      - serious
      - The layout keeps the schematic's hierarchy.
-     - Not covered yet: step 5c.
+     - Covered. The top cell ``tsfe`` holds ``tsfe_core``, ``a1amp`` and ``a2amp``, each a cell of ``signoff/tsfe.toml`` with its own layout, and LVS matches ``tsfe`` (335 devices) and ``tsfe_core`` (207 devices) with ``blocks/tsfe/tsfe.spice`` (signoff run at b311885). The loop bench runs on the three extracted cells. Its rows ``own_ptat_loop_pm`` and ``own_ctat_loop_pm`` stay in ``signoff/pending``, because its operating point fails at 90 C (finding B7). doc/tsfe.rst names the joining wires of the top cell that the loop bench leaves out.
    * - L4
      - ``snk_p`` and ``snk_c`` are nets inside ``xcore``, and a probe of them voids the run.
      - serious
      - Only top-level nets of ``tsfe`` are probed, each labelled in the top cell.
-     - Not covered yet: step 5c. No bench probes ``snk_p`` or ``snk_c`` today.
+     - Covered. Every probed net (``ptat_a``, ``ptat_b``, ``ctat_b``, ``pgate_p``, ``pgate_c``, ``su_gate``, ``a1_bias``, ``a2_bias``) is a top-level net of ``tsfe`` and is labelled on Metal4 in the top cell (``tests/block.test``, case ``probed_labels``), and no bench probes a net inside ``xcore``. A probe read through an E source made the missing node afresh and rshunt held it at 0 V, so the dc bench now stops with an error when a probed net reads exactly 0 V over its sweep. ``tests/probe.test`` runs the dc bench on a stand-in tsfe without ``ctat_b``, ``a1_bias`` or ``su_gate`` and sees each run fail.
    * - L5
      - 300 um of minimum-width Metal2 carrying 3 uA drops 0.40 mV, which alone breaks ``own_ptat_vos``.
      - serious
      - Kelvin taps from Q1 and the resistor heads to the amplifier inputs and labels, and every current-carrying wire near a sense point under about 15 ohm.
-     - Not covered yet: step 5c.
+     - Covered. ``ptat_a``, ``ptat_b`` and ``ctat_b`` have a forcing track and a sense track each in ``tsfe_core``, joined only at Q1's collector spine (past the strap to the 1x unit) and at the heads of ``rptat`` and ``rctat``, and the amplifier inputs and top-level labels are on the sense tracks. The worst current-carrying wire between a sense point and its device is the 11.5 ohm of strap and Via3 inside ``qsense`` (33 uV at 2.90 uA, hand figure in doc/tsfe.rst), and ``own_ptat_vos`` reads -0.049 mV at worst on the extracted block (fast, 90 C, 1.14 V, signoff run at b311885).
    * - L6
      - The plan said the schematic items keep running once the layout exists, which signoff does not do.
      - minor

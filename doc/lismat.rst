@@ -654,3 +654,28 @@ A ptap ring around a cell that ties the substrate (``VSS`` of ``hbt_array`` and 
      - 876.2
 
 Every ring cell passes DRC, LVS and extraction. The planted fault ``ain_ring_spacing_cut`` draws an ntap ring 0.4 um from its inner cell instead of 1.3 um, which brings its NWell within 0.1 um of the inner ptap ring (rules NW.f and NBL.f). It is caught by ``drc:ain_ring``. A ring that is missing or broken by a gap is a matter for the layout check, which is not written yet.
+
+block
+-----
+
+::
+
+    lismat::block NAME -config CONFIG
+
+Draws a whole block from its floorplan and writes ``NAME.gds`` with every cell below it. The client's call is ``lismat::block tsfe -config monitor_1u``, which ``make tsfe.gds`` runs in a Magic session of its own (``blocks/tsfe/block.tcl``). The generic part lives in ``lismat/block.tcl``: placement of drawn cells, the router's columns, tracks and risers, pads for loose devices from the kit's generators, and labels. What is special to a block lives beside its configurations: ``blocks/NAME/floorplan.tcl`` names the sizes it needs, the primitive call of each cell, the rows and the nets that join them.
+
+.. list-table:: Arguments
+   :header-rows: 1
+
+   * - Argument
+     - Meaning
+   * - ``NAME``
+     - A block with a floorplan in ``blocks/NAME/floorplan.tcl`` (today only ``tsfe``).
+   * - ``-config``
+     - Required. The name of a configuration in ``blocks/NAME/``, a Tcl file that sets a variable of its own name to a list of names and sizes (``monitor_1u.tcl`` sets ``monitor_1u``), or a path to such a file ending in ``.tcl``.
+
+The configuration is read in a safe interpreter, and every size that the floorplan names must be in it and be a number. An unknown block, a configuration that is missing, that Tcl cannot read or that is not a list of names and values, and a configuration without a size the floorplan needs each stop the call with a message naming it, before anything is drawn. ``tests/block.test`` holds a case of each.
+
+The router works in the parent cell's um. A placed cell brings its labels and its Metal2 and Metal3 (and, where asked, Metal4) as obstacles. A port on Metal1 or Metal2 is taken to its net's Metal4 track by a Metal3 column 0.4 um wide, at the first position from the middle of the port outward where the column and its pad keep 0.3 um from all other metal on those layers, wires of the same net included, so no notch is left. A port labelled on part of its strap is widened to the whole strap before the search. Ports on Metal4 reach their tracks on Metal5 (a riser), with Via4 at both ends. A loose device comes from the kit's Magic generator in its own guard ring, with a pad outside the ring for each terminal: drain to the left, source to the right, gate up and body down. Below 0.3 um of width the generator's source and drain Metal1 is under the kit's least Metal1 area and its Via1 comes within 0.18 um of the gate contacts, so for such devices the generator draws no Via1 there and ``block.tcl`` draws a Metal1 patch and a Via1 of its own.
+
+The tsfe floorplan and its figures are in doc/tsfe.rst (block layout).

@@ -1,7 +1,7 @@
 tsfe front end
 ==============
 
-tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The block exists as a schematic (``blocks/tsfe/tsfe.spice``) built from the drawn cells ``qsense``, ``rref``, ``rsnk``, ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat``, and the reference amplifiers A1 and A2, which are drawn as the cells ``a1amp`` and ``a2amp`` around the input pairs ``a1_pair`` and ``a2_pair``. The block's own layout is not drawn yet, so sign-off holds every row of the block to the schematic, and the layout item of each row stands in ``signoff/pending``.
+tsfe holds the PTAT and CTAT current references of the temperature sensor. The PTAT core regulates Vbe(1x) - Vbe(8x) of ``qsense`` across the PTAT resistor of ``rref``, and the CTAT loop puts Vbe of the 1x unit across the CTAT resistor of ``rref``. Both currents leave the block through a PMOS source bank and an NMOS sink bank, and a behavioural sigma-delta loop reads the four output currents. The schematic (``blocks/tsfe/tsfe.spice``) is built from the drawn cells ``qsense``, ``rref``, ``rsnk``, ``mp_ptat``, ``mp_ctat``, ``mn_ptat`` and ``mn_ctat``, seven loose devices, and the reference amplifiers A1 and A2, drawn as the cells ``a1amp`` and ``a2amp`` around the input pairs ``a1_pair`` and ``a2_pair``. ``lismat::block tsfe -config monitor_1u`` draws the whole block (see Block layout), and sign-off judges every row of the block on its extracted netlist.
 
 Ports
 -----
@@ -562,6 +562,125 @@ Each range runs over -40, 27 and 90 C and 1.14 and 1.32 V. These are printed fig
 
 In the block the PTAT loop feeds back only about 0.15 of the output (gm of a source unit times rptat less the difference of the diode resistances), so its loop gain crosses far below the amplifier's unity-gain frequency. The CTAT loop feeds back about 3.5 (gm times rctat), which A2's lower input gm has to absorb.
 
+Block layout
+------------
+
+``lismat::block tsfe -config monitor_1u`` draws the whole block in one Magic session (``make tsfe.gds``). It calls the primitives with the sizes of ``monitor_1u`` for every cell of the block, draws A1 and A2 as above, then ``tsfe_core`` and the top cell ``tsfe``, and writes ``build/gds/tsfe.gds`` with every cell below it. What is special to tsfe is in ``blocks/tsfe/floorplan.tcl``: the primitive call of each cell, the rows, the loose devices, the tracks and the nets that join the three cells of the top level. LVS compares ``tsfe`` and ``tsfe_core`` with the hand-written ``blocks/tsfe/tsfe.spice``, whose instances take their subcircuits from the primitives' own netlists and from ``a1amp.spice`` and ``a2amp.spice``.
+
+.. figure:: tsfe_layout.png
+
+   The block as ``make picture`` draws it from ``build/gds/tsfe.gds`` (``lismat/klayout/picture.py``). The caption names the commit it was drawn from. ``tsfe_core`` is below, A1 (left) and A2 (right) above it, and the channel of joining tracks between them.
+
+Hierarchy
+~~~~~~~~~
+
+The layout keeps the schematic's hierarchy. The top cell ``tsfe`` holds ``tsfe_core``, ``a1amp`` and ``a2amp`` and the wires that join them, and each of the three is a cell of ``signoff/tsfe.toml`` with its own layout, checked and extracted on its own. The loop bench therefore runs on the extracted ``tsfe_core``, ``a1amp`` and ``a2amp``. It joins them with ideal wires, so it leaves out the joining wires of the top cell: the Metal4 stubs, Metal5 risers and channel tracks of ``ptat_a``, ``ptat_b``, ``ctat_b``, ``pgate_p``, ``pgate_c``, ``a1_bias``, ``a2_bias``, ``VDD`` and ``VSS``. Together they add 427 fF of wiring (``tsfe.wiring_fF`` less that of the three cells), spread over nine nets, against the several pF of bank gates that ``pgate_p`` and ``pgate_c`` drive. The dc, startup and tempsense benches run on the extracted top cell, which holds them.
+
+Floorplan of tsfe_core
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Rows of tsfe_core, bottom up (``make tsfe.gds`` at commit b311885)
+   :header-rows: 1
+
+   * - Row
+     - Cells, left to right
+   * - 1
+     - ``mn_ptat`` (273.6 x 22.3 um)
+   * - 2
+     - ``mn_ctat`` (273.6 x 22.3 um)
+   * - channel
+     - 22 Metal4 tracks at 0.8 um pitch, one a net
+   * - 3
+     - ``rref`` (204.1 x 19.5 um), ``qsense`` (23.1 x 22.0 um), ``rsnk`` (69.1 x 19.5 um)
+   * - 4
+     - ``xmsu_sense``, ``xmb1``, ``xmb2``, ``xmsu_inj1``, ``xmsu_inj2``, ``xmsu_inj3``, then ``mp_ptat`` (215.7 x 13.6 um)
+   * - 5
+     - ``xmsu_pd``, then ``mp_ctat`` (173.3 x 12.8 um)
+
+The NMOS sink banks lie along the bottom and the PMOS source banks along the top. ``qsense`` sits between the heads of ``rref`` and the sink bias resistors. Each port of a cell reaches its net's track by a Metal3 column that keeps 0.3 um from all other Metal3 and from the Metal2 under its pad, and the ports of ``tsfe_core`` are labelled on their tracks, which run on to the cell's right edge. The seven loose devices come from the kit's Magic generators in their own guard rings, each with a pad per terminal outside its ring, and sit beside the source banks in the length those rows leave.
+
+Kelvin taps
+~~~~~~~~~~~
+
+The leg currents and the amplifier inputs use separate wires that meet only at the devices. ``ptat_a``, ``ptat_b`` and ``ctat_b`` each have a forcing track, which takes the source bank's drain to the device, and a sense track (``ptat_a.sense`` and so on in the floorplan), which carries no current and holds the port label of ``tsfe_core``. In the top cell the sense tracks go on to A1's and A2's inputs and to the labels ``ptat_a``, ``ptat_b`` and ``ctat_b``.
+
+* ``ptat_a``: Q1's collector and base are tied to the Metal4 spine A of ``qsense``, which a Metal3 strap joins to the centre unit. The forcing wire enters the spine at its lower end on Metal5, and the sense wire leaves it at its upper end, past the strap, and runs down beside ``qsense`` on Metal5.
+* ``ptat_b`` and ``ctat_b``: the forcing column lands on the Metal2 pad at the head of ``rptat`` or ``rctat``, and a Metal2 stub from the same pad takes the sense column 1 um away.
+
+The current-carrying wire between a sense point and its device is then the strap and Via3 inside ``qsense`` for Q1, and one Via1 at each resistor head. With the kit's extraction values (Metal3 88 mohm per square, 9 ohm a via cut):
+
+.. list-table:: Worst wire between a sense point and its device (hand figures)
+   :header-rows: 1
+
+   * - Net
+     - Wire
+     - Resistance
+     - Drop at 2.90 uA of I_PTAT (fast, 90 C)
+   * - ``ptat_a``
+     - 11.3 um of 0.4 um Metal3 strap and one Via3
+     - 2.5 + 9 = 11.5 ohm
+     - 33 uV
+   * - ``ptat_b``
+     - one Via1 at the head of ``rptat``
+     - 9 ohm
+     - 26 uV
+   * - ``ctat_b``
+     - one Via1 at the head of ``rctat``
+     - 9 ohm
+     - 24 (2.70 uA of I_CTAT at fast, -40 C) uV
+
+Both of A1's inputs see such a drop in the same sense, so the offset they add is their difference, about 7 uV, against the 0.3 mV of ``own_ptat_vos``. On the extracted block ``own_ptat_vos`` reads -0.049 mV at worst (fast, 90 C, 1.14 V, signoff run at b311885), as on the schematic. Without the taps the forcing track of ``ptat_a`` alone, about 200 um of 0.4 um Metal4, would have added about 50 ohm.
+
+Outline and area
+~~~~~~~~~~~~~~~~
+
+.. list-table:: Cells of tsfe (``drc`` figures of ``signoff run signoff/tsfe.toml`` at commit b311885)
+   :header-rows: 1
+
+   * - Cell
+     - Outline (um)
+     - Area (um2)
+   * - ``mn_ptat``, ``mn_ctat``
+     - 273.6 x 22.3
+     - 6,091 each
+   * - ``rref``
+     - 204.1 x 19.5
+     - 3,983
+   * - ``mp_ptat``
+     - 215.7 x 13.6
+     - 2,934
+   * - ``mp_ctat``
+     - 173.3 x 12.8
+     - 2,218
+   * - ``rsnk``
+     - 69.1 x 19.5
+     - 1,348
+   * - ``qsense``
+     - 23.1 x 22.0
+     - 509
+   * - seven loose devices
+     - 
+     - 501 together
+   * - ``tsfe_core``
+     - 319.6 x 130.3
+     - 41,667
+   * - ``a1amp``
+     - 155.9 x 103.4
+     - 16,131
+   * - ``a2amp``
+     - 162.7 x 70.0
+     - 11,397
+   * - ``tsfe``
+     - 335.4 x 248.9
+     - 83,511
+
+The cells of ``tsfe_core`` fill 57 % of its outline, and the three cells of the top level 83 % of the block's. The area row (0.04 mm2, a stretch row) is printed from the block's outline and misses by a factor of 2.1. Area was won back where the review proposed (finding L2): both sink banks are folded into two rows (273.6 um against 402 um in one), A1's bias bank into five rows and A2's into two with 2/16 units, each Miller capacitor lies over its bias bank, channel and nulling resistor, and the loose devices fill the length that the source banks leave in their rows. Not done: a tighter top level. A2 is 33 um lower than A1, which leaves about 5,400 um2 empty above it, and the amplifiers' row is 16 um wider than ``tsfe_core``. None of these brings the block near 40,000 um2, because the cells alone come to 51,203 um2.
+
+DRC and LVS
+~~~~~~~~~~~
+
+``make drc lvs pex`` checks ``tsfe`` and ``tsfe_core`` with the other cells. The first ``signoff run --only drc,lvs,pex`` of the block failed DRC with 8 Metal1 area errors (M1.d) and 32 Metal1 space errors (M1.b) at the three 0.15 um injectors and the 0.15/60 pull-down. At that width the generator's source and drain Metal1 is 0.30 x 0.21 um (0.063 um2 against 0.09 um2), and the Metal1 of its Via1 comes 0.16 um from the gate contact's Metal1. For devices below 0.3 um the block now asks the generator for no Via1 on source and drain and draws a Metal1 patch of 0.30 x 0.55 um with its own Via1 there, 0.19 um from the gate contact. LVS and extraction passed at the first run: ``tsfe`` matches with 335 devices and 6 ports, ``tsfe_core`` with 207 devices and 14 ports. Extraction gives ``tsfe`` 2,847 wire resistors and 4,024 fF, ``tsfe_core`` 1,417 resistors and 2,203 fF.
+
 Benches of the block
 --------------------
 
@@ -585,7 +704,15 @@ Every bench holds the four outputs at 0.6 V with ideal sources in the testbench.
 
 The startup bench prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when its DC solution has a PTAT or CTAT output below half of the sizing script's hand figure, when any output is below 0.5 uA, or when the hand figures are missing (DR12). The loop bench checks its operating point against the DC sweep and prints a phase margin of 0 when they differ by more than 0.2 %.
 
-The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point, and it sweeps VDD in 5 mV steps, because with 10 mV steps one sample at slow and -40 C lost the sweep at 0.67 V once the sink banks were folded. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm and starts its operating point with gmin stepping (``noopiter``), because the plain Newton start sent the HBT thermal nodes to NaN at tt and 90 C. With these settings the loop bench also converges at both crossings. The amplifier bench runs on KLU, because the default solver lost its common-mode sweep at tt, 90 C and 1.32 V, and with 1e13 ohm of ``rshunt``, because the extracted amplifiers' first operating point failed at slow and -40 C. The tempsense deck sweeps VDD in 5 mV steps, as the dc bench does, because with 10 mV steps its sweep at the slow corner failed at 0.23 V once the amplifiers were drawn. Each of these settings was found by trying a few on the decks that failed and then rerunning every point, and each is a workaround for the same weakness (finding B7 of the review table). The block's benches now run the extracted ``a1amp`` and ``a2amp``, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C with them, and its two rows stand in ``signoff/pending``. It leaves out ngspice's transient operating point (``optran`` with a stop time of 0), so a point that fails does so in under a minute. The extracted block may need every setting chosen again.
+The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm and starts its operating point with gmin stepping (``noopiter``), because the plain Newton start sent the HBT thermal nodes to NaN at tt and 90 C. The amplifier bench runs on KLU, because the default solver lost its common-mode sweep at tt, 90 C and 1.32 V, and with 1e13 ohm of ``rshunt``, because the extracted amplifiers' first operating point failed at slow and -40 C. Each of these settings was found by trying a few on the decks that failed and then rerunning every point, and each is a workaround for the same weakness (finding B7 of the review table).
+
+On the extracted block the spec check took 1,415 s on six cores with the schematic's settings (signoff run at b311885), against 1,832 s on two cores for the whole check at 15114d4, and most of it went to the tempsense bench (90 s a run, 64 core-minutes) and the dc sweeps. Three changes brought it to 818 s on six cores with every row, corner, temperature, supply end and sample kept (rerun at this change):
+
+* The dc and tempsense benches sweep VDD in 10 mV steps. On the schematic, 10 mV steps once lost a dc sweep at slow, -40 C and 0.67 V and a tempsense sweep at slow and 0.23 V. On the extracted block both benches converged at every point in 10 mV steps, and the tempsense tables at slow, fast and four mismatch samples agreed with the 5 mV ones within 1.5e-5 of each current. In 20 mV steps the slow corner's sweep ended on another solution, 60 % off at one temperature.
+* A mismatch sample of the tempsense bench runs no transients, because only the rows at the corners read ``tran_error_c``.
+* The loop bench stops with an error as soon as its operating point has failed both ``rshunt`` values, instead of letting each of its four AC runs fail again.
+
+The block's benches run the extracted cells, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C at every corner, and at tt and -40 C in one of two runs, so its two rows stand in ``signoff/pending``. It leaves out ngspice's transient operating point (``optran`` with a stop time of 0). With KLU the loop bench's operating points took a third of the time, but five of nine failed.
 
 Figures on the schematic
 ------------------------

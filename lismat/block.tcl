@@ -310,6 +310,27 @@ proc lismat::route::blocker {state layer box} {
     return "$layer {$box} is clear, so its pad is not"
 }
 
+# An empty cell to route in, and its routing state
+proc lismat::route::start {name} {
+    ::lismat::draw::new_cell $name
+    dict create name $name obstacles {} wires {} columns {} columns5 {} tracks {} cells {}
+}
+
+# Every {cell port net} to the net's track in track (a dict of net and
+# y). Narrow ports go first, as they have the fewest columns to choose from.
+proc lismat::route::connect {state connections track} {
+    set order {}
+    foreach {cell port net} $connections {
+        lassign [lindex [label $state $cell $port] 1] x1 - x2 -
+        lappend order [list [expr {$x2 - $x1}] $cell $port $net]
+    }
+    foreach entry [lsort -real -index 0 $order] {
+        lassign $entry - cell port net
+        set state [drop $state $net $cell $port [dict get $track $net]]
+    }
+    return $state
+}
+
 # The net's Metal4 track over its columns, with a Via3 on each Metal3
 # column and a Via4 on each Metal5 one; extra widens it to more x.
 proc lismat::route::track {state net track_y {extra {}}} {

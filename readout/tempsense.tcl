@@ -9,7 +9,7 @@
 # | error_c         | largest calibrated error over -40 to 90 C, by magnitude, in C   |
 # | slope_cpc       | (N(90 C) - N(-40 C)) / 130 C, counts per C                      |
 # | tran_error_c    | as error_c, with the currents of the conversion window after a  |
-# |                 | VDD ramp (1 us ramp, 20 us, 512 cycles of 100 ns)               |
+# |                 | VDD ramp (1 us ramp, 20 us, 512 cycles of 100 ns); corners only |
 # | error_m40_c ... | signed calibrated error at each temperature (m for minus)       |
 # | count_m40 ...   | count of the DC currents at each temperature                    |
 
@@ -29,7 +29,7 @@ proc tempsense::tag {temp} {
     return [string map {- m} $temp]
 }
 
-proc tempsense::deck {header netlist} {
+proc tempsense::deck {header netlist {transient 1}} {
     variable temps
     variable grid_s
     set lines [list "tsfe temperature table, outputs held at 0.6 V" \
@@ -40,19 +40,21 @@ proc tempsense::deck {header netlist} {
         "xdut vdd 0 psrc csrc psnk csnk tsfe" \
         "vpsrc psrc 0 0.6" "vcsrc csrc 0 0.6" "vpsnk psnk 0 0.6" "vcsnk csnk 0 0.6" \
         ".csparam at_vdd={vdd}" ".control"]
-    # The operating point comes from a DC sweep of VDD from 0 V in 5 mV steps,
-    # as in the dc bench: with 10 mV steps the sweep at the slow corner lost
-    # convergence at 0.23 V once the amplifiers were drawn (finding B7). Each
+    # The operating point comes from a DC sweep of VDD from 0 V in 10 mV
+    # steps, as in the dc bench. On the schematic with the drawn amplifiers
+    # the slow corner lost such a sweep at 0.23 V (finding B7), and in 20 mV
+    # steps the extracted block's slow sweep ended on another solution. Each
     # temperature starts from a reset: without it the slow corner at -20 C,
     # run after -40 and -30 C, settled 2.4 % low in I_PTAT.
     foreach temp $temps {
-        lappend lines "reset" "option temp = $temp" "dc vdd 0 \$&at_vdd 0.005" \
+        lappend lines "reset" "option temp = $temp" "dc vdd 0 \$&at_vdd 0.01" \
             "let last = length(v(vdd)) - 1" \
             "let ips = i(vpsrc)\[last\]*1e6" "let ics = i(vcsrc)\[last\]*1e6" \
             "let ipk = -i(vpsnk)\[last\]*1e6" "let ick = -i(vcsnk)\[last\]*1e6" \
             "echo \"point $temp \$&ips \$&ics \$&ipk \$&ick\"" "destroy all"
     }
-    foreach temp $temps {
+    set tran_temps [expr {$transient ? $temps : {}}]
+    foreach temp $tran_temps {
         lappend lines "reset" "option temp = $temp" "tran $grid_s 72.2u 0 0.2u" \
             "linearize i(vpsrc) i(vcsrc) i(vpsnk) i(vcsnk)" \
             "wrdata tran_[tag $temp].txt i(vpsrc) i(vcsrc) i(vpsnk) i(vcsnk)" \
@@ -206,9 +208,12 @@ proc tempsense::run {} {
     }
     set root [file dirname $here]
     set config [file join $root blocks tsfe monitor_1u.tcl]
+    # A mismatch sample skips the transients, since only the rows at the
+    # corners read tran_error_c; it saves a third of each sample's time.
+    set transient [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}]
     cd $env(SIGNOFF_DIR)
     set handle [open table.sp w]
-    puts -nonewline $handle [deck [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)]]
+    puts -nonewline $handle [deck [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] $transient]
     close $handle
     # ngspice's notes on stderr break into the echoed lines, so keep them apart
     if {[catch {exec ngspice -b table.sp > table.log 2> table.err} message]} {
@@ -244,23 +249,33 @@ proc tempsense::run {} {
     foreach temp $temps {
         set set [dict get $table $temp]
         dict set counts $temp [sigma_delta::reading [lrepeat $sigma_delta::cycles $set]]
-        set sets [window tran_[tag $temp].txt]
-        set mean [lindex $sets end]
-        alive [dict create $temp $mean] $config
-        dict set tran_counts $temp [sigma_delta::reading $sets]
+        if {$transient} {
+            set sets [window tran_[tag $temp].txt]
+            set mean [lindex $sets end]
+            alive [dict create $temp $mean] $config
+            dict set tran_counts $temp [sigma_delta::reading $sets]
+        } else {
+            dict set tran_counts $temp -
+        }
     }
 
     set errors [errors $counts $readout_constants]
-    set tran_errors [errors $tran_counts $readout_constants]
+    set tran_errors [dict map {temp count} $tran_counts {string cat -}]
+    if {$transient} {
+        set tran_errors [errors $tran_counts $readout_constants]
+    }
     set first [lindex $temps 0]
     set last [lindex $temps end]
     set slope [expr {([dict get $counts $last] - [dict get $counts $first]) / double($last - $first)}]
     set handle [open points.txt w]
     puts $handle "# temp iptat_src ictat_src iptat_snk ictat_snk count error_c tran_count tran_error_c"
     foreach temp $temps {
+        set tran_error [dict get $tran_errors $temp]
+        if {$tran_error ne "-"} {
+            set tran_error [format %.4f $tran_error]
+        }
         puts $handle [concat $temp [dict get $table $temp] [dict get $counts $temp] \
-            [format %.4f [dict get $errors $temp]] [dict get $tran_counts $temp] \
-            [format %.4f [dict get $tran_errors $temp]]]
+            [format %.4f [dict get $errors $temp]] [dict get $tran_counts $temp] $tran_error]
     }
     close $handle
     foreach temp $temps {
@@ -268,7 +283,9 @@ proc tempsense::run {} {
         puts [format "error_%s_c = %.4f" [tag $temp] [dict get $errors $temp]]
     }
     puts [format "error_c = %.4f" [expr {abs([sigma_delta::worst [dict values $errors]])}]]
-    puts [format "tran_error_c = %.4f" [expr {abs([sigma_delta::worst [dict values $tran_errors]])}]]
+    if {$transient} {
+        puts [format "tran_error_c = %.4f" [expr {abs([sigma_delta::worst [dict values $tran_errors]])}]]
+    }
     puts [format "slope_cpc = %.4f" $slope]
 }
 

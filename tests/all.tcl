@@ -12,12 +12,56 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
+# Suites run two at a time (TEST_JOBS sets another count), each in its own
+# scratch folder; their outputs are read back in name order.
+set jobs 2
+if {[info exists env(TEST_JOBS)]} {
+    set jobs $env(TEST_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts "  FAIL TEST_JOBS is '$jobs', not a count of one or more"
+        exit 1
+    }
+}
+set files [lsort [glob -directory $here *.test]]
+set outputs {}
+set running 0
+
+proc finish {channel file} {
+    global outputs running
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        incr running -1
+        return
+    }
+    dict append outputs $file [read $channel]
+}
+
+proc start {file} {
+    global outputs running
+    set channel [open |[list [info nameofexecutable] $file 2>@1] r]
+    fconfigure $channel -blocking 0
+    dict set outputs $file ""
+    incr running
+    fileevent $channel readable [list finish $channel $file]
+}
+
+foreach file $files {
+    while {$running >= $jobs} {
+        vwait running
+    }
+    start $file
+}
+while {$running > 0} {
+    vwait running
+}
+
 set problems {}
 set misses {}
 set total 0
-foreach file [lsort [glob -directory $here *.test]] {
+foreach file $files {
     set suite [file rootname [file tail $file]]
-    catch {exec [info nameofexecutable] $file 2>@1} output
+    set output [dict get $outputs $file]
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> count passed skipped failed]} {
         lappend problems "$suite: no tcltest summary (the suite crashed)"

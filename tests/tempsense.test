@@ -156,6 +156,40 @@ test command_no_window {the command fails when the transient files are missing} 
     run_command [log]
 } -returnCodes error -match glob -result {*tran_m40.txt is missing*}
 
+# the command's standard output, with files still written
+proc captured {script} {
+    set ::captured ""
+    rename ::puts ::real_puts
+    proc ::puts {args} {
+        if {[llength $args] == 1} {
+            append ::captured [lindex $args 0] \n
+        } else {
+            ::real_puts {*}$args
+        }
+    }
+    set code [catch {uplevel 1 $script} message]
+    rename ::puts {}
+    rename ::real_puts ::puts
+    if {$code} {
+        return -code error $message
+    }
+    return $::captured
+}
+
+test deck_transients {a corner's deck runs 14 transients, a sample's none} -body {
+    set count {text {llength [regexp -all -inline -line {^tran } $text]}}
+    list [apply $count [tempsense::deck header.spice cells.spice 1]] [apply $count [tempsense::deck header.spice cells.spice 0]] \
+        [llength [regexp -all -inline -line {^dc vdd} [tempsense::deck header.spice cells.spice 0]]]
+} -result {14 0 14}
+
+test sample_no_transient {a mismatch sample needs no transient files and prints no tran_error_c} -body {
+    global env
+    set env(SIGNOFF_SEED) 7
+    set output [captured {run_command [log]}]
+    set env(SIGNOFF_SEED) ""
+    list [regexp -line {^error_c = } $output] [regexp {tran_error_c} $output] [regexp -line {^slope_cpc = } $output]
+} -result {1 0 1}
+
 test command_no_header {the command fails without SIGNOFF_HEADER} -body {
     global env
     set env(SIGNOFF_HEADER) ""

@@ -113,8 +113,7 @@ proc amp_layout::draw {amplifier sizes} {
     # floorplan: bias bank below, the channel of tracks, pair and load on
     # the left, nulling resistor and second stage on the right, and the
     # capacitor over the right side from the bottom
-    lismat::draw::new_cell $name
-    set state [dict create name $name obstacles {} wires {} columns {} tracks {} cells {}]
+    set state [start $name]
     set state [place $state ${amplifier}_bias 0 0]
     lassign [cell_box $state ${amplifier}_bias] - - bias_x2 bias_y2
     set channel_y1 [expr {$bias_y2 + $gap}]
@@ -149,16 +148,7 @@ proc amp_layout::draw {amplifier sizes} {
         ${amplifier}_bias DA IBIAS ${amplifier}_bias DB tail ${amplifier}_bias DC OUT ${amplifier}_bias G IBIAS \
         ${amplifier}_bias S VSS ${amplifier}_bias BULK VSS \
         ${amplifier}_rz A1 db ${amplifier}_rz VSS VSS]
-    # narrow ports first, as they have the fewest columns to choose from
-    set order {}
-    foreach {cell port net} $connections {
-        lassign [lindex [label $state $cell $port] 1] x1 - x2 -
-        lappend order [list [expr {$x2 - $x1}] $cell $port $net]
-    }
-    foreach entry [lsort -real -index 0 $order] {
-        lassign $entry - cell port net
-        set state [drop $state $net $cell $port [dict get $track $net]]
-    }
+    set state [connect $state $connections $track]
     set state [capacitor_zero $state $amplifier]
     foreach net $nets {
         set extra {}

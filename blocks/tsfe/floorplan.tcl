@@ -141,8 +141,7 @@ proc floorplan::tsfe::core {} {
     variable devices
 
     set name tsfe_core
-    lismat::draw::new_cell $name
-    set state [dict create name $name obstacles {} wires {} columns {} columns5 {} tracks {} cells {}]
+    set state [start $name]
 
     set state [place $state mn_ptat 0 0]
     set y [expr {[lindex [cell_box $state mn_ptat] 3] + $gap}]
@@ -229,16 +228,7 @@ proc floorplan::tsfe::core {} {
         set state [widen $state $cell]
     }
 
-    set order {}
-    foreach {cell port net} $connections {
-        lassign [lindex [label $state $cell $port] 1] x1 - x2 -
-        lappend order [list [expr {$x2 - $x1}] $cell $port $net]
-    }
-    foreach entry [lsort -real -index 0 $order] {
-        lassign $entry - cell port net
-        set state [drop $state $net $cell $port [dict get $track $net]]
-    }
-
+    set state [connect $state $connections $track]
     set state [qsense_taps $state $track]
 
     # tracks; the ports' run on to the right edge of the core
@@ -312,8 +302,7 @@ proc floorplan::tsfe::top {core amplifiers} {
     variable top_ports
 
     set name tsfe
-    lismat::draw::new_cell $name
-    set state [dict create name $name obstacles {} wires {} columns {} columns5 {} tracks {} cells {}]
+    set state [start $name]
     set risers [expr {[dict size $joins] * $pitch + 1.2}]
 
     # tsfe_core and its port tracks in the top cell's um

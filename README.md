@@ -4,7 +4,7 @@ lismat is a Magic Tcl library of matched layout primitives for the IHP SG13G2 PD
 
 tsfe is the first block built with it. It holds the PTAT and CTAT current references of a current-mode temperature sensor for a 1.2 V supply, after the Schottky-reference sensor of Cahoon's thesis (Low-Voltage CMOS Temperature Sensor Design Using Schottky Diode-Based References, chapters 4 and 5), with diode-connected npn13G2 units in place of the Schottky diode. A behavioural first-order current-mode sigma-delta loop in Tcl reads the four output currents of the extracted block.
 
-The package, the npn13G2 array `qsense`, the rppd arrays `rptat`, `rctat`, `rref` and `rsnk` (the sink banks' bias), the mirror banks `mp` (the client's example), `mp_ptat`, `mp_ctat`, `mn_ptat` and `mn_ctat`, the input pairs `ain` (the client's example), `a1_pair` and `a2_pair`, guard rings around them and around one cell of each other primitive, and the reference amplifiers `a1amp` and `a2amp` (drawn by `blocks/tsfe/amp_layout.tcl` on the primitives) are drawn. tsfe exists as a schematic (`blocks/tsfe/tsfe.spice`) with its start-up circuit, and the sigma-delta readout is in `readout/`. The block's layout, and every other cell, bench and study, are listed in `signoff/pending`. The circuit, its figures and the readout are described in `doc/tsfe.rst`.
+The package, the npn13G2 array `qsense`, the rppd arrays `rptat`, `rctat`, `rref` and `rsnk` (the sink banks' bias), the mirror banks `mp` (the client's example), `mp_ptat`, `mp_ctat`, `mn_ptat` and `mn_ctat`, the input pairs `ain` (the client's example), `a1_pair` and `a2_pair`, guard rings around them and around one cell of each other primitive, and the reference amplifiers `a1amp` and `a2amp` (drawn by `blocks/tsfe/amp_layout.tcl` on the primitives) are drawn. tsfe has a hand-written schematic (`blocks/tsfe/tsfe.spice`) with its start-up circuit and a layout drawn whole by `lismat::block tsfe -config monitor_1u`: the top cell `tsfe` holds `tsfe_core` and the two amplifiers. The sigma-delta readout is in `readout/`. Rows not met yet, and every cell, bench and study not built yet, are listed in `signoff/pending`. The circuit, its figures and the readout are described in `doc/tsfe.rst`.
 
 ## Setting up
 
@@ -29,8 +29,9 @@ Start Magic with the kit's rc file and load the package with one line:
     % lismat::mirror mp -dev sg13_lv_pmos -w 4 -l 4 -ratio {1 1 1 1} -pattern abba -dummies 1
     % lismat::diffpair ain -dev sg13_lv_nmos -w 8 -l 2 -pattern cross
     % lismat::guard_ring -around ain -type ntap
+    % lismat::block tsfe -config monitor_1u
 
-Cells and netlists go to `build/gds` below the folder Magic was started in, or wherever `lismat::output DIR` points. The reference manual is `doc/lismat.rst`.
+Cells and netlists go to `build/gds` below the folder Magic was started in, or wherever `lismat::output DIR` points. The block call draws every cell of tsfe again with the sizes of `blocks/tsfe/monitor_1u.tcl`, then `tsfe_core` and `tsfe`, and takes about two minutes. The reference manual is `doc/lismat.rst`.
 
 ## Running the kit's LVS deck
 
@@ -46,7 +47,9 @@ The python3 must have the `klayout` module. The deck exits with 0 even when the 
 |---|---|
 | `make cells` | draws every cell that is out of date into `build/gds`, in one Magic session |
 | `make qsense.gds` | draws that cell alone (a ring cell with its inner cell, an amplifier with its pair and the pair's ring), in a Magic session of its own |
-| `make drc lvs pex` | `signoff run signoff/tsfe.toml --only` that check |
+| `make tsfe.gds` | draws the whole block with `lismat::block tsfe -config monitor_1u` in a Magic session of its own (`blocks/tsfe/block.tcl`) |
+| `make picture` | draws `doc/tsfe_layout.png` from `build/gds/tsfe.gds`, captioned with the commit it was drawn from |
+| `make drc lvs pex` | `signoff run signoff/tsfe.toml --only` that check, after `make cells tsfe.gds` |
 | `make check` | the project's own tcltest suites |
 | `make sizing` | reruns `sizing/size.tcl monitor_1u` and regenerates `blocks/tsfe/monitor_1u.tcl` and the netlists of A1 and A2, which are committed |
 | `make signoff` | the whole sign-off run |
