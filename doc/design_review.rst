@@ -24,7 +24,7 @@ Design review of the plan
      - An offset at the input of A1 adds Vos/R to I_PTAT (4.7 % per 2 mV at -40 C, 3.0 % at 90 C), which calibration cannot remove. 2 mV gives 3.06 C while both offset rows pass.
      - serious
      - The systematic offset of A1 plus its finite-gain error stays within 0.3 mV at every corner, temperature and supply end (at least 66 dB of DC gain), with a random sigma near 0.5 mV. A2 keeps the 2 mV of the specification.
-     - Partly, for A1 alone. ``own_a1_vos`` holds A1's systematic offset, finite gain included, within 0.3 mV at its bank's gate voltage at tt, slow and fast, -40, 27 and 90 C and 1.14 and 1.32 V, ``own_a1_gain`` its gain at 66 dB there, and ``own_a1_vos_sigma`` its random offset at 0.6 mV (``benches/amp.sp`` and ``benches/amp_offset.sp``). Since ``a1amp`` is drawn, these rows are judged on its extracted netlist (``parasitics = "rc"``), whose offset holds the drawn source, tail and load wiring: -0.025 mV at worst (slow, 90 C, 1.14 V), 73.84 dB of gain and a sigma of 0.460 mV (doc/tsfe.rst, reference amplifiers). In the closed loop ``own_ptat_vos`` holds ``ptat_vos_mv`` of the ``dc`` bench, without mismatch, within 0.3 mV at tt, slow and fast, -40, 27 and 90 C and 1.14, 1.2 and 1.32 V on the schematic of tsfe (worst -0.049 mV at fast, 90 C and 1.14 V), and ``offset_sigma_ptat`` reads 0.368 mV at worst. The extracted block is not covered yet (step 5c), nor is the effect on the temperature error (step 6, the mismatch stretch row among them).
+     - Partly, for A1 alone. ``own_a1_vos`` holds A1's systematic offset, finite gain included, within 0.3 mV at its bank's gate voltage at tt, slow and fast, -40, 27 and 90 C and 1.14 and 1.32 V, ``own_a1_gain`` its gain at 66 dB there, and ``own_a1_vos_sigma`` its random offset at 0.6 mV (``benches/amp.sp`` and ``benches/amp_offset.sp``). Since ``a1amp`` is drawn, these rows are judged on its extracted netlist (``parasitics = "rc"``), whose offset holds the drawn source, tail and load wiring: -0.025 mV at worst (slow, 90 C, 1.14 V), 73.84 dB of gain and a sigma of 0.460 mV (doc/tsfe.rst, reference amplifiers). In the closed loop ``own_ptat_vos`` holds ``ptat_vos_mv`` of the ``dc`` bench, without mismatch, within 0.3 mV at tt, slow and fast, -40, 27 and 90 C and 1.14, 1.2 and 1.32 V on the schematic of tsfe (worst -0.049 mV at fast, 90 C and 1.14 V), and ``offset_sigma_ptat`` reads 0.368 mV at worst. On the extracted block ``own_ptat_vos`` reads -0.049 mV at worst (fast, 90 C, 1.14 V) and ``offset_sigma_ptat`` 0.349 mV (CI run at 9598fc9). The effect on the temperature error, the mismatch stretch row among them, is not traced yet.
    * - DR3
      - Once I_CTAT exceeds 2 I_PTAT the loop stops counting and returns 0 as a valid reading (ratio 1.1 with A1 10 mV off, at -40 C).
      - serious
@@ -59,7 +59,7 @@ Design review of the plan
      - The CTAT loop has about twelve times the gain of the PTAT loop, and A2 cannot copy the compensation of A1.
      - minor
      - Each amplifier gets its own compensation, and each loop a stability bench at every corner.
-     - On the schematic. A2 has its own compensation and a quarter of A1's input gm. ``benches/loop.sp`` breaks each loop at its amplifier's output, and ``own_ptat_loop_pm`` and ``own_ctat_loop_pm`` hold both phase margins at 45 degrees or more at tt, slow and fast and -40, 27 and 90 C (least 58.7 and 62.7 degrees, both at fast and -40 C). ``tests/loop.test`` runs the bench's loop-gain lines on a loop with a closed-form margin. The loop bench now runs the extracted ``a1amp`` and ``a2amp`` inside the schematic of ``tsfe_core``. Its operating point fails at 90 C there (finding B7), so both loop rows stand in ``signoff/pending``, while the points that converge give at least 58.2 degrees (PTAT) and 60.1 degrees (CTAT, both at fast and -40 C, ``signoff sim signoff/tsfe.toml loop --samples 0`` with 1e12 ohm of ``rshunt`` and ngspice's transient fallback cut to 2 ns, on a scratch copy of commit cf20be6; seven of nine points converged). The amplifier bench prints each amplifier's own margin into its bank's gate capacitance on the extracted cells (51.3 degrees at least for A1, 83.9 for A2). The extracted ``tsfe_core`` is not covered yet: step 5c.
+     - On the schematic. A2 has its own compensation and a quarter of A1's input gm. ``benches/loop.sp`` breaks each loop at its amplifier's output, and ``own_ptat_loop_pm`` and ``own_ctat_loop_pm`` hold both phase margins at 45 degrees or more at tt, slow and fast and -40, 27 and 90 C (least 58.7 and 62.7 degrees, both at fast and -40 C). ``tests/loop.test`` runs the bench's loop-gain lines on a loop with a closed-form margin. The loop bench now runs the extracted ``a1amp`` and ``a2amp`` inside the schematic of ``tsfe_core``. Its operating point fails at 90 C there (finding B7), so both loop rows stand in ``signoff/pending``, while the points that converge give at least 58.2 degrees (PTAT) and 60.1 degrees (CTAT, both at fast and -40 C, ``signoff sim signoff/tsfe.toml loop --samples 0`` with 1e12 ohm of ``rshunt`` and ngspice's transient fallback cut to 2 ns, on a scratch copy of commit cf20be6; seven of nine points converged). The amplifier bench prints each amplifier's own margin into its bank's gate capacitance on the extracted cells (51.3 degrees at least for A1, 83.9 for A2). The loop bench now runs the extracted ``tsfe_core``, ``a1amp`` and ``a2amp``. Its operating point fails at 90 C at every corner and at one more point that moves between extractions, and at the other points the margins are at least 57.8 degrees (PTAT) and 54.9 degrees (CTAT, both at fast and -40 C, CI run at 9598fc9). The rows stay in ``signoff/pending``.
    * - DR10
      - Four single-unit devices in ``abba`` order cannot share one centroid.
      - minor

@@ -574,7 +574,7 @@ Block layout
 Hierarchy
 ~~~~~~~~~
 
-The layout keeps the schematic's hierarchy. The top cell ``tsfe`` holds ``tsfe_core``, ``a1amp`` and ``a2amp`` and the wires that join them, and each of the three is a cell of ``signoff/tsfe.toml`` with its own layout, checked and extracted on its own. The loop bench therefore runs on the extracted ``tsfe_core``, ``a1amp`` and ``a2amp``. It joins them with ideal wires, so it leaves out the joining wires of the top cell: the Metal4 stubs, Metal5 risers and channel tracks of ``ptat_a``, ``ptat_b``, ``ctat_b``, ``pgate_p``, ``pgate_c``, ``a1_bias``, ``a2_bias``, ``VDD`` and ``VSS``. Together they add 427 fF of wiring (``tsfe.wiring_fF`` less that of the three cells), spread over nine nets, against the several pF of bank gates that ``pgate_p`` and ``pgate_c`` drive. The dc, startup and tempsense benches run on the extracted top cell, which holds them.
+The layout keeps the schematic's hierarchy. The top cell ``tsfe`` holds ``tsfe_core``, ``a1amp`` and ``a2amp`` and the wires that join them, and each of the three is a cell of ``signoff/tsfe.toml`` with its own layout, checked and extracted on its own. The loop bench therefore runs on the extracted ``tsfe_core``, ``a1amp`` and ``a2amp``. It joins them with ideal wires, so it leaves out the joining wires of the top cell: the Metal4 stubs, Metal5 risers and channel tracks of ``ptat_a``, ``ptat_b``, ``ctat_b``, ``pgate_p``, ``pgate_c``, ``a1_bias``, ``a2_bias``, ``VDD`` and ``VSS``. Together they add 427 fF of wiring (``tsfe.wiring_fF`` less that of the three cells), spread over nine nets, against the several pF of bank gates that ``pgate_p`` and ``pgate_c`` drive. The dc, startup and tempsense benches run on the extracted top cell, which holds those wires.
 
 Floorplan of tsfe_core
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -589,7 +589,7 @@ Floorplan of tsfe_core
    * - 2
      - ``mn_ctat`` (273.6 x 22.3 um)
    * - channel
-     - 22 Metal4 tracks at 0.8 um pitch, one a net
+     - 22 Metal4 tracks at 0.8 um pitch, one for each net and a second, sense track for ``ptat_a``, ``ptat_b`` and ``ctat_b``
    * - 3
      - ``rref`` (204.1 x 19.5 um), ``qsense`` (23.1 x 22.0 um), ``rsnk`` (69.1 x 19.5 um)
    * - 4
@@ -597,7 +597,7 @@ Floorplan of tsfe_core
    * - 5
      - ``xmsu_pd``, then ``mp_ctat`` (173.3 x 12.8 um)
 
-The NMOS sink banks lie along the bottom and the PMOS source banks along the top. ``qsense`` sits between the heads of ``rref`` and the sink bias resistors. Each port of a cell reaches its net's track by a Metal3 column that keeps 0.3 um from all other Metal3 and from the Metal2 under its pad, and the ports of ``tsfe_core`` are labelled on their tracks, which run on to the cell's right edge. The seven loose devices come from the kit's Magic generators in their own guard rings, each with a pad per terminal outside its ring, and sit beside the source banks in the length those rows leave.
+The NMOS sink banks lie along the bottom and the PMOS source banks along the top. ``qsense`` sits at the end of ``rref`` that holds the foot of ``rptat`` (``ptat_c``), so that the wire from ``rptat`` to the 8x group is short, and the heads of ``rptat`` and ``rctat`` face the channel at the other end. Each port of a cell reaches its net's track by a Metal3 column that keeps 0.3 um from all other Metal3 and from the Metal2 under its pad, and the ports of ``tsfe_core`` are labelled on their tracks, which run on to the cell's right edge. The seven loose devices come from the kit's Magic generators in their own guard rings, each with a pad per terminal outside its ring, and sit beside the source banks in the length those rows leave.
 
 Kelvin taps
 ~~~~~~~~~~~
@@ -615,19 +615,23 @@ The current-carrying wire between a sense point and its device is then the strap
    * - Net
      - Wire
      - Resistance
-     - Drop at 2.90 uA of I_PTAT (fast, 90 C)
+     - Largest current (dc bench, signoff run at b311885)
+     - Drop
    * - ``ptat_a``
      - 11.3 um of 0.4 um Metal3 strap and one Via3
      - 2.5 + 9 = 11.5 ohm
+     - 2.90 uA of I_PTAT (fast, 90 C)
      - 33 uV
    * - ``ptat_b``
      - one Via1 at the head of ``rptat``
      - 9 ohm
+     - 2.90 uA of I_PTAT (fast, 90 C)
      - 26 uV
    * - ``ctat_b``
      - one Via1 at the head of ``rctat``
      - 9 ohm
-     - 24 (2.70 uA of I_CTAT at fast, -40 C) uV
+     - 2.70 uA of I_CTAT (fast, -40 C)
+     - 24 uV
 
 Both of A1's inputs see such a drop in the same sense, so the offset they add is their difference, about 7 uV, against the 0.3 mV of ``own_ptat_vos``. On the extracted block ``own_ptat_vos`` reads -0.049 mV at worst (fast, 90 C, 1.14 V, signoff run at b311885), as on the schematic. Without the taps the forcing track of ``ptat_a`` alone, about 200 um of 0.4 um Metal4, would have added about 50 ohm.
 
@@ -679,7 +683,7 @@ The cells of ``tsfe_core`` fill 57 % of its outline, and the three cells of the 
 DRC and LVS
 ~~~~~~~~~~~
 
-``make drc lvs pex`` checks ``tsfe`` and ``tsfe_core`` with the other cells. The first ``signoff run --only drc,lvs,pex`` of the block failed DRC with 8 Metal1 area errors (M1.d) and 32 Metal1 space errors (M1.b) at the three 0.15 um injectors and the 0.15/60 pull-down. At that width the generator's source and drain Metal1 is 0.30 x 0.21 um (0.063 um2 against 0.09 um2), and the Metal1 of its Via1 comes 0.16 um from the gate contact's Metal1. For devices below 0.3 um the block now asks the generator for no Via1 on source and drain and draws a Metal1 patch of 0.30 x 0.55 um with its own Via1 there, 0.19 um from the gate contact. LVS and extraction passed at the first run: ``tsfe`` matches with 335 devices and 6 ports, ``tsfe_core`` with 207 devices and 14 ports. Extraction gives ``tsfe`` 2,847 wire resistors and 4,024 fF, ``tsfe_core`` 1,417 resistors and 2,203 fF.
+``make drc lvs pex`` checks ``tsfe`` and ``tsfe_core`` with the other cells. The first ``signoff run --only drc,lvs,pex`` of the block failed DRC with 8 Metal1 area errors (M1.d) and 32 Metal1 space errors (M1.b) in ``tsfe_core``, and the same in ``tsfe``, all at the three 0.15 um injectors and the 0.15/60 pull-down. At that width the generator's source and drain Metal1 is 0.30 x 0.21 um (0.063 um2 against 0.09 um2), and the Metal1 of its Via1 comes 0.16 um from the gate contact's Metal1. For devices below 0.3 um the block now asks the generator for no Via1 on source and drain and draws a Metal1 patch of 0.30 x 0.55 um with its own Via1 there, 0.19 um from the gate contact. LVS and extraction passed at the first run: ``tsfe`` matches with 335 devices and 6 ports, ``tsfe_core`` with 207 devices and 14 ports. Extraction gives ``tsfe`` 2,847 wire resistors and 4,024 fF, ``tsfe_core`` 1,417 resistors and 2,203 fF.
 
 Benches of the block
 --------------------
@@ -706,13 +710,129 @@ The startup bench prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when it
 
 The dc bench needs ``rshunt`` of 1e13 ohm and ``gmin`` of 1e-13, because without them 8 of 360 mismatch samples at slow and -40 C did not converge at a sweep point. The loop bench uses ngspice's default solver with ``rshunt`` of 1e11 ohm and starts its operating point with gmin stepping (``noopiter``), because the plain Newton start sent the HBT thermal nodes to NaN at tt and 90 C. The amplifier bench runs on KLU, because the default solver lost its common-mode sweep at tt, 90 C and 1.32 V, and with 1e13 ohm of ``rshunt``, because the extracted amplifiers' first operating point failed at slow and -40 C. Each of these settings was found by trying a few on the decks that failed and then rerunning every point, and each is a workaround for the same weakness (finding B7 of the review table).
 
-On the extracted block the spec check took 1,415 s on six cores with the schematic's settings (signoff run at b311885), against 1,832 s on two cores for the whole check at 15114d4, and most of it went to the tempsense bench (90 s a run, 64 core-minutes) and the dc sweeps. Three changes brought it to 818 s on six cores with every row, corner, temperature, supply end and sample kept (rerun at this change):
+On the extracted block the spec check took 1,415 s on six cores with the schematic's settings (signoff run at b311885), against 1,832 s on two cores for the whole check at 15114d4, and most of it went to the tempsense bench (90 s a run, 64 core-minutes) and the dc sweeps. Three changes brought it to 818 s on six cores (rerun before commit 11748d0) and 2,028 s on two cores (CI run at 9598fc9), with every row, corner, temperature, supply end and sample kept:
 
 * The dc and tempsense benches sweep VDD in 10 mV steps. On the schematic, 10 mV steps once lost a dc sweep at slow, -40 C and 0.67 V and a tempsense sweep at slow and 0.23 V. On the extracted block both benches converged at every point in 10 mV steps, and the tempsense tables at slow, fast and four mismatch samples agreed with the 5 mV ones within 1.5e-5 of each current. In 20 mV steps the slow corner's sweep ended on another solution, 60 % off at one temperature.
 * A mismatch sample of the tempsense bench runs no transients, because only the rows at the corners read ``tran_error_c``.
 * The loop bench stops with an error as soon as its operating point has failed both ``rshunt`` values, instead of letting each of its four AC runs fail again.
 
-The block's benches run the extracted cells, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C at every corner, and at tt and -40 C in one of two runs, so its two rows stand in ``signoff/pending``. It leaves out ngspice's transient operating point (``optran`` with a stop time of 0). With KLU the loop bench's operating points took a third of the time, but five of nine failed.
+The block's benches run the extracted cells, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C at every corner, and at one more point that moves between extractions (tt at -40 C in one run, slow at -40 C in the CI run at 9598fc9, where the first op converged and the AC runs' own ops failed), so its two rows stand in ``signoff/pending``. It leaves out ngspice's transient operating point (``optran`` with a stop time of 0). With KLU the loop bench's operating points took a third of the time, but five of nine failed.
+
+Figures on the extracted block
+------------------------------
+
+Every bench of the block runs on the extracted netlists: the dc, startup and tempsense benches on ``tsfe``, the loop bench on ``tsfe_core``, ``a1amp`` and ``a2amp``. The figures below come from the CI run of .ci/run at commit 9598fc9 (a whole signoff run signoff/tsfe.toml). Sigmas are over 40 fixed-seed mismatch samples at the row's corners. The figures on the schematic follow in the next section, with their run.
+
+.. list-table:: Rows of the block on the extracted netlist, worst point
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - ``supply_current``
+     - at most 25
+     - 21.811 uA
+     - fast temp=90
+     - met
+   * - ``line_regulation``
+     - at most 0.5
+     - 0.21889 %
+     - fast temp=-40
+     - met
+   * - ``mirror_error``
+     - at most 0.5
+     - 0.201 %
+     - slow temp=-40
+     - met
+   * - ``mirror_sigma_ptat``
+     - at most 0.5
+     - 0.34825 %
+     - slow temp=-40, sigma of 40 samples
+     - met
+   * - ``mirror_sigma_ctat``
+     - at most 0.5
+     - 0.29835 %
+     - slow temp=-40, sigma of 40 samples
+     - met
+   * - ``offset_sigma_ptat``
+     - at most 2
+     - 0.34921 mV
+     - slow temp=90, sigma of 40 samples
+     - met
+   * - ``offset_sigma_ctat``
+     - at most 2
+     - 0.89719 mV
+     - slow temp=90, sigma of 40 samples
+     - met
+   * - ``temp_error``
+     - at most 2
+     - 1.5548 C
+     - slow
+     - met
+   * - ``startup``
+     - at most 1
+     - 0.11152 %
+     - slow temp=27
+     - met
+   * - ``own_startup_vdd_ends``
+     - at most 1
+     - 0.57687 %
+     - slow temp=90 vdd=1.14
+     - met
+   * - ``own_temp_error_transient``
+     - at most 2
+     - 1.5548 C
+     - slow
+     - met
+   * - ``own_iptat_nominal``
+     - at least -3, at most 3
+     - -0.62958 %
+     - tt temp=27
+     - met
+   * - ``own_mirror_error_vdd_ends``
+     - at most 0.5
+     - 0.218 %
+     - slow temp=-40 vdd=1.14
+     - met
+   * - ``own_ptat_vos``
+     - at least -0.3, at most 0.3
+     - -0.048509 mV
+     - fast temp=90 vdd=1.14
+     - met
+   * - ``own_su_gate_margin``
+     - at least 20
+     - 48.308 mV
+     - fast temp=-40 vdd=1.32
+     - met
+   * - ``own_su_leak``
+     - at most 0.05
+     - 0.0083356 %
+     - fast temp=90 vdd=1.32
+     - met
+   * - ``slope``
+     - at least 2
+     - 2.0231 counts/C
+     - slow
+     - met (stretch)
+   * - ``mean_current``
+     - at most 1
+     - 0.030808 uA
+     - fast temp=90
+     - met (stretch)
+   * - ``temp_error_mismatch``
+     - at most 2
+     - 3.6644 C
+     - tt sample 22
+     - missed (stretch)
+   * - ``area``
+     - at most 40000
+     - 83511 um2
+     - the bounding box of tsfe
+     - missed (stretch)
+
+The loop rows are not measured at the points where the loop bench finds no operating point (see Benches of the block), and stand in ``signoff/pending``. Over the 40 mismatch samples ``temp_error_mismatch`` has a mean of 1.16 C, a sigma of 0.76 C and a worst of 3.66 C (sample 22), with 8 samples above 2 C (the same in the signoff run at b311885), against a mean of 1.04 C, a sigma of 0.54 C and 3 samples above 2 C on the schematic at 5a73796. Its share of A1's offset is not traced here.
 
 Figures on the schematic
 ------------------------
@@ -1047,4 +1167,4 @@ As DR1 predicted, the opened HBT unit passes ``temp_error`` at every corner and 
 Rows still open
 ---------------
 
-The temperature rows are met on the schematic and wait for the layout of the block, as do the fault entries against the block's rows. The own rows of A1 and A2 are met on the extracted cells and have left ``signoff/pending``. The loop rows stand there because the loop bench's operating point fails at 90 C with the extracted amplifiers (finding B7). All of them are listed in ``signoff/pending`` with their reasons. The stretch row ``temp_error_mismatch`` misses on the schematic (see Readout).
+Every binding row of the block and every own row but the loop rows is met on the extracted block. The loop rows stand in ``signoff/pending`` because the loop bench's operating point fails at 90 C, and at some other points in some runs, on the extracted cells (finding B7). The fault entries against the block's rows are not planted yet. All of them are listed in ``signoff/pending`` with their reasons. The stretch rows ``area`` and ``temp_error_mismatch`` miss, and a stretch row gates nothing (see Block layout and Readout).
