@@ -721,7 +721,7 @@ The block's benches run the extracted cells, whose wire pieces are named differe
 Figures on the extracted block
 ------------------------------
 
-Every bench of the block runs on the extracted netlists: the dc, startup and tempsense benches on ``tsfe``, the loop bench on ``tsfe_core``, ``a1amp`` and ``a2amp``. The figures below come from the CI run of .ci/run at commit 9598fc9 (a whole signoff run signoff/tsfe.toml). Sigmas are over 40 fixed-seed mismatch samples at the row's corners. The figures on the schematic follow in the next section, with their run.
+Every bench of the block runs on the extracted netlists: the dc, startup and tempsense benches on ``tsfe``, the loop bench on ``tsfe_core``, ``a1amp`` and ``a2amp``. The figures below come from the CI run of ``.ci/run`` at commit 9598fc9, a whole ``signoff run signoff/tsfe.toml``. Sigmas are over 40 fixed-seed mismatch samples at the row's corners. The figures on the schematic follow in the next section, with their run.
 
 .. list-table:: Rows of the block on the extracted netlist, worst point
    :header-rows: 1
