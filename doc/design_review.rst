@@ -59,7 +59,7 @@ Design review of the plan
      - The CTAT loop has about twelve times the gain of the PTAT loop, and A2 cannot copy the compensation of A1.
      - minor
      - Each amplifier gets its own compensation, and each loop a stability bench at every corner.
-     - On the schematic. A2 has its own compensation and a quarter of A1's input gm. ``benches/loop.sp`` breaks each loop at its amplifier's output, and ``own_ptat_loop_pm`` and ``own_ctat_loop_pm`` hold both phase margins at 45 degrees or more at tt, slow and fast and -40, 27 and 90 C (least 58.7 and 62.7 degrees, both at fast and -40 C). ``tests/loop.test`` runs the bench's loop-gain lines on a loop with a closed-form margin. The loop bench now runs the extracted ``a1amp`` and ``a2amp`` inside the schematic of ``tsfe_core``. Its operating point fails at 90 C there (finding B7), so both loop rows stand in ``signoff/pending``, while the points that converge give at least 58.2 degrees (PTAT) and 60.1 degrees (CTAT, both at fast and -40 C, ``signoff sim signoff/tsfe.toml loop --samples 0`` with 1e12 ohm of ``rshunt`` and ngspice's transient fallback cut to 2 ns, on a scratch copy of commit cf20be6; seven of nine points converged). The amplifier bench prints each amplifier's own margin into its bank's gate capacitance on the extracted cells (51.3 degrees at least for A1, 83.9 for A2). The loop bench now runs the extracted ``tsfe_core``, ``a1amp`` and ``a2amp``. Its operating point fails at 90 C at every corner and at one more point that moves between extractions, and at the other points the margins are at least 57.8 degrees (PTAT) and 54.9 degrees (CTAT, both at fast and -40 C, CI run at 9598fc9). The rows stay in ``signoff/pending``.
+     - On the schematic. A2 has its own compensation and a quarter of A1's input gm. ``benches/loop.sp`` breaks each loop at its amplifier's output, and ``own_ptat_loop_pm`` and ``own_ctat_loop_pm`` hold both phase margins at 45 degrees or more at tt, slow and fast and -40, 27 and 90 C (least 58.7 and 62.7 degrees, both at fast and -40 C). ``tests/loop.test`` runs the bench's loop-gain lines on a loop with a closed-form margin. The loop bench now runs the extracted ``a1amp`` and ``a2amp`` inside the schematic of ``tsfe_core``. Its operating point fails at 90 C there (finding B7), so both loop rows stand in ``signoff/pending``, while the points that converge give at least 58.2 degrees (PTAT) and 60.1 degrees (CTAT, both at fast and -40 C, ``signoff sim signoff/tsfe.toml loop --samples 0`` with 1e12 ohm of ``rshunt`` and ngspice's transient fallback cut to 2 ns, on a scratch copy of commit cf20be6; seven of nine points converged). The amplifier bench prints each amplifier's own margin into its bank's gate capacitance on the extracted cells (51.3 degrees at least for A1, 83.9 for A2). The loop bench now runs the extracted ``tsfe_core``, ``a1amp`` and ``a2amp``. Its operating point fails at 90 C at every corner, and in some runs at one more point that moves between extractions, and at the other points the margins are at least 57.8 degrees (PTAT) and 54.9 degrees (CTAT, both at fast and -40 C, CI run at 9598fc9). The rows stay in ``signoff/pending``.
    * - DR10
      - Four single-unit devices in ``abba`` order cannot share one centroid.
      - minor

@@ -716,7 +716,7 @@ On the extracted block the spec check took 1,415 s on six cores with the schemat
 * A mismatch sample of the tempsense bench runs no transients, because only the rows at the corners read ``tran_error_c``.
 * The loop bench stops with an error as soon as its operating point has failed both ``rshunt`` values, instead of letting each of its four AC runs fail again.
 
-The block's benches run the extracted cells, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C at every corner, and at one more point that moves between extractions (tt at -40 C in one run, slow at -40 C in the CI run at 9598fc9, where the first op converged and the AC runs' own ops failed), so its two rows stand in ``signoff/pending``. It leaves out ngspice's transient operating point (``optran`` with a stop time of 0). With KLU the loop bench's operating points took a third of the time, but five of nine failed.
+The block's benches run the extracted cells, whose wire pieces are named differently by each extraction, so the failing points move from one build to the next. The loop bench loses its operating point at 90 C at every corner, and in two of four runs at one more point that moves between extractions (tt at -40 C in one run, slow at -40 C in the CI run at 9598fc9, where the first op converged and the AC runs' own ops failed, none in the CI run at 9b08c4c), so its two rows stand in ``signoff/pending``. It leaves out ngspice's transient operating point (``optran`` with a stop time of 0). With KLU the loop bench's operating points took a third of the time, but five of nine failed.
 
 Figures on the extracted block
 ------------------------------
