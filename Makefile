@@ -116,5 +116,13 @@ study-crossings: cells
 mc:
 	@echo "make mc: the 500-sample study is not written yet (signoff/pending: lismat:study:mc500)"; exit 1
 
+# every bench of the block again on re-ordered extracted netlists; the points
+# that fail are listed in build/reorder/report.txt and do not fail the target
+JOBS ?= 2
+SAMPLES ?= yes
+.PHONY: study-reorder
+study-reorder:
+	tclsh studies/reorder_study.tcl --jobs "$(JOBS)" --benches "$(BENCHES)" --variants "$(VARIANTS)" --samples "$(SAMPLES)"
+
 clean:
 	rm -rf build

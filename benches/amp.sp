@@ -71,6 +71,9 @@ ea2_n a2_n a2_nx a2_pdc 0 1
 ea2_nx a2_nx 0 a2_slow a2_target 1
 
 .control
+* ngspice's transient operating point is left out: an op that needs it
+* fails the run instead of giving a figure
+optran 1 1 1 0 0 0
 * corner currents and Vbe, then fixed sources
 op
 let iptat = (v(qa) - v(qc))/(v(rp)/1e-6)

@@ -1,15 +1,11 @@
 tsfe operating point and VDD sweep, every output held at 0.6 V
-* The operating point is reached by a DC sweep of VDD from 0 V up in
-* 10 mV steps, which follows the block through its start-up. A plain op
-* failed to converge at some corners (HBT thermal node NaN) and once, at
-* slow, -40 C and 1.32 V, ended on a solution with a negative sourced
-* current. The sweep prints the block at every 20 mV from 1.14 to 1.32 V;
-* benches/dc_post.tcl takes the figures at {vdd} and the line regulation.
+* benches/dc.tcl runs this deck: the DC sweep of VDD from 0 V follows the
+* block through its start-up, in 5 mV steps and again in finer ones if
+* Newton fails at a point (benches/solve.tcl). The sweep prints the block
+* at every 20 mV from 1.14 to 1.32 V, and the figures at {vdd} and the line
+* regulation come from those points (benches/dc_post.tcl).
 * rshunt (1e13 ohm, 60 fA at 0.6 V) and gmin 1e-13: without them 8 of 360
 * mismatch samples at slow, -40 C failed to converge at a sweep point.
-* On the schematic one sample at slow, -40 C lost a 10 mV sweep at 0.67 V
-* (HBT thermal node NaN), so 5 mV steps were used there; the extracted
-* block converges at every point in 10 mV steps.
 .option klu rshunt=1e13 gmin=1e-13
 .csparam at_vdd={vdd}
 vdd vdd 0 1.2
@@ -32,7 +28,11 @@ vleak3 leak3_d leak3_dx 0
 xleak3 leak3_d leak_g vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
 
 .control
-dc vdd 0 1.32 0.01
+dc vdd 0 1.32 0.005
+let last = length(v(vdd)) - 1
+let value = v(vdd)[last]
+echo "sweep_end = $&value"
+echo "sweep_goal = 1.32"
 * stop when a probed net is missing: an E source would make it afresh and rshunt hold it at 0 V
 foreach net ptat_a ptat_b ctat_b su_gate a1_bias
   let level = 0
@@ -54,9 +54,11 @@ let leak = (2*i(vleak) + i(vleak3))*1e9
 let vbe = v(xdut.ptat_a)
 let sweep = v(vdd)
 echo "at_vdd = $&at_vdd"
-* sweep index 114 is 1.14 V, 120 is 1.2 V and 132 is 1.32 V
-let index = 114
-while index <= 132
+* every 20 mV from 1.14 V, whatever the step
+let step = sweep[1] - sweep[0]
+let index = floor(1.14/step + 0.5)
+let stride = floor(0.02/step + 0.5)
+while index <= last
   let value = sweep[index]
   echo "sweep_vdd = $&value"
   let value = ips[index]
@@ -83,7 +85,7 @@ while index <= 132
   echo "sweep_su_leak_na = $&value"
   let value = vbe[index]
   echo "sweep_vbe_v = $&value"
-  let index = index + 2
+  let index = index + stride
 end
 .endc
 .end

@@ -1,8 +1,8 @@
 # tclsh benches/dc_post.tcl [run.log]
 # Figures of the dc bench from the values that benches/dc.sp prints.
-# signoff runs it after each run of the deck, with SIGNOFF_DIR set; it
-# prints "name = value" lines and exits 1 when an input is missing,
-# garbled or short.
+# benches/dc.tcl calls it on the log of the sweep that reached its end; on
+# its own it reads run.log in SIGNOFF_DIR. It prints "name = value" lines
+# and exits 1 when an input is missing, garbled or short.
 #
 # | figure             | meaning                                                  |
 # |--------------------|----------------------------------------------------------|

@@ -1,12 +1,17 @@
 tsfe start-up: VDD ramped from 0 V in 1 us, outputs held at 0.6 V
-* The on-state DC solution comes from a DC sweep of VDD from 0 V to {vdd}
-* in 10 mV steps in this deck. The transient then ramps VDD from 0 V to
-* {vdd} in 1 us and runs 20 us of settling and one 51.2 us conversion
-* (512 periods of 10 MHz). benches/startup_post.tcl turns the printed
-* values into settle_pct, mean_ua and the mean errors of the conversion.
+* benches/startup.tcl runs this deck in two ngspice runs, split at the
+* tran line. The on-state DC solution comes from a DC sweep of VDD from
+* 0 V to {vdd} in 5 mV steps, and in finer ones if Newton fails at a point
+* (benches/solve.tcl). The transient then ramps VDD from 0 V to {vdd} in
+* 1 us and runs 20 us of settling and one 51.2 us conversion (512 periods
+* of 10 MHz). benches/startup_post.tcl turns the printed values into
+* settle_pct, mean_ua and the mean errors of the conversion.
+* VDD's DC value is 0 V, so that the transient starts from the unpowered
+* block: with {vdd} there, the transient began from an operating point at
+* full supply and VDD stepped to 0 V at its first step.
 .option klu method=gear
 .csparam at_vdd={vdd}
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vdd vdd 0 dc 0 pwl(0 0 1u {vdd})
 xdut vdd 0 psrc csrc psnk csnk tsfe
 vpsrc psrc 0 0.6
 vcsrc csrc 0 0.6
@@ -14,8 +19,11 @@ vpsnk psnk 0 0.6
 vcsnk csnk 0 0.6
 
 .control
-dc vdd 0 $&at_vdd 0.01
+dc vdd 0 $&at_vdd 0.005
 let last = length(v(vdd)) - 1
+let value = v(vdd)[last]
+echo "sweep_end = $&value"
+echo "sweep_goal = $&at_vdd"
 let value = i(vpsrc)[last]*1e6
 echo "dc_iptat_src_ua = $&value"
 let value = i(vcsrc)[last]*1e6

@@ -1,7 +1,7 @@
 # tclsh benches/startup_post.tcl [run.log]
 # Figures of the startup bench from the values that benches/startup.sp
-# prints; signoff runs it after each run of the deck with SIGNOFF_DIR set.
-# It exits 1 when an input is missing or garbled.
+# prints; benches/startup.tcl calls it on the log of the sweep that reached
+# its end. It exits 1 when an input is missing or garbled.
 #
 # | figure             | meaning                                                        |
 # |--------------------|----------------------------------------------------------------|
@@ -124,6 +124,10 @@ proc startuppost::main {argv} {
     set channel [open $log]
     set text [read $channel]
     close $channel
+    print $text $root
+}
+
+proc startuppost::print {text root} {
     lassign [figures [parse $text] [hand [file join $root blocks tsfe monitor_1u.tcl]]] result reason
     if {$reason ne ""} {
         puts "* startup: dead DC solution: $reason"

@@ -1,8 +1,11 @@
 # tclsh readout/tempsense.tcl
 # The tempsense bench of signoff/tsfe.toml, run once for each corner and
-# sample with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. One ngspice
-# run holds the whole table, so that a mismatch sample keeps its draw at
-# every temperature. It exits 1 when a simulation, a point or a figure fails.
+# sample with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. A sweep
+# of VDD at -40 C (benches/solve.tcl) sets every node for one operating
+# point at each temperature, and the transients run apart. Every run has
+# the same element lines and seed, so a mismatch sample keeps its draw in
+# each; the op at -40 C must give the sweep's I_PTAT. It exits 1 when a
+# simulation, a point or a figure fails.
 #
 # | figure          | meaning                                                         |
 # |-----------------|-----------------------------------------------------------------|
@@ -15,6 +18,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sigma_delta.tcl]
+source [file join [file dirname $here] benches solve.tcl]
 
 namespace eval tempsense {
     variable temps {-40 -30 -20 -10 0 10 20 30 40 50 60 70 80 90}
@@ -29,39 +33,75 @@ proc tempsense::tag {temp} {
     return [string map {- m} $temp]
 }
 
-proc tempsense::deck {header netlist {transient 1}} {
-    variable temps
-    variable grid_s
-    set lines [list "tsfe temperature table, outputs held at 0.6 V" \
-        ".include $header" ".include $netlist" \
+# title and circuit of the table's runs
+proc tempsense::circuit {} {
+    set title "tsfe temperature table, outputs held at 0.6 V"
+    set lines [list \
         "* rshunt and gmin as in benches/dc.sp, which converges every mismatch sample" \
         ".option klu rshunt=1e13 gmin=1e-13 method=gear" \
         "vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})" \
         "xdut vdd 0 psrc csrc psnk csnk tsfe" \
         "vpsrc psrc 0 0.6" "vcsrc csrc 0 0.6" "vpsnk psnk 0 0.6" "vcsnk csnk 0 0.6" \
-        ".csparam at_vdd={vdd}" ".control"]
-    # The operating point comes from a DC sweep of VDD from 0 V in 10 mV
-    # steps, as in the dc bench. On the schematic with the drawn amplifiers
-    # the slow corner lost such a sweep at 0.23 V (finding B7), and in 20 mV
-    # steps the extracted block's slow sweep ended on another solution. Each
-    # temperature starts from a reset: without it the slow corner at -20 C,
-    # run after -40 and -30 C, settled 2.4 % low in I_PTAT.
-    foreach temp $temps {
-        lappend lines "reset" "option temp = $temp" "dc vdd 0 \$&at_vdd 0.01" \
-            "let last = length(v(vdd)) - 1" \
-            "let ips = i(vpsrc)\[last\]*1e6" "let ics = i(vcsrc)\[last\]*1e6" \
-            "let ipk = -i(vpsnk)\[last\]*1e6" "let ick = -i(vcsnk)\[last\]*1e6" \
-            "echo \"point $temp \$&ips \$&ics \$&ipk \$&ick\"" "destroy all"
+        ".csparam at_vdd={vdd}"]
+    return [list $title [join $lines \n]]
+}
+
+# control lines that print the outputs as "point TEMP ...", at index INDEX
+# of a sweep or of an op when INDEX is empty
+proc tempsense::print {temp {index {}}} {
+    set at [expr {$index eq "" ? "" : "\[$index\]"}]
+    return [list "let ips = i(vpsrc)$at*1e6" "let ics = i(vcsrc)$at*1e6" \
+        "let ipk = -i(vpsnk)$at*1e6" "let ick = -i(vcsnk)$at*1e6" \
+        "echo \"point $temp \$&ips \$&ics \$&ipk \$&ick\""]
+}
+
+# the "point" lines of a log with four numbers
+proc tempsense::solved {log} {
+    set lines {}
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "point" || [llength $words] != 6} continue
+        set numbers [lmap word [lrange $words 2 end] {expr {[string is double -strict $word] && ![regexp -nocase {nan|inf} $word]}}]
+        if {[lsort -unique $numbers] eq "1"} {
+            lappend lines $line
+        }
     }
-    set tran_temps [expr {$transient ? $temps : {}}]
-    foreach temp $tran_temps {
-        lappend lines "reset" "option temp = $temp" "tran $grid_s 72.2u 0 0.2u" \
+    return $lines
+}
+
+# One operating point at each temperature, every node set to the sweep's
+# point at -40 C. Each starts from a reset, so that no temperature's op
+# carries the one before (finding B6).
+proc tempsense::ops {} {
+    variable temps
+    set lines {}
+    foreach temp $temps {
+        lappend lines "reset" "option temp = $temp" "op" {*}[print $temp] "destroy all"
+    }
+    return [join $lines \n]
+}
+
+# the sweep of VDD from 0 V at one temperature, for a temperature whose op
+# failed
+proc tempsense::sweep_control {temp} {
+    return [join [list "option temp = $temp" {dc vdd 0 $&at_vdd 0.005} \
+        {let last = length(v(vdd)) - 1} {let value = v(vdd)[last]} \
+        {echo "sweep_end = $&value"} {echo "sweep_goal = $&at_vdd"} {*}[print $temp last]] \n]
+}
+
+# Transients of the conversion window at every temperature. VDD's DC value
+# is set to 0 V, so that each starts from the unpowered block.
+proc tempsense::transients {} {
+    variable temps
+    variable grid_s
+    set lines {}
+    foreach temp $temps {
+        lappend lines "reset" "alter vdd dc = 0" "option temp = $temp" "tran $grid_s 72.2u 0 0.2u" \
             "linearize i(vpsrc) i(vcsrc) i(vpsnk) i(vcsnk)" \
             "wrdata tran_[tag $temp].txt i(vpsrc) i(vcsrc) i(vpsnk) i(vcsnk)" \
             "echo \"tran $temp written\"" "destroy all"
     }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    return [join $lines \n]
 }
 
 # {temp {ips ics ipk ick} ...} from the log; exactly one point per temperature
@@ -89,12 +129,22 @@ proc tempsense::points {text} {
 }
 
 proc tempsense::failed {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small} $line]} {
-            return $line
-        }
+    return [solve::trouble $text]
+}
+
+# the op at -40 C against the sweep that set its nodes: another mismatch
+# draw or another solution would differ by far more than 1e-3
+proc tempsense::same_draw {start log} {
+    variable temps
+    set first [lindex $temps 0]
+    if {![regexp -line {^sweep_iptat_ua = (\S+)$} $start -> sweep] || ![string is double -strict $sweep]
+            || ![regexp -line "^point $first (\\S+) " $log -> op] || ![string is double -strict $op]
+            || [regexp -nocase {nan|inf} "$sweep $op"]} {
+        error "tempsense: no I_PTAT of the sweep or of the op at $first C"
     }
-    return ""
+    if {$sweep <= 0 || abs($op / $sweep - 1.0) > 1e-3} {
+        error "tempsense: the op at $first C has $op uA of I_PTAT, its sweep $sweep uA"
+    }
 }
 
 # I_PTAT of the sizing script at 27 C, scaled with absolute temperature
@@ -211,23 +261,35 @@ proc tempsense::run {} {
     # A mismatch sample skips the transients, since only the rows at the
     # corners read tran_error_c; it saves a third of each sample's time.
     set transient [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}]
+    set includes [list [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)]]
+    lassign [circuit] title body
     cd $env(SIGNOFF_DIR)
-    set handle [open table.sp w]
-    puts -nonewline $handle [deck [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] $transient]
-    close $handle
-    # ngspice's notes on stderr break into the echoed lines, so keep them apart
-    if {[catch {exec ngspice -b table.sp > table.log 2> table.err} message]} {
-        error "tempsense: ngspice failed: $message"
+
+    # the sweep at -40 C, then an op at each temperature from its point
+    set start [lindex [solve::start tempsense_start $title $includes $body [list "option temp = [lindex $temps 0]"]] 0]
+    lassign [solve::ngspice tempsense_ops [solve::deck $title [list {*}$includes tempsense_start.inc] \
+        $body "$solve::newton\n[ops]"]] code log
+    set lines [solved $log]
+    set found [lmap line $lines {lindex $line 1}]
+    foreach temp $temps {
+        if {$temp in $found} continue
+        if {[catch {solve::sweep tempsense_[tag $temp] $title $includes $body [sweep_control $temp]} result]} {
+            error "tempsense: no operating point at $temp C: $result"
+        }
+        lappend lines {*}[solved [lindex $result 0]]
     }
-    set log ""
-    foreach file {table.log table.err} {
-        set handle [open $file]
-        append log [read $handle] \n
-        close $handle
-    }
-    set line [failed $log]
-    if {$line ne ""} {
-        error "tempsense: ngspice reported '$line'"
+    set log [join $lines \n]\n
+    same_draw $start $log
+    if {$transient} {
+        lassign [solve::ngspice tempsense_tran [solve::deck $title $includes $body \
+            "$solve::sweep_start\n[transients]"]] code tran
+        set line [failed $tran]
+        if {$line eq "" && $code} {
+            set line "ngspice exited with $code"
+        }
+        if {$line ne ""} {
+            error "tempsense: ngspice reported '$line' in the transients"
+        }
     }
 
     set table [points $log]

@@ -115,22 +115,44 @@ test slope_hand {the tt table reads 2.046 counts/C, the sizing script's hand slo
     expr {abs(($high - $low) / 130.0 - 2.046) < 1.0 / 130}
 } -result 1
 
-# a stand-in ngspice that prints a case log, for the command's own checks
-proc fake_ngspice {text} {
+# a stand-in ngspice that answers each run of the command from texts: start
+# for the sweep at -40 C, whose wrnodev file it writes, ops, sweep for a
+# temperature's own sweep, and tran
+proc fake_ngspice {texts} {
     set dir [makeDirectory fakebin]
-    set log [makeFile $text fake_ngspice.log]
+    set answers [makeDirectory answers]
+    foreach key {start ops sweep tran} {
+        makeFile [dict get $texts $key] $key.log $answers
+    }
     set script [file join $dir ngspice]
     set handle [open $script w]
-    puts $handle "#!/bin/sh\ncat '$log'"
+    puts $handle [string map [list ANSWERS $answers] {#!/bin/sh
+name=$(basename "$2" .sp)
+saved=$(sed -n 's/^wrnodev //p' "$2")
+[ -n "$saved" ] && printf '* wrnodev\n.ic v(vdd) = 1.2\n' > "$saved"
+case $name in
+    tempsense_start_*) cat 'ANSWERS/start.log' ;;
+    tempsense_ops) cat 'ANSWERS/ops.log' ;;
+    tempsense_tran) cat 'ANSWERS/tran.log' ;;
+    *) cat 'ANSWERS/sweep.log' ;;
+esac}]
     close $handle
     file attributes $script -permissions 0755
     return $dir
 }
 
-proc run_command {text} {
+# answers whose start sweep gives the I_PTAT of the op at -40 C and whose
+# own sweeps stop at 0.3 V; args replace any of them
+proc answers {ops args} {
+    regexp -line {^point -40 (\S+) } $ops -> iptat
+    return [dict merge [dict create start "sweep_end = 1.2\nsweep_goal = 1.2\nsweep_iptat_ua = $iptat\n" \
+        ops $ops sweep "sweep_end = 0.3\nsweep_goal = 1.2\n" tran "tran 90 written\n"] $args]
+}
+
+proc run_command {texts} {
     global env
     set saved [list $env(PATH) [pwd]]
-    set env(PATH) "[fake_ngspice $text]:$env(PATH)"
+    set env(PATH) "[fake_ngspice $texts]:$env(PATH)"
     set env(SIGNOFF_HEADER) [makeFile "* header\n" header.spice]
     set env(SIGNOFF_NETLIST) [makeFile "* cells\n" cells.spice]
     set env(SIGNOFF_DIR) [makeDirectory run]
@@ -140,20 +162,33 @@ proc run_command {text} {
     return -code $code $message
 }
 
-test command_garbled {the command fails on a garbled ngspice output} -body {
-    run_command [string map {"point 0 1.9885" "point 0 1.98x5"} [log]]
-} -returnCodes error -match glob -result {*has no number*}
+proc line_at {text temp} {
+    return [lindex [regexp -inline -line "^point $temp .*\$" $text] 0]
+}
 
-test command_13_points {the command fails when ngspice prints 13 points} -body {
-    run_command [log 50]
-} -returnCodes error -match glob -result {*13 of 14 points*}
+test command_garbled {the command fails when the ops and the sweep at 0 C print a garbled point} -body {
+    set ops [string map {"point 0 1.9885" "point 0 1.98x5"} [log]]
+    run_command [answers $ops sweep "sweep_end = 1.2\nsweep_goal = 1.2\n[line_at $ops 0]\n"]
+} -returnCodes error -match glob -result {*13 of 14 points, none at 0 C*}
+
+test command_13_points {the command fails when the ops print 13 points and the sweep at 50 C stops short} -body {
+    run_command [answers [log 50]]
+} -returnCodes error -match glob -result {*no operating point at 50 C*stopped at 0.300000 V*}
 
 test command_error_line {the command fails on an ngspice error line} -body {
-    run_command "[log]Error: singular matrix\n"
+    run_command [answers [log] tran "Error: singular matrix\n"]
 } -returnCodes error -match glob -result {*ngspice reported*}
 
+test command_start_error {the command fails on an error line in the sweep at -40 C} -body {
+    run_command [answers [log] start "sweep_end = 1.2\nsweep_goal = 1.2\nsweep_iptat_ua = 1.69462\nError: singular matrix\n"]
+} -returnCodes error -match glob -result {*tempsense_start failed: 5 mV, deck solver: Error: singular matrix*}
+
+test command_other_draw {the command fails when the op at -40 C is 1.1e-3 off its sweep} -body {
+    run_command [answers [log] start "sweep_end = 1.2\nsweep_goal = 1.2\nsweep_iptat_ua = [expr {1.69462 * 1.0011}]\n"]
+} -returnCodes error -match glob -result {*the op at -40 C has 1.69462 uA of I_PTAT*}
+
 test command_no_window {the command fails when the transient files are missing} -body {
-    run_command [log]
+    run_command [answers [log]]
 } -returnCodes error -match glob -result {*tran_m40.txt is missing*}
 
 # the command's standard output, with files still written
@@ -176,16 +211,41 @@ proc captured {script} {
     return $::captured
 }
 
-test deck_transients {a corner's deck runs 14 transients, a sample's none} -body {
-    set count {text {llength [regexp -all -inline -line {^tran } $text]}}
-    list [apply $count [tempsense::deck header.spice cells.spice 1]] [apply $count [tempsense::deck header.spice cells.spice 0]] \
-        [llength [regexp -all -inline -line {^dc vdd} [tempsense::deck header.spice cells.spice 0]]]
-} -result {14 0 14}
+test deck_transients {each of the 14 transients starts from a reset and an unpowered block at its temperature} -body {
+    set lines [split [tempsense::transients] \n]
+    set checked {}
+    foreach index [lsearch -all -regexp $lines {^tran }] {
+        lassign [lrange $lines $index-3 $index-1] reset alter option
+        lappend checked [expr {$reset eq "reset" && $alter eq "alter vdd dc = 0"
+            && [string match "option temp = *" $option]}] [lindex $option end]
+    }
+    set checked
+} -result [concat {*}[lmap temp $tempsense::temps {list 1 $temp}]]
+
+test control_ops {the ops control has an op at each temperature} -body {
+    set lines [split [tempsense::ops] \n]
+    lmap index [lsearch -all -regexp $lines {^op\M}] {lindex $lines $index-1}
+} -result [lmap temp $tempsense::temps {string cat "option temp = " $temp}]
+
+test control_sweep {a temperature's own sweep has one VDD sweep at that temperature} -body {
+    set control [tempsense::sweep_control -20]
+    list [regexp -all -line {^dc vdd 0 } $control] [regexp -all -line {^dc vdd 0 \S+ \S+$} $control] \
+        [string match "option temp = -20\ndc vdd 0 *" $control] [regexp -line {^echo "point -20 } $control]
+} -result {1 1 1 1}
+
+test command_own_sweep {a temperature whose op failed takes the point of its own sweep} -setup {
+    set env(SIGNOFF_SEED) 7
+} -body {
+    set output [captured {run_command [answers [log 50] sweep "sweep_end = 1.2\nsweep_goal = 1.2\n[line_at [log] 50]\n"]}]
+    regexp -line {^count_50 = } $output
+} -cleanup {
+    set env(SIGNOFF_SEED) ""
+} -result 1
 
 test sample_no_transient {a mismatch sample needs no transient files and prints no tran_error_c} -body {
     global env
     set env(SIGNOFF_SEED) 7
-    set output [captured {run_command [log]}]
+    set output [captured {run_command [answers [log]]}]
     set env(SIGNOFF_SEED) ""
     list [regexp -line {^error_c = } $output] [regexp {tran_error_c} $output] [regexp -line {^slope_cpc = } $output]
 } -result {1 0 1}
@@ -197,5 +257,6 @@ test command_no_header {the command fails without SIGNOFF_HEADER} -body {
 } -returnCodes error -match glob -result {*SIGNOFF_HEADER is not set*}
 
 removeDirectory run
+removeDirectory answers
 removeDirectory fakebin
 cleanupTests

@@ -36,8 +36,8 @@ schematic = "$netlist"
 
 [[bench]]
 name = "dc"
-deck = "benches/dc.sp"
-post = "tclsh benches/dc_post.tcl"
+command = "tclsh benches/dc.tcl"
+cell = "tsfe"
 
 [[spec]]
 name = "ptat_vos"

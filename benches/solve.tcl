@@ -1,0 +1,259 @@
+# Shared by the block's command benches. Each ngspice run is a process of its
+# own, so that a sweep that stopped early can be run again with a finer step
+# and its errors stay in its own log.
+
+namespace eval solve {
+    # VDD sweep steps, tried in turn until one reaches the end
+    variable steps {0.005 0.002 0.001 0.0005}
+
+    # A sweep starts at VDD = 0 V, where the block has one solution, and up
+    # to low_v it may use gmin stepping where Newton fails: Newton from the
+    # kit's initial junction voltages sent the npn13G2's thermal node to NaN
+    # at 90 C, and some mismatch samples needed gmin stepping between 10 and
+    # 50 mV at every step down to 0.5 mV. Below 0.3 V no junction of the
+    # block carries 1 nA (an npn13G2 unit has 0.6 V at 2 uA at 90 C), so the
+    # running state cannot exist there. Above it every point must converge
+    # by Newton from the point before, because a homotopy where the block
+    # has two solutions may land on its zero-current state. A sweep whose log
+    # has homotopy notes is held to the same sweep stopped at low_v, which
+    # runs the same points first and must have the same notes.
+    variable low_v 0.3
+    variable sweep_start "optran 0 1 0 0 0 0"
+
+    # Newton only, for runs whose every node is set to a solved point
+    variable newton "optran 1 0 0 0 0 0"
+}
+
+proc solve::slurp {path} {
+    if {![file readable $path]} {
+        error "solve: $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc solve::spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, checked
+proc solve::environment {} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "solve: $name is not set"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $env($name)]} {
+            error "solve: $name names $env($name), which is missing"
+        }
+    }
+    return [list [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] \
+        [file normalize $env(SIGNOFF_DIR)]]
+}
+
+# {title circuit control} of a deck file
+proc solve::parts {path} {
+    set lines [split [slurp $path] \n]
+    set title [lindex $lines 0]
+    set circuit {}
+    set control {}
+    set where circuit
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+        if {$word eq ".control" && $where eq "circuit"} {
+            set where control
+        } elseif {$word eq ".endc" && $where eq "control"} {
+            set where done
+        } elseif {$word eq ".end"} {
+            continue
+        } elseif {$where eq "circuit"} {
+            lappend circuit $line
+        } elseif {$where eq "control"} {
+            lappend control $line
+        }
+    }
+    if {$where ne "done"} {
+        error "solve: $path has no .control block closed by .endc"
+    }
+    return [list $title [join $circuit \n] [join $control \n]]
+}
+
+proc solve::deck {title includes circuit control} {
+    set lines [list $title]
+    foreach file $includes {
+        lappend lines ".include $file"
+    }
+    lappend lines $circuit .control $control .endc .end
+    return [join $lines \n]\n
+}
+
+# {exit code, log} of ngspice -b NAME.sp in the current folder. Standard
+# output goes to NAME.log and standard error to NAME.err, because the
+# models' notes on standard error break into echoed lines; the log returned
+# is the first followed by the second.
+proc solve::ngspice {name text} {
+    spill $name.sp $text
+    set code [catch {exec ngspice -b $name.sp > $name.log 2> $name.err}]
+    return [list $code "[slurp $name.log]\n[slurp $name.err]"]
+}
+
+# the first line of a log that voids the run, or ""
+proc solve::trouble {log} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|transient op started} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# counts of the homotopy notes of a log. ngspice tells of the npn13G2's NaN
+# only once a run, so that note is not counted: a Newton iteration that
+# meets it fails, and its point then needs a homotopy or fails.
+proc solve::homotopies {log} {
+    set counts {}
+    foreach note {{starting dynamic gmin stepping} {dynamic gmin stepping completed}
+            {true gmin stepping} {source stepping} {gmin stepping failed}} {
+        lappend counts [regexp -all -nocase $note $log]
+    }
+    return $counts
+}
+
+# true when a sweep needed no homotopy above low_v
+proc solve::newton_only {name title includes circuit prelude step log} {
+    variable sweep_start
+    variable low_v
+    variable low_counts
+    set counts [homotopies $log]
+    if {[lsort -unique $counts] eq "0"} {
+        return 1
+    }
+    set key $name,$step
+    if {![info exists low_counts($key)]} {
+        set run [string map {, _} $name]_low_[format %g [expr {1000.0 * $step}]]mv
+        lassign [ngspice $run [deck $title $includes $circuit \
+            "$sweep_start\n${prelude}dc vdd 0 $low_v $step"]] code low
+        set low_counts($key) [homotopies $low]
+    }
+    return [expr {$counts eq $low_counts($key)}]
+}
+
+# the circuit with the other of ngspice's two linear solvers: KLU where the
+# deck asks for none, the default one where it asks for KLU
+proc solve::other_solver {circuit} {
+    set lines {}
+    set found 0
+    foreach line [split $circuit \n] {
+        if {[regexp -nocase {^\.option(s)?\M} $line] && [regexp -nocase {\mklu\M} $line]} {
+            set line [regsub -all -nocase {\s+klu\M} $line ""]
+            set found 1
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        lappend lines ".option klu"
+    }
+    return [join $lines \n]
+}
+
+# {log step} of the first attempt of a VDD sweep that reaches its end with
+# no homotopy above low_v. The control has one line "dc vdd 0 END STEP"
+# and prints sweep_end and sweep_goal after it. Each step is tried with the
+# deck's linear solver and then with the other one, because KLU found the
+# matrix singular at 0.69 V at every step on one mismatch sample where the
+# default solver went through. An error line in a sweep that reached its
+# end ends the tries.
+proc solve::sweep {name title includes circuit control} {
+    variable steps
+    variable sweep_start
+    variable low_v
+    set pattern {^dc vdd 0 (\S+) \S+$}
+    if {[llength [regexp -all -line -inline $pattern $control]] != 2} {
+        error "solve: $name needs exactly one sweep line 'dc vdd 0 END STEP'"
+    }
+    regexp -line -indices $pattern $control at
+    set prelude [string range $control 0 [lindex $at 0]-1]
+    set tried {}
+    set other [other_solver $circuit]
+    foreach step $steps {
+        foreach solver {deck other} {
+            set netlist [expr {$solver eq "deck" ? $circuit : $other}]
+            set lines [regsub -line $pattern $control "dc vdd 0 \\1 $step"]
+            set label [format "%g mV, %s solver" [expr {1000.0 * $step}] $solver]
+            set run ${name}_[format %g [expr {1000.0 * $step}]]mv[expr {$solver eq "deck" ? "" : "_other"}]
+            lassign [ngspice $run [deck $title $includes $netlist "$sweep_start\n$lines"]] code log
+            if {![regexp -line {^sweep_end = (\S+)$} $log -> end]
+                    || ![regexp -line {^sweep_goal = (\S+)$} $log -> goal]
+                    || ![string is double -strict $end] || ![string is double -strict $goal]
+                    || [regexp -nocase {nan|inf} "$end $goal"]} {
+                lappend tried "$label: no sweep_end and sweep_goal in $run.log"
+                continue
+            }
+            if {$end < $goal - 1e-6} {
+                lappend tried [format "%s: stopped at %.6f V" $label $end]
+                continue
+            }
+            if {![newton_only $name,$solver $title $includes $netlist $prelude $step $log]} {
+                lappend tried [format "%s: Newton failed at a point above %g V" $label $low_v]
+                continue
+            }
+            set reason [trouble $log]
+            if {$reason eq "" && $code} {
+                set reason "ngspice exited with $code"
+            }
+            if {$reason ne ""} {
+                lappend tried "$label: $reason"
+                spill $name.txt [join $tried \n]\n
+                error "solve: $name failed: [join $tried {; }]"
+            }
+            lappend tried [format "%s: reached %.4f V" $label $end]
+            spill $name.txt [join $tried \n]\n
+            return [list $log $step]
+        }
+    }
+    spill $name.txt [join $tried \n]\n
+    error "solve: $name failed: [join $tried {; }]"
+}
+
+# .nodeset lines from the .ic lines that ngspice's wrnodev writes
+proc solve::nodesets {from to} {
+    set lines {}
+    foreach line [split [slurp $from] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} continue
+        if {![regexp {^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$} $line -> node value]
+                || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "solve: $from has a line that is no node voltage: '$line'"
+        }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    if {[llength $lines] == 0} {
+        error "solve: $from holds no node voltage"
+    }
+    spill $to [join $lines \n]\n
+    return [llength $lines]
+}
+
+# The supply sweep from 0 V to {vdd} on the deck's circuit, which must have
+# ".csparam at_vdd={vdd}", then its last point as node sets in NAME.inc for
+# the runs that follow. Lines in before go ahead of the sweep (a
+# temperature). Returns the sweep's log and step.
+proc solve::start {name title includes circuit {before {}}} {
+    set control [join [list {*}$before \
+        {dc vdd 0 $&at_vdd 0.005} \
+        {let last = length(v(vdd)) - 1} \
+        {let value = v(vdd)[last]} \
+        {echo "sweep_end = $&value"} \
+        {echo "sweep_goal = $&at_vdd"} \
+        {let value = i(vpsrc)[last]*1e6} \
+        {echo "sweep_iptat_ua = $&value"} \
+        "wrnodev $name.ic"] \n]
+    set result [sweep $name $title $includes $circuit $control]
+    nodesets $name.ic $name.inc
+    return $result
+}

@@ -56,4 +56,5 @@ The python3 must have the `klayout` module. The deck exits with 0 even when the 
 | `make readout-fit` | reruns the tempsense bench at tt and refits `readout/constants.tcl`, which is committed |
 | `make plot` | draws `doc/temp_error.svg` from the last whole run's `spec/values.csv` (needs gnuplot) |
 | `make study-crossings` | runs the dc, startup and loop benches on the schematic at the crossing corners `sf` and `fs` (`studies/crossings.toml`); the logs go to `build/study` |
+| `make study-reorder` | reruns the block's benches of the last sign-off run on four fixed re-orderings of the extracted netlists (`JOBS=N` at a time) and lists every point that fails in `build/reorder/report.txt`; outside CI |
 | `make mc N=500` | not available yet (`lismat:study:mc500` in `signoff/pending`) |
