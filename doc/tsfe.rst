@@ -718,7 +718,7 @@ The block has a zero-current state beside its running one, and the npn13G2 model
 
 * The supply is swept from 0 V, where the block has one solution. Up to 0.3 V ngspice may use gmin stepping where Newton fails: Newton from the kit's initial junction voltages sent the npn13G2's thermal node to NaN at 90 C, and three mismatch samples at slow and -40 C needed gmin stepping between 10 and 50 mV at every step down to 0.5 mV. Below 0.3 V no junction of the block carries 1 nA, so the running state cannot exist there. Above 0.3 V every point must converge by Newton from the point before (``optran 0 1 0 0 0 0``: no source stepping and no transient operating point), because a homotopy where the block has two solutions may land on its zero-current state.
 * A sweep that stops short, or whose log has more homotopy notes than the same sweep stopped at 0.3 V (which runs the same points first), is run again with the other linear solver (KLU where the deck has ngspice's default one, and the reverse), then in 2 mV, 1 mV and 0.5 mV steps with each solver. KLU found the matrix singular at 0.69 V at every step on the dc bench's fast, 27 C, sample 1, where the default solver went through in 5 mV steps. Any other error ends the bench with the list of its attempts, which ``NAME.txt`` in the run's folder also keeps. The dc bench prints the step that was used as ``sweep_step_mv``.
-* Where a bench needs more than the sweep, the sweep's last point is written with ngspice's ``wrnodev`` and read back as ``.nodeset`` lines by the runs that follow, which use Newton alone (``optran 1 0 0 0 0 0``). The loop bench's AC runs start there, and the bench fails unless their operating point gives the sweep's I_PTAT within 1e-3 (``loop_op_error``, 0 at every point of the run below). The tempsense bench takes its op at each temperature from the sweep at -40 C and sweeps from 0 V only at a temperature whose op failed.
+* Where a bench needs more than the sweep, the sweep's last point is written with ngspice's ``wrnodev`` and read back as ``.nodeset`` lines by the runs that follow, which use Newton alone (``optran 1 0 0 0 0 0``). The loop bench's AC runs start there, and the bench fails unless their operating point gives the sweep's I_PTAT within 1e-3 (``loop_op_error`` was 0 at all nine points in the sign-off run of the work tree committed as d618201). The tempsense bench takes its op at each temperature from the sweep at -40 C and sweeps from 0 V only at a temperature whose op failed.
 * The transients start from the unpowered block: VDD's DC value is 0 V, and the transient's first operating point may use gmin stepping there. Before, the transient began from an operating point at full supply, and VDD stepped to 0 V at its first time step.
 * No run of the block's benches may use ngspice's transient operating point; a log that shows one fails, as does any error line. The amplifier benches leave it out too (``optran 1 1 1 0 0 0``), and keep their gmin stepping, which each of their operating points uses.
 
@@ -840,7 +840,7 @@ Every bench of the block runs on the extracted netlists: the dc, startup and tem
      - the bounding box of tsfe
      - missed (stretch)
 
-The loop rows, which the run above could not measure at 90 C, are met at all nine points since the operating-point mend: least ``own_ptat_loop_pm`` 57.69 degrees and least ``own_ctat_loop_pm`` 54.87 degrees, both at fast and -40 C, with the AC runs' operating point equal to the sweep's at every point (signoff run on the work tree before commit, see the closing figures of Operating points). Over the 40 mismatch samples ``temp_error_mismatch`` has a mean of 1.16 C, a sigma of 0.76 C and a worst of 3.66 C (sample 22), with 8 samples above 2 C (the same in the signoff run at b311885), against a mean of 1.04 C, a sigma of 0.54 C and 3 samples above 2 C on the schematic at 5a73796. Its share of A1's offset is not traced here.
+The loop rows, which the run above could not measure at 90 C, are met at all nine points since the operating-point mend: least ``own_ptat_loop_pm`` 57.69 degrees and least ``own_ctat_loop_pm`` 54.87 degrees, both at fast and -40 C, with the AC runs' operating point equal to the sweep's at every point (``signoff run signoff/tsfe.toml`` of the work tree committed as d618201). Over the 40 mismatch samples ``temp_error_mismatch`` has a mean of 1.16 C, a sigma of 0.76 C and a worst of 3.66 C (sample 22), with 8 samples above 2 C (the same in the signoff run at b311885), against a mean of 1.04 C, a sigma of 0.54 C and 3 samples above 2 C on the schematic at 5a73796. Its share of A1's offset is not traced here.
 
 Figures on the schematic
 ------------------------
@@ -1175,4 +1175,4 @@ As DR1 predicted, the opened HBT unit passes ``temp_error`` at every corner and 
 Rows still open
 ---------------
 
-Every binding row of the block and every own row is met on the extracted block, the loop rows included since the operating-point mend (see Operating points): at least 57.7 degrees for the PTAT loop and 54.9 degrees for the CTAT loop, both at fast and -40 C (signoff run before commit, see Operating points). The fault entries against the block's rows are not planted yet. All of them are listed in ``signoff/pending`` with their reasons. The stretch rows ``area`` and ``temp_error_mismatch`` miss, and a stretch row gates nothing (see Block layout and Readout).
+Every binding row of the block and every own row is met on the extracted block, the loop rows included since the operating-point mend (see Operating points): at least 57.7 degrees for the PTAT loop and 54.9 degrees for the CTAT loop, both at fast and -40 C (``signoff run signoff/tsfe.toml`` of the work tree committed as d618201). The fault entries against the block's rows are not planted yet. All of them are listed in ``signoff/pending`` with their reasons. The stretch rows ``area`` and ``temp_error_mismatch`` miss, and a stretch row gates nothing (see Block layout and Readout).

@@ -92,9 +92,22 @@ proc reorderstudy::judge {source copy codes} {
             lappend reasons "$log: exit code $code"
         }
     }
-    foreach file [lsort [glob -nocomplain -directory $copy *.log *.err]] {
+    # A command bench repeats a failed sweep in its own runs and says in
+    # command.log whether it failed, so only that log is read for errors
+    # there; no run of any bench may use the transient operating point.
+    set files [lsort [glob -nocomplain -directory $copy *.log *.err]]
+    set read $files
+    if {[dict exists $codes command.log]} {
+        set read [file join $copy command.log]
+    }
+    foreach file $read {
         foreach problem [problems [read_text $file]] {
             lappend reasons "[file tail $file]: $problem"
+        }
+    }
+    foreach file $files {
+        if {$file ni $read && [regexp -line {^.*Transient op started.*$} [read_text $file] line]} {
+            lappend reasons "[file tail $file]: [string trim $line]"
         }
     }
     set ratio -1
