@@ -53,4 +53,4 @@ The points past the tolerance are not operating points that failed:
 * Every dc mismatch sample differs, and every dc corner point agrees. A permutation of the element lines changes which device takes which random draw, so a sample of a re-ordered netlist is another sample, and its figures cannot be compared with the original's. The study should judge samples by convergence alone.
 * The amp points differ only in ``a1_out_margin_mv`` and ``a2_out_margin_mv``, by 0.55 mV to 4.6 mV, which is within one 5 mV step of the servo sweep that reads them.
 
-Both stand in ``signoff/pending`` as misses of the study. ``permute_2``, ``permute_3`` and the 40 samples of ``amp_offset`` were not run to the end.
+These are misses of the study; the locked pending list takes no new row for them, so they stand here and in the closing note of issue 26. ``permute_2``, ``permute_3`` and the 40 samples of ``amp_offset`` were not run to the end.
