@@ -246,24 +246,15 @@ proc tempsense::errors {counts constants} {
 proc tempsense::run {} {
     variable temps
     global env here
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "tempsense: $name is not set"
-        }
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file readable $env($name)]} {
-            error "tempsense: $name names $env($name), which is missing"
-        }
-    }
+    lassign [solve::environment] header netlist folder
     set root [file dirname $here]
     set config [file join $root blocks tsfe monitor_1u.tcl]
     # A mismatch sample skips the transients, since only the rows at the
     # corners read tran_error_c; it saves a third of each sample's time.
     set transient [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}]
-    set includes [list [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)]]
+    set includes [list $header $netlist]
     lassign [circuit] title body
-    cd $env(SIGNOFF_DIR)
+    cd $folder
 
     # the sweep at -40 C, then an op at each temperature from its point
     set start [lindex [solve::start tempsense_start $title $includes $body [list "option temp = [lindex $temps 0]"]] 0]
