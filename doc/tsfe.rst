@@ -724,7 +724,7 @@ The block has a zero-current state beside its running one, and the npn13G2 model
 
 Every run of one bench has the same element lines and seed, so a mismatch sample has the same draw in each of its ngspice runs. The tempsense bench checks this: its op at -40 C must give the sweep's I_PTAT within 1e-3.
 
-``make study-reorder`` reruns the block's benches on re-ordered extracted netlists (see Re-ordered netlists below).
+``make study-reorder`` reruns the block's benches on re-ordered extracted netlists (doc/reorder.rst). On four variants all 656 points converged without an error or the transient operating point; seven corner figures moved past the study's tolerance, by the solver's node tolerance or one servo sweep step.
 
 Figures on the extracted block
 ------------------------------

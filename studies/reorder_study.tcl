@@ -6,6 +6,9 @@ namespace eval reorderstudy {
     variable variants {permute_1 {permute 1} permute_2 {permute 2} permute_3 {permute 3} rename_4 {rename 4}}
     variable benches {dc startup loop tempsense amp amp_offset}
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    # Figures read off a DC sweep's grid (benches/amp.sp sweeps the servo's
+    # target in 5 mV steps): a re-ordering may move them by one step.
+    variable grid {a1_out_margin_mv 5 a2_out_margin_mv 5}
     variable running 0
     variable results {}
     variable cache
@@ -32,9 +35,12 @@ proc reorderstudy::problems {text} {
     return $problems
 }
 
-# figures against the rerun's, worst by difference over tolerance
-proc reorderstudy::compare {original rerun} {
+# figures against the rerun's, worst by difference over tolerance; with
+# draws true (a mismatch sample, whose random draws follow the element
+# order) every figure must be there and a number, at any value
+proc reorderstudy::compare {original rerun {draws 0}} {
     variable number
+    variable grid
     set failures {}
     set worst {}
     set ratio -1
@@ -62,8 +68,14 @@ proc reorderstudy::compare {original rerun} {
                 lappend failures "$label is not a number: '$new'"
                 continue
             }
+            if {$draws} {
+                continue
+            }
             set difference [expr {abs(double($new) - double($value))}]
             set tolerance [expr {max(1e-3 * abs(double($value)), 1e-3)}]
+            if {[dict exists $grid $name]} {
+                set tolerance [expr {max($tolerance, [dict get $grid $name])}]
+            }
             if {$difference / $tolerance > $ratio} {
                 set ratio [expr {$difference / $tolerance}]
                 set worst [list $label $difference $tolerance]
@@ -84,7 +96,7 @@ proc reorderstudy::read_text {file} {
 }
 
 # reasons a point fails, and its worst difference
-proc reorderstudy::judge {source copy codes} {
+proc reorderstudy::judge {source copy codes {draws 0}} {
     set reasons {}
     set worst {}
     dict for {log code} $codes {
@@ -120,7 +132,7 @@ proc reorderstudy::judge {source copy codes} {
         if {[file exists [file join $copy $log]]} {
             set rerun [figures [read_text [file join $copy $log]]]
         }
-        lassign [compare $original $rerun] failures difference
+        lassign [compare $original $rerun $draws] failures difference
         foreach failure $failures {
             lappend reasons "$log: $failure"
         }
@@ -246,7 +258,8 @@ proc reorderstudy::start {point} {
 proc reorderstudy::step {point} {
     set steps [dict get $point steps]
     if {[llength $steps] == 0} {
-        if {[catch {judge [dict get $point source] [dict get $point copy] [dict get $point codes]} judged]} {
+        set draws [string match *_sample_* [dict get $point name]]
+        if {[catch {judge [dict get $point source] [dict get $point copy] [dict get $point codes] $draws} judged]} {
             finish $point [list "reorder: $judged"] {}
         } else {
             finish $point {*}$judged

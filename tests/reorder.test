@@ -247,6 +247,26 @@ test worst_last {the worst difference is found when it comes last} -body {
     lindex [reorderstudy::compare {a 1.0 b 2.0} {a 1.0005 b 2.0018}] 1
 } -match glob -result {b 0.0017999* 0.002}
 
+test grid_inside {a margin read off the 5 mV servo grid may move by one step} -body {
+    lindex [reorderstudy::compare {a1_out_margin_mv 420.0} {a1_out_margin_mv 415.01}] 0
+} -result {}
+
+test grid_past {a margin that moves by more than one grid step fails} -body {
+    lindex [reorderstudy::compare {a2_out_margin_mv 420.0} {a2_out_margin_mv 425.01}] 0
+} -result {{a2_out_margin_mv 420.0 -> 425.01, past the tolerance 5}}
+
+test grid_other_figure {a figure off the grid keeps the 1e-3 tolerance} -body {
+    llength [lindex [reorderstudy::compare {a1_vos_mv 0.5} {a1_vos_mv 0.51}] 0]
+} -result 1
+
+test draws_value {a mismatch sample is judged by its figures being there, not by their values} -body {
+    lindex [reorderstudy::compare {ptat_vos_mv 1.3 iptat_ua 2.0} {ptat_vos_mv -0.7 iptat_ua 2.1} 1] 0
+} -result {}
+
+test draws_missing {a mismatch sample with a figure missing or not a number fails} -body {
+    lindex [reorderstudy::compare {ptat_vos_mv 1.3 iptat_ua 2.0} {iptat_ua nan} 1] 0
+} -result {{ptat_vos_mv is missing} {iptat_ua is not a number: 'nan'}}
+
 test figures_read {figures are read from name = number lines, repeats kept} -body {
     reorderstudy::figures "Doing analysis at TEMP = 27.000000\nat_vdd = 1.2\nsweep_vdd = 1.14\nsweep_vdd = 1.16\nptat_ugf            =  6.542087e+04\n"
 } -result {at_vdd 1.2 sweep_vdd {1.14 1.16} ptat_ugf 6.542087e+04}
