@@ -726,6 +726,49 @@ Every run of one bench has the same element lines and seed, so a mismatch sample
 
 ``make study-reorder`` reruns the block's benches on re-ordered extracted netlists (doc/reorder.rst). On four variants all 656 points converged without an error or the transient operating point; seven corner figures moved past the study's tolerance, by the solver's node tolerance or one servo sweep step.
 
+Run time
+~~~~~~~~
+
+The operating-point method costs about twice the CPU time of the benches it replaced, and ``.ci/run`` does not meet the 40 minutes on two cores that issue 26 asks for. A clean clone of d996826 run as CI runs it (empty HOME, ``taskset -c 0,1``) passed in 6,029 s: installing, drawing and tests about 300 s, drc 24 s, lvs 49 s, pex 74 s, spec 5,066 s, faults 562 s. Short simulations of this section's experiments shared the machine's other six cores for part of the run, mostly while the amplifier benches ran. The CI run of d3fe665 passed in 1,720 s on the CI machine. The spec check's time by bench, as the sum over its points of each point's time from its first input file to its last output (two points run at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Point time (s)
+     - Where it goes
+   * - dc
+     - 369
+     - 3,742
+     - one VDD sweep of 264 points in 5 mV steps a point (4.5 to 9 s); the run to 0.3 V that checks the homotopy notes at 214 points; retries at -40 C, 29 s a point at slow and 12 s at tt
+   * - tempsense
+     - 43
+     - 2,012
+     - the sweep at -40 C, 14 ops from node sets and 14 transients a point
+   * - amp
+     - 18
+     - 2,318
+     - 13 operating points a point, about 10 s each, and every one of them steps gmin (the log warns of a singular matrix at internal nodes of the rppd and npn13G2 models)
+   * - startup
+     - 27
+     - 732
+     - sweep, then the transient from the unpowered block
+   * - amp_offset
+     - 40
+     - 558
+     -
+   * - loop
+     - 9
+     - 417
+     -
+   * - mirror, pair, res, qsense_vbe
+     - 316
+     - 198
+     -
+
+Two trials that did not cut the time: in the amplifier bench, fewer Newton iterations before gmin stepping (``itl1`` of 50 or 100 against 400) or none at all (``optran 0 1 1 0 0 0``) left each op at about 10 s, since the gmin stepping takes the time (tt, 27 C, 1.14 V). On the dc bench, ngspice's default linear solver in place of KLU passed about as many points at the first attempt (332 of the 367 points it finished, against 329 of 369 with KLU), but a sweep took 14.3 s on average against 5.5 s (six at a time on cores 2 to 7, against two at a time in the CI run). Neither is in the benches.
+
 Figures on the extracted block
 ------------------------------
 
