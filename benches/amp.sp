@@ -1,4 +1,8 @@
 reference amplifiers open loop at the gate voltage that their bank needs
+* benches/amp.tcl runs this deck twice (solve::warm in benches/solve.tcl):
+* the control up to its first op, which writes that op's node voltages,
+* and then the whole control with every node set to them, so that no later
+* op, AC point or DC sweep starts from the kit's initial voltages.
 * The output sweeps add 1e-12 inside db(): where the output stops moving
 * the gain reads -240 dB, which fails, instead of voiding the run.
 * Linear sources and more iterations for the first point of each DC
@@ -79,8 +83,9 @@ op
 let iptat = (v(qa) - v(qc))/(v(rp)/1e-6)
 let ictat = v(qa)/(v(rc)/1e-6)
 let bias = iptat/8
+let iptat_ua = iptat*1e6
 let vbe = v(qa)
-echo "iptat_ua = $&iptat"
+echo "iptat_ua = $&iptat_ua"
 set iptat = "$&iptat"
 set ictat = "$&ictat"
 set bias = "$&bias"

@@ -74,8 +74,9 @@ op
 let iptat = (v(qa) - v(qc))/(v(rp)/1e-6)
 let ictat = v(qa)/(v(rc)/1e-6)
 let bias = iptat/8
+let iptat_ua = iptat*1e6
 let vbe = v(qa)
-echo "iptat_ua = $&iptat"
+echo "iptat_ua = $&iptat_ua"
 set iptat = "$&iptat"
 set ictat = "$&ictat"
 set bias = "$&bias"

@@ -6,7 +6,12 @@ tsfe operating point and VDD sweep, every output held at 0.6 V
 * regulation come from those points (benches/dc_post.tcl).
 * rshunt (1e13 ohm, 60 fA at 0.6 V) and gmin 1e-13: without them 8 of 360
 * mismatch samples at slow, -40 C failed to converge at a sweep point.
-.option klu rshunt=1e13 gmin=1e-13
+* pivrel 0.003 against ngspice's 1e-3: with the default, the first 5 mV
+* sweep failed on 31 of the 43 points at slow and -40 C of the CI run of
+* d996826 (21 stopped between 0.96 and 1.13 V) and each went on to slower
+* tries; with 0.003 it failed on 10 of 37 of those points, and 36 points at
+* all nine corner temperatures took 39,742 Newton iterations against 41,166.
+.option klu rshunt=1e13 gmin=1e-13 pivrel=0.003
 .csparam at_vdd={vdd}
 vdd vdd 0 1.2
 xdut vdd 0 psrc csrc psnk csnk tsfe

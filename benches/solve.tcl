@@ -257,3 +257,56 @@ proc solve::start {name title includes circuit {before {}}} {
     nodesets $name.ic $name.inc
     return $result
 }
+
+# A deck whose later analyses start from its first operating point (the amp
+# bench). Run NAME_start holds the control up to its first "op" line and
+# writes that point's node voltages; run NAME holds the whole control with
+# every node set to them. The deck's own optran line holds in both: its
+# circuit has one DC solution, so gmin and source stepping may finish what
+# Newton from the node sets does not. Each later op, AC point and DC sweep
+# then starts next to its solution instead of from the kit's initial
+# junction voltages, which took gmin stepping at every analysis of the
+# extracted amplifiers. When run NAME fails, the deck runs as written,
+# every analysis from the initial voltages (NAME_cold). Returns {log how},
+# how being "warm" or "cold".
+proc solve::warm {name title includes circuit control} {
+    set lines [split $control \n]
+    set first [lsearch -regexp $lines {^\s*op\s*$}]
+    if {$first < 0} {
+        error "solve: $name has no op line to start from"
+    }
+    set start [join [list {*}[lrange $lines 0 $first] "wrnodev ${name}_start.ic"] \n]
+    lassign [ngspice ${name}_start [deck $title $includes $circuit $start]] code log
+    set reason [trouble $log]
+    if {$reason eq "" && $code} {
+        set reason "ngspice exited with $code"
+    }
+    if {$reason ne ""} {
+        spill $name.txt "first op: $reason\n"
+        error "solve: $name failed at its first op: $reason (see ${name}_start.log)"
+    }
+    nodesets ${name}_start.ic ${name}_start.inc
+
+    lassign [ngspice $name [deck $title [list {*}$includes ${name}_start.inc] $circuit $control]] code log
+    set reason [trouble $log]
+    if {$reason eq "" && $code} {
+        set reason "ngspice exited with $code"
+    }
+    if {$reason eq ""} {
+        spill $name.txt "from the first op: passed\n"
+        return [list $log warm]
+    }
+    set tried "from the first op: $reason"
+
+    lassign [ngspice ${name}_cold [deck $title $includes $circuit $control]] code log
+    set cold [trouble $log]
+    if {$cold eq "" && $code} {
+        set cold "ngspice exited with $code"
+    }
+    if {$cold ne ""} {
+        spill $name.txt "$tried\nas written: $cold\n"
+        error "solve: $name failed: $tried; as written: $cold"
+    }
+    spill $name.txt "$tried\nas written: passed\n"
+    return [list $log cold]
+}

@@ -71,12 +71,14 @@ proc tempsense::solved {log} {
 
 # One operating point at each temperature, every node set to the sweep's
 # point at -40 C. Each starts from a reset, so that no temperature's op
-# carries the one before (finding B6).
+# carries the one before (finding B6). A reset also takes back optran, and
+# an op at -40 C that Newton could not reach then went on to gmin and source
+# stepping (a trial with the sweep at 30 C), so optran follows each reset.
 proc tempsense::ops {} {
     variable temps
     set lines {}
     foreach temp $temps {
-        lappend lines "reset" "option temp = $temp" "op" {*}[print $temp] "destroy all"
+        lappend lines "reset" $solve::newton "option temp = $temp" "op" {*}[print $temp] "destroy all"
     }
     return [join $lines \n]
 }

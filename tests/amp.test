@@ -168,4 +168,114 @@ test second_method {the least gain of each amplifier from the block lies within 
     return $checks
 } -result {1 1}
 
+# benches/amp.tcl: the figures of a run
+source [file join $root benches amp.tcl]
+
+proc amp_log {{drop {}} {set {}}} {
+    set lines {}
+    foreach {name value} {iptat_ua 2.18 a1_vos_mv -0.017 a1_idd_ua 1.38 a1_gain_db 75.7
+            a1_out_margin_mv 249.6 a2_vos_mv -0.034 a2_idd_ua 0.996 a2_gain_db 69.2
+            a2_out_margin_mv 334.5 a1_gain_cm_db 74.6 a2_gain_cm_db 67.9} {
+        if {$name eq $drop} continue
+        if {[dict exists $set $name]} {
+            set value [dict get $set $name]
+        }
+        if {[string match *_gain_db $name]} {
+            lappend lines [format "%-20s=  %s" $name $value]
+        } else {
+            lappend lines "$name = $value"
+        }
+    }
+    return "Circuit: amp case\n[join $lines \n]\nDoing analysis at TEMP = 27.000000\n"
+}
+
+test figures_read {echo lines and the measures' spaced lines are read, in order} -body {
+    set figures [amp::figures amp [amp_log]]
+    list [dict keys $figures] [dict get $figures a1_gain_db] [dict get $figures a2_out_margin_mv]
+} -result [list [list iptat_ua a1_vos_mv a1_idd_ua a1_gain_db a1_out_margin_mv a2_vos_mv a2_idd_ua \
+    a2_gain_db a2_out_margin_mv a1_gain_cm_db a2_gain_cm_db] 75.7 334.5]
+
+test figures_missing {a row's figure missing from the log fails} -body {
+    amp::figures amp [amp_log a2_gain_cm_db]
+} -returnCodes error -result {amp: a2_gain_cm_db is missing}
+
+test figures_nan {a row's figure of nan fails} -body {
+    amp::figures amp [amp_log {} {a1_out_margin_mv nan}]
+} -returnCodes error -result {amp: a1_out_margin_mv is 'nan', not a number}
+
+test figures_garbled {a row's figure that is no number fails} -body {
+    amp::figures amp [amp_log {} {a1_gain_db 7.5e+01x}]
+} -returnCodes error -result {amp: a1_gain_db is '7.5e+01x', not a number}
+
+test figures_empty {a row's figure printed empty fails} -body {
+    amp::figures amp_offset "a1_vos_mv = \na2_vos_mv = -0.5\n"
+} -returnCodes error -result {amp: a1_vos_mv is missing}
+
+test figures_offset {the offset deck needs only the two offsets} -body {
+    amp::figures amp_offset "iptat_ua = 2.3\na1_vos_mv = -0.27\na2_vos_mv = -0.50\n"
+} -result {iptat_ua 2.3 a1_vos_mv -0.27 a2_vos_mv -0.50}
+
+test figures_unknown_deck {a deck the bench does not know fails} -body {
+    amp::figures amp_gain [amp_log]
+} -returnCodes error -result {amp: no deck 'amp_gain'; the decks are amp amp_offset}
+
+# Second method on the kit's models at tt, 27 C and 1.2 V, with the drawn
+# cells' schematic netlists: benches/amp.sp from its first op (solve::warm)
+# against the deck as written, every analysis from the kit's initial
+# voltages. Tolerances: 0.1 dB of gain, 0.01 mV of offset, 0.05 uA of
+# supply current and 10 mV (two servo steps) of output margin.
+test warm_second_method {the figures of amp.sp from its first op match the deck as written} -body {
+    set folder [file join $scratch warm]
+    file delete -force $folder
+    file mkdir $folder
+    set netlist {}
+    foreach file [list {*}[lmap cell {rptat rctat mp_ptat mp_ctat a1_pair a2_pair} {
+            file join $root build gds $cell.spice}] \
+            [file join $root blocks tsfe a1amp.spice] [file join $root blocks tsfe a2amp.spice]] {
+        if {![file exists $file]} {
+            error "amp: $file is missing; run make cells first"
+        }
+        append netlist [solve::slurp $file] \n
+    }
+    solve::spill [file join $folder cells.spice] $netlist
+    set libs [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    solve::spill [file join $folder header.spice] [join [list "* tt temp=27" \
+        ".lib [file join $libs cornerMOSlv.lib] mos_tt" ".lib [file join $libs cornerRES.lib] res_typ" \
+        ".lib [file join $libs cornerCAP.lib] cap_typ" ".lib [file join $libs cornerHBT.lib] hbt_typ" \
+        ".temp 27" ".param vdd=1.2"] \n]\n
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    lassign [solve::parts [file join $root benches amp.sp]] title circuit control
+    set here [pwd]
+    set kit [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) ihp-sg13g2
+    cd $folder
+    set code [catch {
+        set includes [list [file join $folder header.spice] [file join $folder cells.spice]]
+        lassign [solve::warm amp $title $includes $circuit $control] warm how
+        lassign [solve::ngspice amp_written [solve::deck $title $includes $circuit $control]] status written
+    } message]
+    cd $here
+    set ::env(PDK) $kit
+    if {$code} {
+        error $message
+    }
+    if {$how ne "warm"} {
+        error "amp: the run from the first op failed; see [file join $folder amp.txt]"
+    }
+    set warm [amp::figures amp $warm]
+    set written [amp::figures amp $written]
+    set checks {}
+    foreach {name tolerance} {a1_gain_db 0.1 a2_gain_db 0.1 a1_gain_cm_db 0.1 a2_gain_cm_db 0.1
+            a1_vos_mv 0.01 a2_vos_mv 0.01 a1_idd_ua 0.05 a2_idd_ua 0.05
+            a1_out_margin_mv 10 a2_out_margin_mv 10} {
+        set difference [expr {[dict get $warm $name] - [dict get $written $name]}]
+        puts "amp: $name [dict get $warm $name] from the first op, [dict get $written $name] as written"
+        lappend checks [expr {abs($difference) <= $tolerance}]
+    }
+    return $checks
+} -result {1 1 1 1 1 1 1 1 1 1}
+
 cleanupTests

@@ -10,10 +10,11 @@ file mkdir $scratch
 tcltest::configure -tmpdir $scratch
 
 # a stand-in ngspice that answers a deck from the files in FAKE_ANSWERS:
-# STEP.log for the step of its sweep line, low_STEP.log or low.log for a
-# sweep stopped at low_v, other.log for the other solver, else any.log; it
-# notes each deck in calls, copies ic.log to the file that wrnodev names and
-# exits with the number in exit.log
+# run_NAME.log for the run NAME, STEP.log for the step of its sweep line,
+# low_STEP.log or low.log for a sweep stopped at low_v, other.log for the
+# other solver, else any.log; it notes each deck in calls, copies ic.log to
+# the file that wrnodev names and exits with the number in exit_NAME.log or
+# exit.log
 set fakebin [makeDirectory fakebin]
 set channel [open [file join $fakebin ngspice] w]
 puts $channel {#!/bin/sh
@@ -25,11 +26,13 @@ case $name in
     *_low_*) answer=low_$answer; [ -f "$answers/$answer.log" ] || answer=low ;;
     *_other) [ -f "$answers/other.log" ] && answer=other ;;
 esac
+[ -f "$answers/run_$name.log" ] && answer=run_$name
 [ -f "$answers/$answer.log" ] || answer=any
 [ -f "$answers/$answer.log" ] && cat "$answers/$answer.log"
 [ -f "$answers/stderr.log" ] && cat "$answers/stderr.log" >&2
 saved=$(sed -n 's/^wrnodev //p' "$2")
 [ -n "$saved" ] && [ -f "$answers/ic.log" ] && cp "$answers/ic.log" "$saved"
+[ -f "$answers/exit_$name.log" ] && exit "$(cat "$answers/exit_$name.log")"
 [ -f "$answers/exit.log" ] && exit "$(cat "$answers/exit.log")"
 exit 0}
 close $channel
@@ -301,6 +304,79 @@ test start_no_nodes {a start sweep whose wrnodev file is missing fails} -body {
         solve::start start_no_nodes "solve case" {} "r1 vdd 0 1k"
     }
 } -returnCodes error -result {solve: start_no_nodes.ic is missing}
+
+# runs from a first operating point
+set warm_control [join {{* a comment} {optran 1 1 1 0 0 0} op {let a = v(vdd)} {echo "a1_vos_mv = 0.01"}
+    {alter r1 r = 2k} op {ac dec 20 0.01 100meg}} \n]
+
+proc warm {name} {
+    return [solve::warm $name "solve case" {header.spice} "r1 vdd 0 1k" $::warm_control]
+}
+
+test warm_passes {the first op writes node sets and the whole control runs from them} -body {
+    faked warm [dict create run_warm "a1_vos_mv = 0.01\n" ic ".ic v(vdd) = 1.2\n"] {
+        lassign [warm warm] log how
+        set start [solve::slurp warm_start.sp]
+        set deck [solve::slurp warm.sp]
+        set tried [solve::slurp warm.txt]
+        set nodesets [solve::slurp warm_start.inc]
+    }
+    list $how [string trim $log] [calls warm] \
+        [string match "*.control\n* a comment\noptran 1 1 1 0 0 0\nop\nwrnodev warm_start.ic\n.endc*" $start] \
+        [string match "*.include header.spice\n.include warm_start.inc\n*" $deck] \
+        [string match "*.control\n$::warm_control\n.endc*" $deck] $nodesets $tried
+} -result [list warm "a1_vos_mv = 0.01" {warm_start warm} 1 1 1 ".nodeset v(vdd)=1.2\n" \
+    "from the first op: passed\n"]
+
+test warm_falls_back {a run from the node sets that fails is followed by the deck as written} -body {
+    faked warm_back [dict create run_warm_back "Error: singular matrix\n" \
+            run_warm_back_cold "a1_vos_mv = 0.02\n" ic ".ic v(vdd) = 1.2\n"] {
+        lassign [warm warm_back] log how
+        set cold [solve::slurp warm_back_cold.sp]
+        set tried [solve::slurp warm_back.txt]
+    }
+    list $how [string trim $log] [calls warm_back] [regexp -line {^optran 1 1 1 0 0 0$} $cold] \
+        [regexp {warm_back_start.inc} $cold] $tried
+} -result [list cold "a1_vos_mv = 0.02" {warm_back_start warm_back warm_back_cold} 1 0 \
+    "from the first op: Error: singular matrix\nas written: passed\n"]
+
+test warm_exit_code {a run from the node sets that exits non-zero with a clean log is followed by the deck as written} -body {
+    faked warm_exit [dict create exit_warm_exit 1 ic ".ic v(vdd) = 1.2\n"] {
+        lassign [warm warm_exit] log how
+        set tried [solve::slurp warm_exit.txt]
+    }
+    list $how $tried
+} -result [list cold "from the first op: ngspice exited with 1\nas written: passed\n"]
+
+test warm_both_fail {a deck that fails from the node sets and as written fails naming both} -body {
+    faked warm_both [dict create run_warm_both "Error: singular matrix\n" \
+            run_warm_both_cold "  op simulation interrupted\n" ic ".ic v(vdd) = 1.2\n"] {
+        set code [catch {warm warm_both} message]
+    }
+    list $code $message [calls warm_both]
+} -result [list 1 "solve: warm_both failed: from the first op: Error: singular matrix; as written: op simulation interrupted" \
+    {warm_both_start warm_both warm_both_cold}]
+
+test warm_start_fails {a first op that fails ends the bench without further runs} -body {
+    faked warm_start [dict create run_warm_start_start "Note: Transient op started\n" ic ".ic v(vdd) = 1.2\n"] {
+        set code [catch {warm warm_start} message]
+    }
+    list $code $message [calls warm_start]
+} -result [list 1 "solve: warm_start failed at its first op: Note: Transient op started (see warm_start_start.log)" \
+    warm_start_start]
+
+test warm_no_nodes {a first op whose wrnodev file is missing fails} -body {
+    faked warm_no_nodes {} {
+        warm warm_no_nodes
+    }
+} -returnCodes error -result {solve: warm_no_nodes_start.ic is missing}
+
+test warm_no_op {a control without an op line fails before any run} -body {
+    faked warm_no_op {} {
+        set code [catch {solve::warm warm_no_op "solve case" {} "r1 vdd 0 1k" "ac dec 20 1 1meg"} message]
+    }
+    list $code $message [calls warm_no_op]
+} -result {1 {solve: warm_no_op has no op line to start from} {}}
 
 # runs and decks
 test ngspice_logs {a run returns its exit code and standard output before standard error} -body {

@@ -227,6 +227,15 @@ test control_ops {the ops control has an op at each temperature} -body {
     lmap index [lsearch -all -regexp $lines {^op\M}] {lindex $lines $index-1}
 } -result [lmap temp $tempsense::temps {string cat "option temp = " $temp}]
 
+test control_ops_newton {every reset of the ops control is followed by Newton alone} -body {
+    set lines [split [tempsense::ops] \n]
+    lsort -unique [lmap index [lsearch -all -exact $lines reset] {lindex $lines $index+1}]
+} -result [list $solve::newton]
+
+test control_ops_resets {the ops control has a reset before each temperature} -body {
+    llength [lsearch -all -exact [split [tempsense::ops] \n] reset]
+} -result [llength $tempsense::temps]
+
 test control_sweep {a temperature's own sweep has one VDD sweep at that temperature} -body {
     set control [tempsense::sweep_control -20]
     list [regexp -all -line {^dc vdd 0 } $control] [regexp -all -line {^dc vdd 0 \S+ \S+$} $control] \
