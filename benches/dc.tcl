@@ -1,6 +1,7 @@
 # tclsh benches/dc.tcl
 # The dc bench of signoff/tsfe.toml: benches/dc.sp through benches/solve.tcl,
-# then the figures of benches/dc_post.tcl. It exits 1 when the sweep fails at
+# on the netlist without its capacitors (solve::dc_netlist), then the
+# figures of benches/dc_post.tcl. It exits 1 when the sweep fails at
 # every step or a figure cannot be formed.
 
 set here [file dirname [file normalize [info script]]]
@@ -13,7 +14,9 @@ proc dc_run {} {
     lassign [solve::environment] header netlist folder
     lassign [solve::parts [file join $here dc.sp]] title circuit control
     cd $folder
-    lassign [solve::sweep dc $title [list $header $netlist] $circuit $control] log step
+    solve::dc_netlist $netlist cells_dc.spice
+    set includes [list $header [file join $folder cells_dc.spice]]
+    lassign [solve::sweep dc $title $includes $circuit $control] log step
     set figures [dcpost::figures [dcpost::parse $log] \
         [dcpost::hand_iptat [file join $root blocks tsfe monitor_1u.tcl]]]
     dict for {name value} $figures {

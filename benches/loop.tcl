@@ -1,6 +1,7 @@
 # tclsh benches/loop.tcl
 # The loop bench of signoff/tsfe.toml: a VDD sweep of benches/loop.sp's
-# circuit from 0 V, then the deck's AC runs from the sweep's last point. It
+# circuit from 0 V on the netlist without its capacitors (solve::dc_netlist),
+# then the deck's AC runs on the whole netlist from the sweep's last point. It
 # exits 1 when the sweep fails, when the operating point of the AC runs is
 # not the sweep's, or when a figure is missing.
 
@@ -56,7 +57,8 @@ proc loop::run {} {
     lassign [solve::environment] header netlist folder
     lassign [solve::parts [file join $here loop.sp]] title circuit control
     cd $folder
-    lassign [solve::start loop_start $title [list $header $netlist] $circuit] start step
+    solve::dc_netlist $netlist cells_dc.spice
+    lassign [solve::start loop_start $title [list $header [file join $folder cells_dc.spice]] $circuit] start step
     set sweep [number [values $start] sweep_iptat_ua]
 
     lassign [solve::ngspice loop [solve::deck $title [list $header $netlist loop_start.inc] \

@@ -10,14 +10,22 @@ namespace eval solve {
     # to low_v it may use gmin stepping where Newton fails: Newton from the
     # kit's initial junction voltages sent the npn13G2's thermal node to NaN
     # at 90 C, and some mismatch samples needed gmin stepping between 10 and
-    # 50 mV at every step down to 0.5 mV. Below 0.3 V no junction of the
-    # block carries 1 nA (an npn13G2 unit has 0.6 V at 2 uA at 90 C), so the
-    # running state cannot exist there. Above it every point must converge
-    # by Newton from the point before, because a homotopy where the block
-    # has two solutions may land on its zero-current state. A sweep whose log
-    # has homotopy notes is held to the same sweep stopped at low_v, which
-    # runs the same points first and must have the same notes.
-    variable low_v 0.3
+    # 50 mV at every step down to 0.5 mV. Below low_v no HBT junction of the
+    # block carries 1 nA, so the running state cannot exist there. Above it
+    # every point must converge by Newton from the point before, because a
+    # homotopy where the block has two solutions may land on its
+    # zero-current state. A sweep whose log has homotopy notes is held to the
+    # same sweep stopped at low_v, which runs the same points first and must
+    # have the same notes.
+    #
+    # low_v by temperature: Vbe of one npn13G2 unit at 1 nA, the least of
+    # the hbt corners typ, wcs and bcs (bcs: 0.6117, 0.4763 and 0.3433 V at
+    # -40, 27 and 90 C; tests/cases/vbe_1na.sp), less 40 mV and rounded down to
+    # 10 mV; between and beyond the table, straight lines through it. The
+    # limit was 0.3 V at every temperature before: at -40 C, 24 of the first
+    # 41 mismatch samples of tt in a CI run of ae9a41b needed gmin stepping
+    # once between 0.4 and 0.55 V and were swept again with the other solver.
+    variable low_table {-40 0.57 27 0.43 90 0.30}
     variable sweep_start "optran 0 1 0 0 0 0"
 
     # Newton only, for runs whose every node is set to a solved point
@@ -84,6 +92,42 @@ proc solve::parts {path} {
     return [list $title [join $circuit \n] [join $control \n]]
 }
 
+# The netlist without its capacitors, as NAME in the current folder, for
+# the runs that hold no AC or transient analysis. A capacitor is open at DC,
+# yet each extracted wire capacitance adds its entries to the matrix: the
+# 5 mV sweep of the dc bench took 2.4 s without the 4,900 of the extracted
+# tsfe against 4.1 s with them, and its currents agreed within 2e-5
+# (tt, -40 C, mismatch sample 1 of a CI run of ae9a41b). An element line
+# whose name starts with C goes, with the lines that continue it; a
+# continuation line with no element before it fails.
+proc solve::dc_netlist {netlist name} {
+    set kept {}
+    set dropped 0
+    set dropping 0
+    set element 0
+    foreach line [split [slurp $netlist] \n] {
+        set first [string index [string trimleft $line] 0]
+        if {$first eq "+"} {
+            if {!$element} {
+                error "solve: $netlist has a continuation line with no element before it: '$line'"
+            }
+            if {$dropping} continue
+        } elseif {$first eq "*" || $first eq ""} {
+        } elseif {$first eq "C" || $first eq "c"} {
+            set element 1
+            set dropping 1
+            incr dropped
+            continue
+        } else {
+            set element 1
+            set dropping 0
+        }
+        lappend kept $line
+    }
+    spill $name [join $kept \n]
+    return $dropped
+}
+
 proc solve::deck {title includes circuit control} {
     set lines [list $title]
     foreach file $includes {
@@ -125,11 +169,39 @@ proc solve::homotopies {log} {
     return $counts
 }
 
+# low_v at TEMP in C, from low_table
+proc solve::low_v {temp} {
+    variable low_table
+    if {![string is double -strict $temp] || [regexp -nocase {nan|inf} $temp]} {
+        error "solve: the temperature '$temp' is not a number"
+    }
+    set points [llength $low_table]
+    for {set at 0} {$at < $points - 4} {incr at 2} {
+        if {$temp <= [lindex $low_table $at+2]} break
+    }
+    lassign [lrange $low_table $at $at+3] t0 v0 t1 v1
+    set value [expr {$v0 + ($temp - $t0) * ($v1 - $v0) / double($t1 - $t0)}]
+    return [expr {floor($value * 1000.0 + 1e-6) / 1000.0}]
+}
+
+# the temperature of a sweep: its control's "option temp = T" line, else
+# SIGNOFF_TEMP
+proc solve::temperature {control} {
+    global env
+    if {[regexp -line -nocase {^\s*option\s+temp\s*=\s*(\S+)\s*$} $control -> temp]} {
+        return $temp
+    }
+    if {[info exists env(SIGNOFF_TEMP)] && $env(SIGNOFF_TEMP) ne ""} {
+        return $env(SIGNOFF_TEMP)
+    }
+    error "solve: the sweep has no temperature: no option temp line and no SIGNOFF_TEMP"
+}
+
 # true when a sweep needed no homotopy above low_v
 proc solve::newton_only {name title includes circuit prelude step log} {
     variable sweep_start
-    variable low_v
     variable low_counts
+    set low_v [low_v [temperature $prelude]]
     set counts [homotopies $log]
     if {[lsort -unique $counts] eq "0"} {
         return 1
@@ -172,13 +244,13 @@ proc solve::other_solver {circuit} {
 proc solve::sweep {name title includes circuit control} {
     variable steps
     variable sweep_start
-    variable low_v
     set pattern {^dc vdd 0 (\S+) \S+$}
     if {[llength [regexp -all -line -inline $pattern $control]] != 2} {
         error "solve: $name needs exactly one sweep line 'dc vdd 0 END STEP'"
     }
     regexp -line -indices $pattern $control at
     set prelude [string range $control 0 [lindex $at 0]-1]
+    set low_v [low_v [temperature $prelude]]
     set tried {}
     set other [other_solver $circuit]
     foreach step $steps {

@@ -1,6 +1,7 @@
 # tclsh benches/startup.tcl
 # The startup bench of signoff/tsfe.toml: the sweep of benches/startup.sp
-# through benches/solve.tcl, its transient in a run of its own, then the
+# through benches/solve.tcl on the netlist without its capacitors
+# (solve::dc_netlist), its transient on the whole netlist in a run of its own, then the
 # figures of benches/startup_post.tcl. It exits 1 when the sweep fails at
 # every step, the transient fails, or a figure cannot be formed.
 
@@ -19,7 +20,9 @@ proc startup_run {} {
     }
     set includes [list $header $netlist]
     cd $folder
-    lassign [solve::sweep startup $title $includes $circuit [string range $control 0 $at-1]] log step
+    solve::dc_netlist $netlist cells_dc.spice
+    lassign [solve::sweep startup $title [list $header [file join $folder cells_dc.spice]] $circuit \
+        [string range $control 0 $at-1]] log step
 
     # the transient starts from VDD = 0 V, where the block has one solution
     lassign [solve::ngspice startup_tran [solve::deck $title $includes $circuit \

@@ -2,7 +2,8 @@
 # The tempsense bench of signoff/tsfe.toml, run once for each corner and
 # sample with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. A sweep
 # of VDD at -40 C (benches/solve.tcl) sets every node for one operating
-# point at each temperature, and the transients run apart. Every run has
+# point at each temperature, both on the netlist without its capacitors
+# (solve::dc_netlist), and the transients run apart on the whole netlist. Every run has
 # the same element lines and seed, so a mismatch sample keeps its draw in
 # each; the op at -40 C must give the sweep's I_PTAT. It exits 1 when a
 # simulation, a point or a figure fails.
@@ -257,16 +258,18 @@ proc tempsense::run {} {
     set includes [list $header $netlist]
     lassign [circuit] title body
     cd $folder
+    solve::dc_netlist $netlist cells_dc.spice
+    set dc_includes [list $header [file join $folder cells_dc.spice]]
 
     # the sweep at -40 C, then an op at each temperature from its point
-    set start [lindex [solve::start tempsense_start $title $includes $body [list "option temp = [lindex $temps 0]"]] 0]
-    lassign [solve::ngspice tempsense_ops [solve::deck $title [list {*}$includes tempsense_start.inc] \
+    set start [lindex [solve::start tempsense_start $title $dc_includes $body [list "option temp = [lindex $temps 0]"]] 0]
+    lassign [solve::ngspice tempsense_ops [solve::deck $title [list {*}$dc_includes tempsense_start.inc] \
         $body "$solve::newton\n[ops]"]] code log
     set lines [solved $log]
     set found [lmap line $lines {lindex $line 1}]
     foreach temp $temps {
         if {$temp in $found} continue
-        if {[catch {solve::sweep tempsense_[tag $temp] $title $includes $body [sweep_control $temp]} result]} {
+        if {[catch {solve::sweep tempsense_[tag $temp] $title $dc_includes $body [sweep_control $temp]} result]} {
             error "tempsense: no operating point at $temp C: $result"
         }
         lappend lines {*}[solved [lindex $result 0]]

@@ -278,4 +278,78 @@ test warm_second_method {the figures of amp.sp from its first op match the deck 
     return $checks
 } -result {1 1 1 1 1 1 1 1 1 1}
 
+# Second method for the netlist without its capacitors (solve::dc_netlist,
+# which the block's DC runs read), on the kit's models at tt, 27 C and
+# 1.2 V: the cells' schematic netlists with capacitors added inside both
+# amplifiers (one line continued), and benches/amp_offset.sp, two ops, run
+# on them as written and on the copy without the capacitors. Tolerance:
+# 1e-4 mV of offset.
+test dc_netlist_second_method {amp_offset without the capacitors matches the deck as written with them} -body {
+    set folder [file join $scratch dc_netlist]
+    file delete -force $folder
+    file mkdir $folder
+    set netlist {}
+    foreach file [list {*}[lmap cell {rptat rctat mp_ptat mp_ctat a1_pair a2_pair} {
+            file join $root build gds $cell.spice}] \
+            [file join $root blocks tsfe a1amp.spice] [file join $root blocks tsfe a2amp.spice]] {
+        if {![file exists $file]} {
+            error "amp: $file is missing; run make cells first"
+        }
+        append netlist [solve::slurp $file] \n
+    }
+    set added 0
+    foreach {cell ports} {a1amp {INP INN OUT IBIAS VDD VSS} a2amp {INP INN OUT IBIAS VDD VSS}} {
+        set lines "Cadd_${cell}_0 OUT VSS 50f\nCadd_${cell}_1 INP\n+ INN 20f"
+        incr added 2
+        foreach a [lrange $ports 0 end-1] b [lrange $ports 1 end] {
+            append lines "\nCadd_${cell}_${a}_$b $a $b 5f"
+            incr added
+        }
+        set at [string first ".subckt $cell " $netlist]
+        set end [string first \n $netlist $at]
+        if {$at < 0} {
+            error "amp: no subcircuit $cell in the cells"
+        }
+        set netlist [string replace $netlist $end $end "\n$lines\n"]
+    }
+    solve::spill [file join $folder cells.spice] $netlist
+    set libs [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    solve::spill [file join $folder header.spice] [join [list "* tt temp=27" \
+        ".lib [file join $libs cornerMOSlv.lib] mos_tt" ".lib [file join $libs cornerRES.lib] res_typ" \
+        ".lib [file join $libs cornerCAP.lib] cap_typ" ".lib [file join $libs cornerHBT.lib] hbt_typ" \
+        ".temp 27" ".param vdd=1.2"] \n]\n
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    lassign [solve::parts [file join $root benches amp_offset.sp]] title circuit control
+    set here [pwd]
+    set kit [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) ihp-sg13g2
+    cd $folder
+    set code [catch {
+        set header [file join $folder header.spice]
+        lassign [solve::ngspice amp_offset_written [solve::deck $title \
+            [list $header [file join $folder cells.spice]] $circuit $control]] status written
+        solve::dc_netlist [file join $folder cells.spice] [file join $folder cells_dc.spice]
+        lassign [solve::ngspice amp_offset_dc [solve::deck $title \
+            [list $header [file join $folder cells_dc.spice]] $circuit $control]] status stripped
+    } message]
+    cd $here
+    set ::env(PDK) $kit
+    if {$code} {
+        error $message
+    }
+    set kept [regexp -all -line {^C} [solve::slurp [file join $folder cells_dc.spice]]]
+    set written [amp::figures amp_offset $written]
+    set stripped [amp::figures amp_offset $stripped]
+    set checks [list [regexp -all -line {^Cadd_} $netlist] $added $kept]
+    foreach name {a1_vos_mv a2_vos_mv} {
+        set difference [expr {[dict get $stripped $name] - [dict get $written $name]}]
+        puts "amp_offset: $name [dict get $stripped $name] without the capacitors, [dict get $written $name] with them"
+        lappend checks [expr {abs($difference) <= 1e-4}]
+    }
+    return $checks
+} -result {14 14 0 1 1}
+
 cleanupTests

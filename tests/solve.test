@@ -82,6 +82,122 @@ proc sweep {name {control {}}} {
     return [solve::sweep $name "solve case" {} "r1 vdd 0 1k" $control]
 }
 
+# A sweep's low_v follows its temperature: the control's option temp line,
+# else SIGNOFF_TEMP, which the cases below without such a line read.
+set env(SIGNOFF_TEMP) 90
+
+# low_v by temperature
+test low_v_table {low_v at the table's temperatures} -body {
+    lmap temp {-40 27 90} {solve::low_v $temp}
+} -result {0.57 0.43 0.3}
+
+test low_v_between {low_v between two table points lies on the line through them} -body {
+    list [solve::low_v -6.5] [solve::low_v 58.5]
+} -result {0.5 0.365}
+
+test low_v_beyond {low_v beyond the table follows its end lines} -body {
+    list [solve::low_v -107] [solve::low_v 153]
+} -result {0.71 0.17}
+
+test low_v_order {a colder temperature never has a lower low_v} -body {
+    set last 10.0
+    set rising 0
+    foreach temp {-60 -40 -39 0 26 27 28 89 90 91 130} {
+        set value [solve::low_v $temp]
+        if {$value > $last} {
+            incr rising
+        }
+        set last $value
+    }
+    set rising
+} -result 0
+
+test low_v_garbled {a temperature that is no number fails} -body {
+    solve::low_v 27C
+} -returnCodes error -result {solve: the temperature '27C' is not a number}
+
+test low_v_nan {a temperature of nan fails} -body {
+    solve::low_v nan
+} -returnCodes error -result {solve: the temperature 'nan' is not a number}
+
+test temperature_option {an option temp line of the control is taken before SIGNOFF_TEMP} -body {
+    solve::temperature "option temp = -40\ndc vdd 0 1.2 0.005"
+} -result -40
+
+test temperature_signoff {a control without option temp takes SIGNOFF_TEMP} -body {
+    solve::temperature "dc vdd 0 1.2 0.005"
+} -result 90
+
+test temperature_none {a control without option temp and no SIGNOFF_TEMP fails} -setup {
+    set saved $env(SIGNOFF_TEMP)
+    unset env(SIGNOFF_TEMP)
+} -body {
+    solve::temperature "dc vdd 0 1.2 0.005"
+} -cleanup {
+    set env(SIGNOFF_TEMP) $saved
+} -returnCodes error -result {solve: the sweep has no temperature: no option temp line and no SIGNOFF_TEMP}
+
+# Second method for low_table, on the kit's models: tests/cases/vbe_1na.sp
+# at the hbt corners typ, wcs and bcs; each entry is the least Vbe at 1 nA
+# less 40 mV, rounded down to 10 mV.
+test low_table_kit {low_table follows from Vbe at 1 nA of the kit's npn13G2} -body {
+    set folder [file join $scratch vbe_1na]
+    file delete -force $folder
+    file mkdir $folder
+    set libs [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    file copy [file join $root tests cases vbe_1na.sp] $folder
+    set least {}
+    foreach corner {typ wcs bcs} {
+        solve::spill [file join $folder header.spice] ".lib [file join $libs cornerHBT.lib] hbt_$corner\n"
+        set log [exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' ngspice -b vbe_1na.sp 2>&1"]
+        foreach temp {-40 27 90} {
+            if {![regexp -line "^vbe_1na $temp (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+                error "vbe_1na: no Vbe at $temp C for hbt_$corner"
+            }
+            if {![dict exists $least $temp] || $value < [dict get $least $temp]} {
+                dict set least $temp $value
+            }
+        }
+    }
+    set table {}
+    dict for {temp value} $least {
+        lappend table $temp [format %.2f [expr {floor(($value - 0.040) * 100.0 + 1e-9) / 100.0}]]
+    }
+    file delete -force $folder
+    set written [lmap {temp value} $solve::low_table {list $temp [format %.2f $value]}]
+    expr {[concat {*}$written] eq $table ? "same" : "kit $table, solve.tcl $solve::low_table"}
+} -result same
+
+# the netlist without its capacitors
+proc stripped {text} {
+    set from [makeFile $text strip_in.spice]
+    set to [file join [temporaryDirectory] strip_out.spice]
+    set dropped [solve::dc_netlist $from $to]
+    set text [solve::slurp $to]
+    file delete $to
+    list $dropped $text
+}
+
+test dc_netlist_drops {capacitor lines and their continuations go, every other line stays} -body {
+    stripped [join {{.subckt top a b} {R1 a n1 1k} {C1 n1 b 1.5e-15} {c2 a b 2f} {+ m=1}
+        {* a comment} {X1 a b n1 cap_cmim w=5u l=5u} {+ m=1} {C3 a} {+ b 1f} {Q1 a b 0 npn}
+        {.ends top}} \n]
+} -result [list 3 [join {{.subckt top a b} {R1 a n1 1k} {* a comment} {X1 a b n1 cap_cmim w=5u l=5u}
+    {+ m=1} {Q1 a b 0 npn} {.ends top} {}} \n]]
+
+test dc_netlist_none {a netlist without capacitors is copied whole} -body {
+    stripped ".subckt top a b\nR1 a b 1k\n+ m=1\n.ends top"
+} -result [list 0 ".subckt top a b\nR1 a b 1k\n+ m=1\n.ends top\n"]
+
+test dc_netlist_orphan {a continuation line with no element before it fails} -body {
+    stripped "* tsfe\n+ a b 1k\nR1 a b 1k"
+} -returnCodes error -match glob -result {solve: * has a continuation line with no element before it: '+ a b 1k'}
+
+test dc_netlist_missing {a missing netlist fails} -body {
+    solve::dc_netlist [file join [temporaryDirectory] none.spice] [file join [temporaryDirectory] out.spice]
+} -returnCodes error -match glob -result {solve: *none.spice is missing}
+
 # error lines
 test trouble_error {an Error line voids a run} -body {
     solve::trouble "Circuit: solve case\nsweep_end = 1.2\nError: no such vector ips\n"
@@ -127,7 +243,7 @@ test newton_equal {notes equal to those of the sweep stopped at low_v pass} -bod
             "[notes 1 1][ended 1.2]"]
         set deck [solve::slurp equal_low_5mv.sp]
     }
-    list $passed [calls equal] [string match "*option temp = -40\ndc vdd 0 0.3 0.005\n*" $deck]
+    list $passed [calls equal] [string match "*option temp = -40\ndc vdd 0 0.57 0.005\n*" $deck]
 } -result {1 equal_low_5mv 1}
 
 test newton_one_more {one gmin stepping more than below low_v fails} -body {
@@ -248,8 +364,8 @@ test sweep_homotopy_retry {extra gmin stepping above low_v gives a retry} -body 
         set tried [solve::slurp homotopy.txt]
     }
     list $step $tried [calls homotopy]
-} -result [list 0.002 [string cat "5 mV, deck solver: Newton failed at a point above 0.3 V\n" \
-    "5 mV, other solver: Newton failed at a point above 0.3 V\n2 mV, deck solver: reached 1.2000 V\n"] \
+} -result [list 0.002 [string cat "5 mV, deck solver: Newton failed at a point above 0.43 V\n" \
+    "5 mV, other solver: Newton failed at a point above 0.43 V\n2 mV, deck solver: reached 1.2000 V\n"] \
     {homotopy_5mv homotopy_deck_low_5mv homotopy_5mv_other homotopy_other_low_5mv homotopy_2mv homotopy_deck_low_2mv}]
 
 test sweep_no_line {a control without a sweep line fails} -body {
