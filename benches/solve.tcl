@@ -22,9 +22,10 @@ namespace eval solve {
     # the hbt corners typ, wcs and bcs (bcs: 0.6117, 0.4763 and 0.3433 V at
     # -40, 27 and 90 C; tests/cases/vbe_1na.sp), less 40 mV and rounded down to
     # 10 mV; between and beyond the table, straight lines through it. The
-    # limit was 0.3 V at every temperature before: at -40 C, 24 of the first
-    # 41 mismatch samples of tt in a CI run of ae9a41b needed gmin stepping
-    # once between 0.4 and 0.55 V and were swept again with the other solver.
+    # limit was 0.3 V at every temperature before: in a CI run of ae9a41b,
+    # 29 of the 41 dc points of tt at -40 C were swept more than once, and in
+    # 11 of the 12 of them rerun to 0.55 V the extra gmin stepping lay
+    # between 0.4 and 0.55 V.
     variable low_table {-40 0.57 27 0.43 90 0.30}
     variable sweep_start "optran 0 1 0 0 0 0"
 

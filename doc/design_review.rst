@@ -169,7 +169,7 @@ Findings made while building
    * - B7
      - The operating points of the block's benches are fragile. A netlist change that does not touch the circuit (a few dummy instances more, or another resistor array) moves which point fails: at commit b134c9d the dc bench lost one mismatch sample at slow and -40 C at 0.67 V of its VDD sweep, the loop bench lost tt and 90 C, and the amplifier bench lost its common-mode sweep at tt, 90 C and 1.32 V. Each failure starts with the temperature limiting of the npn13G2 model receiving NaN on its thermal node during the first Newton iterations. About a third of the dc bench's runs at slow reach their sweep points only through ngspice's transient fallback.
      - serious
-     - Mended at the root (issue 26). Every operating point of the block's benches is reached by a sweep of VDD from 0 V, with gmin stepping allowed only below 0.3 V, where the block has one solution, and every later point converged by Newton from the point before. A sweep that stops short or needs a homotopy above 0.3 V is repeated with the other linear solver and in 2, 1 and 0.5 mV steps instead of 5 mV. Runs that need more than the sweep (the loop bench's AC runs, the tempsense bench's op at each temperature) start from the sweep's solution as node sets, written by ``wrnodev``, with Newton alone. No run may use ngspice's transient operating point. The transients start from the unpowered block. ``benches/solve.tcl`` holds the method and doc/tsfe.rst (Operating points) describes it. Tried first and dropped: Newton alone at the sweep's first point (NaN at 90 C on the loop bench, with every output at 0 V too), gmin stepping at the first point only (three samples at slow and -40 C needed it between 10 and 50 mV at every step), node sets from an operating point at 0 V (the sweep's first point still failed), and ngspice's DC sweep of temperature (failed at its second point at every step down to 0.5 C).
+     - Mended at the root (issue 26). Every operating point of the block's benches is reached by a sweep of VDD from 0 V, with gmin stepping allowed only below ``low_v`` (0.57, 0.43 and 0.30 V at -40, 27 and 90 C: Vbe of one npn13G2 unit at 1 nA, less 40 mV), where the block has one solution, and every later point converged by Newton from the point before. A sweep that stops short or needs a homotopy above ``low_v`` is repeated with the other linear solver and in 2, 1 and 0.5 mV steps instead of 5 mV. Runs that need more than the sweep (the loop bench's AC runs, the tempsense bench's op at each temperature) start from the sweep's solution as node sets, written by ``wrnodev``, with Newton alone, given again after each ``reset``; the amplifier bench starts every analysis from its first op the same way. Runs without an AC or transient analysis read the netlist without its capacitors. No run may use ngspice's transient operating point. The transients start from the unpowered block. ``benches/solve.tcl`` holds the method and doc/tsfe.rst (Operating points) describes it. Tried first and dropped: Newton alone at the sweep's first point (NaN at 90 C on the loop bench, with every output at 0 V too), gmin stepping at the first point only (three samples at slow and -40 C needed it between 10 and 50 mV at every step), node sets from an operating point at 0 V (the sweep's first point still failed), and ngspice's DC sweep of temperature (failed at its second point at every step down to 0.5 C).
      - Covered. Every sign-off run prints the sweep step that each dc point used, and ``tests/solve.test`` holds the retry rules on stand-in ngspice runs. ``make study-reorder`` (doc/reorder.rst) ran four fixed re-orderings of the extracted netlists, three permutations of the element lines and one with every wire piece renamed; all 656 points of dc, startup, loop, tempsense, amp and amp_offset (corner points and the mismatch samples of slow and -40 C) converged without an error and without the transient operating point, and every figure was printed (study run of 24 December 2026 on the sign-off build of d618201, benches of d3fe665). Seven corner figures moved past the study's tolerance without a failed point: one dc offset by 1.75 uV, and six amplifier output margins by 5.03 to 5.55 mV, one step of the servo sweep that reads them.
 
 Review of the block layout plan

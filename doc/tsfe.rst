@@ -490,7 +490,7 @@ Only A2's units are shortened, and A1 keeps 2/32. Why A1's start-up depends so s
 Figures
 ~~~~~~~
 
-The bench ``benches/amp.sp`` runs each amplifier open loop at the gate voltage that its bank needs. An ideal core gives the corner's I_PTAT (dVbe over the extracted ``rptat``), I_CTAT (Vbe over ``rctat``) and the common mode Vbe. Each extracted bank, diode-connected at its current, sets the output voltage, which a DC servo through a 1e9 H choke holds while the loop stays open for AC. The common-mode row reads the gain by one AC point at 0.01 Hz at each common mode from 0.55 to 0.80 V in 50 mV steps, and prints it only when all six points give a finite gain (finding B5). The bench ``benches/amp_offset.sp`` repeats only the offset, for the mismatch samples. Both run on KLU, and ``benches/amp.sp`` with 1e13 ohm of ``rshunt``, because the first operating point of the extracted amplifiers failed every method at slow and -40 C without it.
+The bench ``benches/amp.sp`` runs each amplifier open loop at the gate voltage that its bank needs. An ideal core gives the corner's I_PTAT (dVbe over the extracted ``rptat``), I_CTAT (Vbe over ``rctat``) and the common mode Vbe. Each extracted bank, diode-connected at its current, sets the output voltage, which a DC servo through a 1e9 H choke holds while the loop stays open for AC. The common-mode row reads the gain by one AC point at 0.01 Hz at each common mode from 0.55 to 0.80 V in 50 mV steps, and prints it only when all six points give a finite gain (finding B5). The bench ``benches/amp_offset.sp`` repeats only the offset, for the mismatch samples. Both run on KLU, and ``benches/amp.sp`` with 1e13 ohm of ``rshunt``, because the first operating point of the extracted amplifiers failed every method at slow and -40 C without it. ``tclsh benches/amp.tcl amp`` runs ``benches/amp.sp`` for sign-off: its first operating point from the kit's initial voltages, and every later analysis from that point's node voltages (Operating points, below). ``benches/amp_offset.sp`` stays a deck of ``signoff/tsfe.toml``.
 
 .. list-table:: Own rows of the amplifiers, worst over tt, slow and fast, -40, 27 and 90 C and 1.14 and 1.32 V
    :header-rows: 1
@@ -716,9 +716,10 @@ Operating points
 
 The block has a zero-current state beside its running one, and the npn13G2 model limits its thermal node's temperature, so an operating point started from the kit's initial junction voltages can fail or land on the wrong state. Which point failed also moved from one extraction to the next, because Magic names the pieces of a wire differently each time and the matrix order follows the names (finding B7). A clean clone of commit 30f779c lost dc sample 19 at slow and -40 C at 1.03 V of its 10 mV sweep, where the same deck passed in 2 mV steps and I_PTAT is smooth through that point, and the loop bench lost its operating point at 90 C at every corner. Every operating point of the block's benches is therefore reached the same way:
 
-* The supply is swept from 0 V, where the block has one solution. Up to 0.3 V ngspice may use gmin stepping where Newton fails: Newton from the kit's initial junction voltages sent the npn13G2's thermal node to NaN at 90 C, and three mismatch samples at slow and -40 C needed gmin stepping between 10 and 50 mV at every step down to 0.5 mV. Below 0.3 V no junction of the block carries 1 nA, so the running state cannot exist there. Above 0.3 V every point must converge by Newton from the point before (``optran 0 1 0 0 0 0``: no source stepping and no transient operating point), because a homotopy where the block has two solutions may land on its zero-current state.
-* A sweep that stops short, or whose log has more homotopy notes than the same sweep stopped at 0.3 V (which runs the same points first), is run again with the other linear solver (KLU where the deck has ngspice's default one, and the reverse), then in 2 mV, 1 mV and 0.5 mV steps with each solver. KLU found the matrix singular at 0.69 V at every step on the dc bench's fast, 27 C, sample 1, where the default solver went through in 5 mV steps. Any other error ends the bench with the list of its attempts, which ``NAME.txt`` in the run's folder also keeps. The dc bench prints the step that was used as ``sweep_step_mv``.
-* Where a bench needs more than the sweep, the sweep's last point is written with ngspice's ``wrnodev`` and read back as ``.nodeset`` lines by the runs that follow, which use Newton alone (``optran 1 0 0 0 0 0``). The loop bench's AC runs start there, and the bench fails unless their operating point gives the sweep's I_PTAT within 1e-3 (``loop_op_error`` was 0 at all nine points in the sign-off run of the work tree committed as d618201). The tempsense bench takes its op at each temperature from the sweep at -40 C and sweeps from 0 V only at a temperature whose op failed.
+* The supply is swept from 0 V, where the block has one solution. Up to a limit ``low_v`` ngspice may use gmin stepping where Newton fails: Newton from the kit's initial junction voltages sent the npn13G2's thermal node to NaN at 90 C, and three mismatch samples at slow and -40 C needed gmin stepping between 10 and 50 mV at every step down to 0.5 mV. Below ``low_v`` no HBT junction of the block carries 1 nA, so the running state cannot exist there. ``low_v`` is Vbe of one npn13G2 unit at 1 nA, the least of the hbt corners (bcs: 0.6117, 0.4763 and 0.3433 V at -40, 27 and 90 C), less 40 mV and rounded down to 10 mV: 0.57, 0.43 and 0.30 V, on straight lines between those temperatures (``tests/cases/vbe_1na.sp``, run by ``tests/solve.test`` against the table). It was 0.3 V at every temperature before: in the CI run of ae9a41b, 29 of the 41 dc points of tt at -40 C were swept more than once, and in 11 of the 12 of them that were rerun by hand to 0.55 V the extra gmin stepping lay between 0.4 and 0.55 V. Above ``low_v`` every point must converge by Newton from the point before (``optran 0 1 0 0 0 0``: no source stepping and no transient operating point), because a homotopy where the block has two solutions may land on its zero-current state.
+* The sweeps and operating points, every run without an AC or transient analysis, read the extracted netlist without its capacitors (``solve::dc_netlist``): a capacitor is open at DC, yet each of the 4,900 wire capacitances of the extracted ``tsfe`` adds entries to the matrix. The 5 mV sweep of one dc point took 2.4 s without them against 4.1 s with them, and its currents agreed within 2e-5 of themselves (tt, -40 C, sample 1); ``tests/amp.test`` compares the two forms at one point on the kit's models. The AC runs of the loop bench and every transient read the whole netlist.
+* A sweep that stops short, or whose log has more homotopy notes than the same sweep stopped at ``low_v`` (which runs the same points first), is run again with the other linear solver (KLU where the deck has ngspice's default one, and the reverse), then in 2 mV, 1 mV and 0.5 mV steps with each solver. KLU found the matrix singular at 0.69 V at every step on the dc bench's fast, 27 C, sample 1, where the default solver went through in 5 mV steps. Any other error ends the bench with the list of its attempts, which ``NAME.txt`` in the run's folder also keeps. The dc bench prints the step that was used as ``sweep_step_mv``.
+* Where a bench needs more than the sweep, the sweep's last point is written with ngspice's ``wrnodev`` and read back as ``.nodeset`` lines by the runs that follow, which use Newton alone (``optran 1 0 0 0 0 0``). The loop bench's AC runs start there, and the bench fails unless their operating point gives the sweep's I_PTAT within 1e-3 (``loop_op_error`` was 0 at all nine points in the sign-off run of the work tree committed as d618201). The tempsense bench takes its op at each temperature from the sweep at -40 C and sweeps from 0 V only at a temperature whose op failed. Each of those ops follows a ``reset``, which also takes back ``optran``, so the bench gives ``optran 1 0 0 0 0 0`` again after each one. The amplifier bench starts the same way from its own first op (``solve::warm``): that op may use gmin stepping, because the open-loop amplifier has one solution, and every later op, AC point and DC sweep starts next to its solution, which took 22 to 25 s a point on the extracted cells against 80 to 107 s when each analysis stepped gmin from the kit's initial voltages. If the run from the node sets fails, the deck runs as written.
 * The transients start from the unpowered block: VDD's DC value is 0 V, and the transient's first operating point may use gmin stepping there. Before, the transient began from an operating point at full supply, and VDD stepped to 0 V at its first time step.
 * No run of the block's benches may use ngspice's transient operating point; a log that shows one fails, as does any error line. The amplifier benches leave it out too (``optran 1 1 1 0 0 0``), and keep their gmin stepping, which each of their operating points uses.
 
@@ -729,45 +730,55 @@ Every run of one bench has the same element lines and seed, so a mismatch sample
 Run time
 ~~~~~~~~
 
-The operating-point method costs about twice the CPU time of the benches it replaced, and ``.ci/run`` does not meet the 40 minutes on two cores that issue 26 asks for. A clean clone of d996826 run as CI runs it (empty HOME, ``taskset -c 0,1``) passed in 6,029 s: installing, drawing and tests about 300 s, drc 24 s, lvs 49 s, pex 74 s, spec 5,066 s, faults 562 s. Short simulations of this section's experiments shared the machine's other six cores for part of the run, mostly while the amplifier benches ran. The CI run of d3fe665 passed in 1,720 s on the CI machine. The spec check's time by bench, as the sum over its points of each point's time from its first input file to its last output (two points run at a time):
+``.ci/run`` on a clean clone of c37fdbc (empty HOME, ``taskset -c 0,1``) passed in 2,220 s (37.0 minutes): installing, drawing and the tests 331 s, then signoff: drc 27 s, lvs 42 s and pex 54 s as it reports them, spec 1,798 s, faults 98 s. The clean clone of ae9a41b before it took 2,733 s with spec 2,369 s and faults 87 s, and that of d996826 6,029 s. The study ``make study-reorder`` and scratch simulations shared the machine's other six cores during both runs. The spec check's time by bench, as the sum over its points of each point's time from its first input file to its last output (two points run at a time):
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Points
-     - Point time (s)
+     - c37fdbc (s)
+     - ae9a41b (s)
      - Where it goes
    * - dc
-     - 369
-     - 3,742
-     - one VDD sweep of 264 points in 5 mV steps a point (4.5 to 9 s); the run to 0.3 V that checks the homotopy notes at 214 points; retries at -40 C, 29 s a point at slow and 12 s at tt
+     - 387
+     - 1,691
+     - 2,760
+     - one VDD sweep of 264 points in 5 mV steps a point, on the netlist without its capacitors; the run to ``low_v`` where the sweep has homotopy notes; retries at -40 C
    * - tempsense
      - 43
-     - 2,012
-     - the sweep at -40 C, 14 ops from node sets and 14 transients a point
+     - 924
+     - 964
+     - the sweep at -40 C, 14 ops from node sets, each after a ``reset`` (a re-read of the circuit, about 0.3 s), and 14 transients at the three corners
    * - amp
      - 18
-     - 2,318
-     - 13 operating points a point, about 10 s each, and every one of them steps gmin (the log warns of a singular matrix at internal nodes of the rppd and npn13G2 models)
-   * - startup
-     - 27
-     - 732
-     - sweep, then the transient from the unpowered block
+     - 206
+     - 205
+     - the first op, then 12 analyses from its node voltages
    * - amp_offset
      - 40
-     - 558
-     -
+     - 195
+     - 
+     - two ops a sample on the whole netlist
+   * - startup
+     - 27
+     - 193
+     - 189
+     - sweep without the capacitors, then the transient from the unpowered block
    * - loop
      - 9
-     - 417
-     -
+     - 160
+     - 180
+     - sweep without the capacitors, then the AC runs on the whole netlist
    * - mirror, pair, res, qsense_vbe
      - 316
-     - 198
-     -
+     - 124
+     - 
+     - 
 
-Two trials that did not cut the time: in the amplifier bench, fewer Newton iterations before gmin stepping (``itl1`` of 50 or 100 against 400) or none at all (``optran 0 1 1 0 0 0``) left each op at about 10 s, since the gmin stepping takes the time (tt, 27 C, 1.14 V). On the dc bench, ngspice's default linear solver in place of KLU passed about as many points at the first attempt (332 of the 367 points it finished, against 329 of 369 with KLU), but a sweep took 14.3 s on average against 5.5 s (six at a time on cores 2 to 7, against two at a time in the CI run). Neither is in the benches.
+The dc bench's time fell by 39 %: dropping the capacitors shortens each sweep by about 40 % (2.4 s against 4.1 s for one sweep at tt and -40 C), and ``low_v`` by temperature spares most second sweeps at -40 C. On the 40 mismatch samples of tt at -40 C, run five at a time on cores 2 to 6 from the folders of the CI run of ae9a41b, the bench took 293 s against 538 s in that run, and 25 of them passed at the first sweep against 11; at tt and 27 C, 92 s against 158 s.
+
+Trials that did not cut the time and are not in the benches: in the amplifier bench, fewer Newton iterations before gmin stepping (``itl1`` of 50 or 100 against 400) or none at all (``optran 0 1 1 0 0 0``) left each op at about 10 s. On the dc bench, ngspice's default linear solver in place of KLU passed about as many points at the first attempt, but a sweep took 14.3 s against 5.5 s; ``itl2`` of 400 left the gmin stepping of the five samples of tt at -40 C that needed 2 mV steps; node sets of 0 V at every node for the sweep's first point spared the gmin stepping there at -40 C (232 s against 293 s for the 40 samples) but took a sweep at 27 C from 2.7 s to 17 s; and node sets from the mismatch-free solution for a mismatch sample, written by ``wrnodev``, failed at the first point of the sweep with a singular matrix, because ``wrnodev`` leaves out the models' internal nodes. ``amp_offset`` on the netlist without its capacitors took 7.3 s a sample against 5.1 s with them, so it stays a deck. Earlier, 20 mV steps, an op at 0.3 V, source stepping and a transient power-up followed by Newton all failed at slow and -40 C.
 
 Figures on the extracted block
 ------------------------------
