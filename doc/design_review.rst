@@ -19,7 +19,7 @@ Design review of the plan
      - An opened outer HBT unit or a shorted ``rptat`` segment only scales I_PTAT, and the one-point calibration removes it (0.30 C and 0.68 C at typical against the 2 C row). LVS cannot see the short.
      - serious
      - Both faults stay planted against ``temp_error`` and are listed as misses if they pass. Both are also planted against ``own_iptat_nominal`` (PTAT output at typical and 27 C within 3 % of the hand figure), and the opened unit against ``lvs``. The design stays at the ratio of best slope.
-     - Partly, for the opened unit only. The fault ``hbt_outer_unit_open`` (``tests/faults/hbt_outer_unit_open.patch``) is planted in qsense and caught by ``lvs:qsense``. The same patch planted against ``own_qsense_dvbe`` moves the Vbe difference by about -6.4 % (ln 7 against ln 8) and is caught only at -40 C (-5.24 % against the -5 % bound at the fast corner, signoff faults run of this change), so that row is a thin catch. The shorted segment (``rppd_segment_shorted``) is planted in rptat and rref and caught by ``own_res_ref_ratio`` (14.3 %) and, against the finding, also by ``lvs:rref``, because sign-off compares the merged length of series segments (84 um against 96 um). The row ``own_iptat_nominal`` exists and reads +0.09 % on the schematic at tt and 27 C (``signoff sim ... dc --schematic``). The fault entries against it and against ``temp_error`` are not covered yet, because a patch planted in a cell reaches the block only once the block is built from the cells' layout. Run outside CI through the readout on the schematic, with each fault planted in a copy of the cells' netlists, the opened unit gives ``error_c`` of 0.86, 1.55 and 0.66 C at tt, slow and fast and the shorted segment 1.55, 2.61 and 1.03 C, so ``temp_error`` misses the first at every corner and the second at two of three, as the finding says. They move I_PTAT by -6.4 % and +14.3 %, which ``own_iptat_nominal`` would catch (doc/tsfe.rst). Step 8 (every fault of the table, on the layout) will add the entries.
+     - Covered, except the opened unit against ``temp_error``, which passes that row and stands in ``signoff/pending``. The fault ``hbt_outer_unit_open`` (``tests/faults/hbt_outer_unit_open.patch``) is planted in qsense and caught by ``lvs:qsense``. The same patch planted against ``own_qsense_dvbe`` moves the Vbe difference by about -6.4 % (ln 7 against ln 8) and is caught only at -40 C (-5.24 % against the -5 % bound at the fast corner, signoff faults run of this change), so that row is a thin catch. The shorted segment (``rppd_segment_shorted``) is planted in rref and caught by ``own_res_ref_ratio`` (14.3 %) and, against the finding, also by ``lvs:rref``, because sign-off compares the merged length of series segments (84 um against 96 um). Run outside CI through the readout on the schematic, the opened unit gave ``error_c`` of 0.86, 1.55 and 0.66 C at tt, slow and fast and the shorted segment 1.55, 2.61 and 1.03 C. On the extracted block (doc/tsfe.rst, Planted faults on the extracted block) ``own_iptat_nominal`` catches the opened unit (-7.0 %) and the shorted segment (+13.5 %), both planted; ``temp_error`` catches the shorted segment only at slow (2.08 C against 2 C; 1.03 and 0.50 C at tt and fast), and misses the opened unit at every corner (0.74, 1.32 and 0.56 C), as the finding says.
    * - DR2
      - An offset at the input of A1 adds Vos/R to I_PTAT (4.7 % per 2 mV at -40 C, 3.0 % at 90 C), which calibration cannot remove. 2 mV gives 3.06 C while both offset rows pass.
      - serious
@@ -34,7 +34,7 @@ Design review of the plan
      - An injector that never releases is also present in the DC solution the start-up bench compares with. ``settle_pct`` reads 0 % while 100 nA into ``ptat_a`` moves the calibrated error by -2.0 C at 90 C.
      - serious
      - The injector gate is labelled ``su_gate``, and the ``dc`` bench prints its off margin (``su_gate_margin_mv``) at every corner, temperature and supply end. Its leakage at the fast corner, 90 C and 1.32 V must stay below 0.05 % of I_PTAT (an off lv NMOS of 0.5/1 um leaks about 6 nA there).
-     - On the schematic. The injectors' gate is ``su_gate``. ``own_su_gate_margin`` holds ``su_gate_margin_mv`` at 20 mV or more at every corner, temperature and supply end (least 50.2 mV at fast, -40 C and 1.32 V), against a limit of 104 mV at which the three injectors leak 0.05 % of I_PTAT. ``own_su_leak`` holds the leakage, measured by replicas of the injectors in the ``dc`` bench, at 0.05 % at the fast corner, 90 C and 1.32 V (0.0079 %). ``tests/dc_post.test`` holds cases just past both limits. The extracted block is not covered yet: step 5.
+     - Covered on the extracted block. The injectors' gate is ``su_gate``. ``own_su_gate_margin`` holds ``su_gate_margin_mv`` at 20 mV or more at every corner, temperature and supply end (least 50.2 mV at fast, -40 C and 1.32 V), against a limit of 104 mV at which the three injectors leak 0.05 % of I_PTAT. ``own_su_leak`` holds the leakage, measured by replicas of the injectors in the ``dc`` bench, at 0.05 % at the fast corner, 90 C and 1.32 V (0.0079 %). ``tests/dc_post.test`` holds cases just past both limits. On the extracted block the least margin is 48.3 mV (fast, -40 C, 1.32 V) and the leakage 0.0083 % (CI run of c37fdbc).
    * - DR5
      - A temperature sweep that stops at -20 C with "timestep too small" leaves two rows, and the readout reports +0.43 C as a pass.
      - serious
@@ -49,7 +49,7 @@ Design review of the plan
      - At the fast corner and 90 C the seven unit legs draw 18.4 uA. With 4 uA of amplifiers and 0.3 uA of start-up the block reaches 24.1 uA before any cascode bias, and 25.4 uA at a ratio of 1.2.
      - serious
      - The budget is set at that corner. Amplifiers, bias, cascodes and start-up together get at most 5.5 uA, and the CTAT to PTAT ratio stays at 1.1 or below. Nine ``rptat`` segments free about 2 uA if more is needed.
-     - Partly. ``sizing/size.tcl`` refuses a choice whose supply current at the fast corner and 90 C exceeds 25 uA (21.41 uA at the choices of ``monitor_1u``, ``tests/size.test`` holds a case just past it), refuses more than 2.0 uA for either amplifier there,, and ``own_a1_idd`` and ``own_a2_idd`` hold each amplifier with its bias at 2.0 uA there on the schematic. On the schematic of tsfe, ``supply_current`` reads 21.95 uA at the fast corner and 90 C. The extracted block is not covered yet: step 5.
+     - Covered. ``sizing/size.tcl`` refuses a choice whose supply current at the fast corner and 90 C exceeds 25 uA (21.41 uA at the choices of ``monitor_1u``, ``tests/size.test`` holds a case just past it), refuses more than 2.0 uA for either amplifier there,, and ``own_a1_idd`` and ``own_a2_idd`` hold each amplifier with its bias at 2.0 uA there on the schematic. On the schematic of tsfe, ``supply_current`` reads 21.95 uA at the fast corner and 90 C, and on the extracted block 21.81 uA there, its worst, with ``own_a1_idd`` 1.86 uA and ``own_a2_idd`` 1.38 uA at fast, 90 C and 1.32 V on the extracted amplifiers (CI run of c37fdbc).
    * - DR8
      - The amplifier pair has no pSD tie within 20 um (rule LU.b), the ntap ring is not one, and the bulk port has no labelled metal. ``ain`` and ``ain_ring`` fail DRC and LVS on the first run.
      - serious
@@ -74,17 +74,17 @@ Design review of the plan
      - The start-up bench guards against a dead block with the hand figure alone and has nothing to compare with when the figure is missing.
      - minor
      - An absolute floor of 0.5 uA is added, and the bench fails when the hand figure is missing.
-     - Covered on the schematic. ``benches/startup_post.tcl`` prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when the DC solution's PTAT or CTAT output is below half of the hand figure, when any output is below 0.5 uA, or when the hand figures are missing. ``tests/startup_post.test`` holds a case of each, just past each limit. The bench runs unchanged on the extracted block once it exists (step 5).
+     - Covered on the extracted block. ``benches/startup_post.tcl`` prints ``settle_pct`` as 100 and ``startup_dead`` as 1 when the DC solution's PTAT or CTAT output is below half of the hand figure, when any output is below 0.5 uA, or when the hand figures are missing. ``tests/startup_post.test`` holds a case of each, just past each limit. The bench runs on the extracted block: at all 27 points of the CI run of c37fdbc it printed ``startup_dead`` as 0, and ``startup`` read 0.11 % at worst (slow, 27 C).
    * - DR13
      - The start-up row ramps only to 1.2 V and never to the ends of the supply range.
      - minor
      - The crossing study runs the start-up bench at the slow corner, -40 C and 1.14 V, and at the fast corner, 90 C and 1.32 V. Case R2.2 extends this to every corner and temperature.
-     - Partly. ``own_startup_vdd_ends`` ramps to 1.14 V and 1.32 V at every corner and temperature on the schematic (worst 0.59 % at slow, 90 C and 1.14 V). The crossings sf and fs were run outside CI at both ends (worst 0.25 % at sf, 90 C and 1.14 V, doc/tsfe.rst). The crossing study on the extracted block is step 9.
+     - Partly. ``own_startup_vdd_ends`` ramps to 1.14 V and 1.32 V at every corner and temperature, on the schematic (worst 0.59 % at slow, 90 C and 1.14 V) and on the extracted block (worst 0.58 % there, CI run of c37fdbc). The crossings sf and fs were run outside CI at both ends (worst 0.25 % at sf, 90 C and 1.14 V, doc/tsfe.rst). The crossing study on the extracted block is step 9.
    * - DR14
      - Conversion starts 20 us after the ramp, where a 1 % residual in I_PTAT is worth up to 1.8 C.
      - minor
      - The start-up bench prints the mean PTAT error over the conversion window. Case R2.1 puts a limit on its effect.
-     - On the schematic. The ``startup`` bench prints the mean error of each of the four outputs over the conversion window, and ``own_temp_error_transient`` (case R2.1) holds the effect on the reading to 2 C.
+     - Covered on the extracted block. The ``startup`` bench prints the mean error of each of the four outputs over the conversion window, and ``own_temp_error_transient`` (case R2.1) holds the effect on the reading to 2 C: 1.55 C at worst (slow), the same as the DC ``temp_error`` there (CI run of c37fdbc).
    * - DR15
      - Three record errors: ``ptat_a`` was called an emitter node, two lab records did not match their decks, and the CTAT squares were quoted as 1,300 against 1,200 in the deck.
      - minor
@@ -94,7 +94,7 @@ Design review of the plan
      - The CI estimate leaves out the 560 operating points of the mismatch stretch row and the whole-block rebuild for every fault against a spec row.
      - minor
      - The first recorded full run sets the figures.
-     - Partly. The tempsense bench runs the 40 samples of the mismatch stretch row at 14 temperatures each in one ngspice run per sample (about 3 minutes on six cores). The CI time is recorded in the closing note of step 6. Step 8 (every fault of the table) adds the rest.
+     - Covered. Every CI run prints the time of each check. The clean clone of c37fdbc took 2,220 s on two cores with the 40 mismatch samples of the tempsense bench and the cell faults (spec 1,798 s, faults 98 s, doc/tsfe.rst, Run time); the block faults, four entries that each draw the whole block again, come on top and their run is given in doc/tsfe.rst (Run time).
    * - DR17
      - ``mean_ua`` leaves out the leakage of the supply switch.
      - minor
@@ -117,12 +117,12 @@ Second review (issue 5)
      - A start-up tail that passes the start-up row (I_PTAT 0.9 % off 20 us after the ramp, slow corner, 90 C) adds about 1.3 C to the reading, which ``tempsense`` does not see because it reads settled DC currents.
      - not graded in the second review
      - The four transient output currents of the conversion window are fed to the readout loop, at -40 C for calibration and at the other temperatures. The resulting error is held to 2 C in the own row ``own_temp_error_transient``.
-     - Covered on the schematic. The tempsense bench feeds the readout the mean of each cycle of the transient currents in the conversion window after the start-up bench's ramp, for the calibration at -40 C and at every other temperature. ``own_temp_error_transient`` reads 0.26, 1.55 and 0.67 C at tt, slow and fast against 2 C. The extracted block is not covered yet, and the row's layout item stands in ``signoff/pending``.
+     - Covered on the extracted block. The tempsense bench feeds the readout the mean of each cycle of the transient currents in the conversion window after the start-up bench's ramp, for the calibration at -40 C and at every other temperature. ``own_temp_error_transient`` reads 0.26, 1.55 and 0.67 C at tt, slow and fast against 2 C on the schematic, and 0.40, 1.55 and 0.37 C on the extracted block (CI run of c37fdbc).
    * - R2.2
      - Start-up is simulated only with ramps to 1.2 V. The ``dc`` bench reaches 1.14 V as a DC solution, which can find the running state where a ramp from zero would stall or settle too late.
      - not graded in the second review
      - The start-up bench also runs with ramps to 1.14 V and 1.32 V at every corner and temperature, held to the 1 % of the ``startup`` row in the own row ``own_startup_vdd_ends``.
-     - Covered on the schematic. ``own_startup_vdd_ends`` reads 0.59 % at worst (slow, 90 C and 1.14 V) against 1 % over 18 points, from the same ``startup`` bench with the ramp ending at each supply. The extracted block is not covered yet (step 5), and the row's layout item stands in ``signoff/pending``.
+     - Covered on the extracted block. ``own_startup_vdd_ends`` reads 0.59 % at worst (slow, 90 C and 1.14 V) against 1 % over 18 points, from the same ``startup`` bench with the ramp ending at each supply. On the extracted block it reads 0.58 % at worst, at the same point (CI run of c37fdbc).
 
 Findings made while building
 ----------------------------
@@ -170,7 +170,7 @@ Findings made while building
      - The operating points of the block's benches are fragile. A netlist change that does not touch the circuit (a few dummy instances more, or another resistor array) moves which point fails: at commit b134c9d the dc bench lost one mismatch sample at slow and -40 C at 0.67 V of its VDD sweep, the loop bench lost tt and 90 C, and the amplifier bench lost its common-mode sweep at tt, 90 C and 1.32 V. Each failure starts with the temperature limiting of the npn13G2 model receiving NaN on its thermal node during the first Newton iterations. About a third of the dc bench's runs at slow reach their sweep points only through ngspice's transient fallback.
      - serious
      - Mended at the root (issue 26). Every operating point of the block's benches is reached by a sweep of VDD from 0 V, with gmin stepping allowed only below ``low_v`` (0.57, 0.43 and 0.30 V at -40, 27 and 90 C: Vbe of one npn13G2 unit at 1 nA, less 40 mV), where the block has one solution, and every later point converged by Newton from the point before. A sweep that stops short or needs a homotopy above ``low_v`` is repeated with the other linear solver and in 2, 1 and 0.5 mV steps instead of 5 mV. Runs that need more than the sweep (the loop bench's AC runs, the tempsense bench's op at each temperature) start from the sweep's solution as node sets, written by ``wrnodev``, with Newton alone, given again after each ``reset``; the amplifier bench starts every analysis from its first op the same way. Runs without an AC or transient analysis read the netlist without its capacitors. No run may use ngspice's transient operating point. The transients start from the unpowered block. ``benches/solve.tcl`` holds the method and doc/tsfe.rst (Operating points) describes it. Tried first and dropped: Newton alone at the sweep's first point (NaN at 90 C on the loop bench, with every output at 0 V too), gmin stepping at the first point only (three samples at slow and -40 C needed it between 10 and 50 mV at every step), node sets from an operating point at 0 V (the sweep's first point still failed), and ngspice's DC sweep of temperature (failed at its second point at every step down to 0.5 C).
-     - Covered. Every sign-off run prints the sweep step that each dc point used, and ``tests/solve.test`` holds the retry rules on stand-in ngspice runs. ``make study-reorder`` (doc/reorder.rst) ran four fixed re-orderings of the extracted netlists, three permutations of the element lines and one with every wire piece renamed; all 656 points of dc, startup, loop, tempsense, amp and amp_offset (corner points and the mismatch samples of slow and -40 C) converged without an error and without the transient operating point, and every figure was printed (study run of 24 December 2026 on the sign-off build of d618201, benches of d3fe665). Seven corner figures moved past the study's tolerance without a failed point: one dc offset by 1.75 uV, and six amplifier output margins by 5.03 to 5.55 mV, one step of the servo sweep that reads them.
+     - Covered. Every sign-off run prints the sweep step that each dc point used, and ``tests/solve.test`` holds the retry rules on stand-in ngspice runs. ``make study-reorder`` (doc/reorder.rst) ran four fixed re-orderings of the extracted netlists, three permutations of the element lines and one with every wire piece renamed; all 656 points of dc, startup, loop, tempsense, amp and amp_offset (corner points and the mismatch samples of slow and -40 C) converged without an error and without the transient operating point, and every figure was printed (study run of 25 December 2026 on the sign-off build of the CI run of ae9a41b, benches of c37fdbc). Nineteen corner figures moved past the study's tolerance without a failed point: dc offsets by 1.4 to 19.9 uV, a second sweep in 2 mV steps at three startup points, two amplifier output margins by one step of the servo sweep, and the amplifiers' unity-gain frequencies, which no row reads, by 0.15 to 0.34 % at three points.
 
 Review of the block layout plan
 -------------------------------
@@ -218,7 +218,7 @@ Review of the block layout plan
      - A patch to a primitive reaches every cell drawn with it, the amplifiers' loads and the bias resistors too.
      - minor
      - Each patch names the one cell or instance it breaks.
-     - Not covered yet: step 5d. The amplifiers now share ``mirror.tcl`` and ``res_array.tcl``, so the planted mirror and resistor faults redraw them too; the faults' own rows are still caught (faults 8 of 8 in the signoff run at 15114d4).
+     - Covered. ``tests/faults/mirror_finger_halved.patch`` halves a finger only where the cell being drawn is ``mp_ptat``, and ``tests/faults/rppd_segment_shorted.patch`` shorts a segment only in ``rref``; ``lismat/hbt_array.tcl`` draws ``qsense`` alone. On patched copies of c37fdbc the other banks' error rows held within 0.011 % and ``rptat`` met its hand row (doc/lismat.rst).
    * - L8
      - One make rule redraws all 18 cells (66 s) on any change, so five block faults cost at least 5.5 minutes before the block is drawn.
      - minor

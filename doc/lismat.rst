@@ -266,7 +266,7 @@ A constant error of the resistor ratio scales the CTAT to PTAT current ratio, wh
 
 The ratio of the two resistors stays within 0.00013 % of the drawn 12.5 at every corner and temperature, in the separate arrays and in rref alike. Over 40 mismatch samples at tt and 27 C (``signoff sim signoff/tsfe.toml res --samples 40`` at commit fb59ffd) the ratio of rref has a sigma of 0.20 %, which comes almost entirely from the 96 squares of the PTAT resistor (its own sigma is 0.18 %, against 0.06 % for the CTAT resistor).
 
-The planted fault ``rppd_segment_shorted`` draws Metal1 across the first PTAT segment. It moves the ratio of rref by 14.3 % (``own_res_ref_ratio``), and LVS also refuses it, because sign-off merges the series segments and compares their total length (84 um in the layout against 96 um in the netlist).
+The planted fault ``rppd_segment_shorted`` draws Metal1 across the first PTAT segment of ``rref`` only (the patch tests the name of the cell being drawn; ``rptat`` drawn with it met its hand row at 1.06 % in the same run). It moves the ratio of rref by 14.3 % (``own_res_ref_ratio``), and LVS also refuses it, because sign-off merges the series segments and compares their total length (84 um in the layout against 96 um in the netlist).
 
 mirror
 ------
@@ -452,7 +452,7 @@ The figures of the sink banks above were taken with each bank drawn in one row. 
 
 The hand figure of a ratio sigma is sqrt(2) times the current sigma of one device, (gm/ID A_Vt)^2 / (W L) + A_beta^2 / (W L) + (dw / W_finger)^2 + (dl / L)^2 for each finger, divided by the number of fingers. The coefficients are read from the kit's ``sg13g2_moslv_mismatch.lib`` (``sizing/pelgrom.tcl``): A_Vt = 2.2 mV um and A_beta = 0.33 % um for the lv PMOS, 3.9 mV um and 0.5 % um for the lv NMOS, and dw = 4 nm and dl = 2 nm on every instance. For ``mp_ptat`` at tt and 27 C, gm/ID of a finger is 5.53 per V (``tests/pelgrom.test``), which gives 0.173 %. Forty schematic samples in the same test gave 0.195 %, and the extracted rows above 0.147 to 0.178 %. The test fails when the schematic sigma leaves 0.7 to 1.4 times the hand figure.
 
-The planted fault ``mirror_finger_halved`` draws the first finger of device B in each row of every mirror at half its width and leaves the netlist as it is. It is caught by ``own_mirror_src_ptat_err`` (core leg B of ``mp_ptat`` 23.8 % low at tt and 27 C, faults run of the same CI run) and by ``lvs:mp_ptat``.
+The planted fault ``mirror_finger_halved`` draws the first finger of device C (the sourced PTAT output) of ``mp_ptat`` at half its width and leaves the netlist as it is; the patch tests the name of the cell being drawn, so no other mirror changes (design review L7). It is caught by ``own_mirror_src_ptat_err`` (output C of ``mp_ptat`` 23.8 % low at tt and 27 C, while the rows of the other banks held within 0.011 %: ``signoff sim signoff/tsfe.toml mirror --samples 0 --corner tt`` on a patched copy of c37fdbc) and by ``lvs:mp_ptat``, and in the block by ``mirror_error`` (doc/tsfe.rst).
 
 diffpair
 --------

@@ -27,7 +27,7 @@ A point fails when a command or ngspice exits with an error, when a log of a dec
 Results
 -------
 
-All four variants were run on all six benches, 164 points each, 656 in all (``make study-reorder JOBS=5 VARIANTS="permute_1 permute_2 permute_3 rename_4" BENCHES="dc startup loop tempsense amp amp_offset"``, the study scripts as committed with this report and the benches' scripts of d3fe665, on the sign-off build of the work tree committed as d618201). No point had an error, an exit code other than 0, a sweep that failed at every step, a missing or NaN figure, or ngspice's transient operating point.
+All four variants were run on all six benches, 164 points each, 656 in all (``make study-reorder JOBS=4``, the study scripts and benches of c37fdbc, on the sign-off build of the clean-clone CI run of ae9a41b, 25 December 2026). The 160 ``amp_offset`` points were run a second time (``make study-reorder JOBS=4 BENCHES=amp_offset``) after the build had been copied from that run's folder, because in the first pass the study refused each of them: their ``run.log.cmd`` named the folder of the copied build. No point had an error, an exit code other than 0, a sweep that failed at every step, a missing or NaN figure, or ngspice's transient operating point.
 
 .. list-table::
    :header-rows: 1
@@ -38,12 +38,12 @@ All four variants were run on all six benches, 164 points each, 656 in all (``ma
      - Largest difference at a corner point
    * - dc
      - 27 corners, 40 samples
-     - 0, 0, 1, 0
-     - 1.75 uV of ``ctat_vos_mv`` (permute_3, slow, 27 C, 1.32 V; 0.0141 to 0.0158 mV)
+     - 0, 3, 3, 0
+     - 19.9 uV of ``ctat_vos_mv`` (permute_2, slow, 27 C, 1.14 V; -0.0376 to -0.0575 mV)
    * - startup
      - 27
-     - 0, 0, 0, 0
-     - 0.00065 of ``settle_pct`` (rename_4, slow, -40 C)
+     - 0, 3, 0, 0
+     - ``sweep_step_mv`` 5 to 2 at slow and -40 C (permute_2, all three supplies); 0.0013 % of ``conv_ictat_src_err_pct`` there at 1.14 V
    * - loop
      - 9
      - 0, 0, 0, 0
@@ -54,16 +54,18 @@ All four variants were run on all six benches, 164 points each, 656 in all (``ma
      - none: every count the same
    * - amp
      - 18
-     - 2, 2, 1, 1
-     - 5.55 mV of ``a1_out_margin_mv`` (rename_4, tt, 90 C, 1.32 V; 345.2 to 339.7 mV)
+     - 4, 2, 2, 2
+     - 0.34 % of ``a2_ugf_hz`` (tt, 27 C, 1.14 V); 5.27 mV of ``a1_out_margin_mv`` (permute_1, tt, 90 C, 1.32 V)
    * - amp_offset
      - 40 samples
      - 0, 0, 0, 0
      - samples only
 
-The seven points past the tolerance are figures that moved, not operating points that failed:
+The 19 points past the tolerance are figures that moved, not operating points that failed:
 
-* ``ctat_vos_mv`` of dc at slow, 27 C and 1.32 V moved by 1.75 uV, the difference of two node voltages near 0.7 V; that is 2.5e-6 of either voltage, at the solver's own tolerance on node voltages (1 uV), and 1.75e-3 of the 2 mV limit of the offset rows.
-* ``a1_out_margin_mv`` and ``a2_out_margin_mv`` moved by 5.03 to 5.55 mV at six amp points: the first step of the 5 mV servo sweep where the gain falls below its bound moved by one, and the output moves by slightly more than the target over a step. Reading the margin at the crossing between two steps (by interpolation) instead of at a step would take this quantisation out; that change to ``benches/amp.sp`` is not made yet.
+* ``ctat_vos_mv`` of dc at slow and 27 C and at tt, 27 C and 1.32 V moved by 1.4 to 19.9 uV, the difference of two node voltages near 0.7 V, which ngspice converges to its relative tolerance of 1e-3 of each; 19.9 uV is 1 % of the 2 mV limit of the offset rows, which read it as a sigma over the samples.
+* The startup bench at slow and -40 C needed a second sweep in 2 mV steps on permute_2; its figures moved by at most 0.0013 % of an output.
+* ``a1_out_margin_mv`` and ``a2_out_margin_mv`` moved by 5.26 and 5.27 mV at two amp points: the first step of the 5 mV servo sweep where the gain falls below its bound moved by one (reading the margin between two steps would take this quantisation out; not done).
+* ``a1_ugf_hz`` and ``a2_ugf_hz`` moved by 0.15 to 0.34 % at fast, 90 C, 1.32 V and at tt, 27 C, 1.14 and 1.32 V. Each moved figure has the same value to seven digits on every variant that moved it, and the benches of ae9a41b and of c37fdbc both give the sign-off value again on the original netlist, so the figure follows the order of the lines, not the run. Why every re-ordering lands on one value is not understood. No row reads the amplifiers' unity-gain frequency; the loop rows read the loop bench's phase margins, which moved by less than 1e-3.
 
-These seven are misses of the figure comparison; the locked pending list takes no new row for them, so they stand here and in the closing note of issue 26.
+These 19 are misses of the figure comparison, none of a row's limit; the locked pending list takes no new row for them, so they stand here and in the closing note of issue 26. The study run of 24 December 2026 on the sign-off build of d618201 (benches of d3fe665) found seven such points and no failure.

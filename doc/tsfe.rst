@@ -725,7 +725,7 @@ The block has a zero-current state beside its running one, and the npn13G2 model
 
 Every run of one bench has the same element lines and seed, so a mismatch sample has the same draw in each of its ngspice runs. The tempsense bench checks this: its op at -40 C must give the sweep's I_PTAT within 1e-3.
 
-``make study-reorder`` reruns the block's benches on re-ordered extracted netlists (doc/reorder.rst). On four variants all 656 points converged without an error or the transient operating point; seven corner figures moved past the study's tolerance, by the solver's node tolerance or one servo sweep step.
+``make study-reorder`` reruns the block's benches on re-ordered extracted netlists (doc/reorder.rst). On four variants all 656 points converged without an error or the transient operating point (study run of 25 December 2026, benches of c37fdbc); nineteen corner figures moved past the study's tolerance, by the solver's node tolerance, one servo sweep step, a second sweep in 2 mV steps, or 0.15 to 0.34 % of the amplifiers' unity-gain frequency, which no row reads.
 
 Run time
 ~~~~~~~~
@@ -758,7 +758,7 @@ Run time
    * - amp_offset
      - 40
      - 195
-     - 
+     - 225
      - two ops a sample on the whole netlist
    * - startup
      - 27
@@ -773,8 +773,8 @@ Run time
    * - mirror, pair, res, qsense_vbe
      - 316
      - 124
-     - 
-     - 
+     - 121
+     - one deck run a point
 
 The dc bench's time fell by 39 %: dropping the capacitors shortens each sweep by about 40 % (2.4 s against 4.1 s for one sweep at tt and -40 C), and ``low_v`` by temperature spares most second sweeps at -40 C. On the 40 mismatch samples of tt at -40 C, run five at a time on cores 2 to 6 from the folders of the CI run of ae9a41b, the bench took 293 s against 538 s in that run, and 25 of them passed at the first sweep against 11; at tt and 27 C, 92 s against 158 s.
 
@@ -894,7 +894,9 @@ Every bench of the block runs on the extracted netlists: the dc, startup and tem
      - the bounding box of tsfe
      - missed (stretch)
 
-The loop rows, which the run above could not measure at 90 C, are met at all nine points since the operating-point mend: least ``own_ptat_loop_pm`` 57.69 degrees and least ``own_ctat_loop_pm`` 54.87 degrees, both at fast and -40 C, with the AC runs' operating point equal to the sweep's at every point (``signoff run signoff/tsfe.toml`` of the work tree committed as d618201). Over the 40 mismatch samples ``temp_error_mismatch`` has a mean of 1.16 C, a sigma of 0.76 C and a worst of 3.66 C (sample 22), with 8 samples above 2 C (the same in the signoff run at b311885), against a mean of 1.04 C, a sigma of 0.54 C and 3 samples above 2 C on the schematic at 5a73796. Its share of A1's offset is not traced here.
+The loop rows, which the run above could not measure at 90 C, are met at all nine points since the operating-point mend: least ``own_ptat_loop_pm`` 57.69 degrees and least ``own_ctat_loop_pm`` 54.87 degrees, both at fast and -40 C, with the AC runs' operating point equal to the sweep's at every point (``signoff run signoff/tsfe.toml`` of the work tree committed as d618201). Over the 40 mismatch samples ``temp_error_mismatch`` has a mean of 1.16 C, a sigma of 0.76 C and a worst of 3.66 C (sample 22), with 8 samples above 2 C (the same in the signoff run at b311885), against a mean of 1.04 C, a sigma of 0.54 C and 3 samples above 2 C on the schematic at 5a73796. In the CI run of c37fdbc the row read the same (mean 1.16 C, sigma 0.77 C, worst 3.66 C at sample 22, 8 samples above 2 C). Each sample's in-circuit offset of A1 (``ptat_vos_mv`` of the dc bench at tt and 27 C, the same draw, since both benches read the same netlist and seed; sigma 0.35 mV) explains 48 % of the variance of the sample's signed worst error over temperature, at -2.8 C per mV (least squares over the 40 samples); A2's (``ctat_vos_mv``, sigma 0.89 mV) explains 5 %, and both together 51 %. Sample 22, the worst, has 0.64 mV at A1. The rest follows the other mismatch of the block: the sourced-to-sunk mirror ratios (``mirror_sigma_ptat`` 0.35 %), the resistors and the HBT units. The script of this fit is not in the repository; it read ``build/signoff/tsfe/spec/tempsense/tt_sample_N/command.log`` and ``dc/tt_temp_27_sample_N/command.log``.
+
+I_PTAT at tt and 27 C is 2.1703 uA on the extracted block (``own_iptat_nominal`` -0.63 %, CI run of c37fdbc), 2.186 uA on the schematic (+0.09 %) and 2.184 uA by hand, so the extraction lowers it by 0.72 %. The wire resistance in the PTAT resistor's path takes it: the seven tracks that join the eight segments of resistor A in ``rref`` carry about 33 ohm of extracted wire each, 233 ohm in series with about 24.8 kohm (0.9 %). The dc bench rerun at that point on the same extracted netlist with only those wire pieces at 1 % of their value read +0.28 %, and with every wire piece of the block at 1 % +0.33 %; with the pieces of ``ptat_b`` alone at 1 %, -0.57 %. The 0.2 % left against the schematic is not traced. The limit is 3 %, and the ratio row of ``rref`` holds the same tracks in both resistors (``own_res_ref_ratio``).
 
 Figures on the schematic
 ------------------------
@@ -1226,7 +1228,42 @@ Each fault of the specification's table that the schematic can carry was planted
 
 As DR1 predicted, the opened HBT unit passes ``temp_error`` at every corner and the shorted segment passes at tt and fast. Both move I_PTAT far past the 3 % of ``own_iptat_nominal``, which is the row that catches them.
 
+Planted faults on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each patch names the one cell it breaks (design review L7): the mirror and resistor patches test the name of the cell being drawn, and ``lismat/hbt_array.tcl`` draws only ``qsense``. The ``[[fault]]`` entries against the block's rows build ``make build/gds/tsfe.gds``, whose block call draws every cell of tsfe again with the patch, and signoff extracts tsfe and simulates the row alone. The figures below are from ``signoff sim signoff/tsfe.toml dc tempsense --samples 0`` on patched copies of c37fdbc (25 December 2026).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Figure on the extracted block
+     - Entry
+   * - ``mirror_finger_halved``: first finger of output C of ``mp_ptat`` at half width
+     - ``mirror_error``
+     - 30.9 to 31.8 % at all nine corner temperatures (limit 0.5 %)
+     - planted, caught
+   * - ``rppd_segment_shorted``: first PTAT segment of ``rref`` shorted
+     - ``temp_error``
+     - 1.03, 2.08 and 0.50 C at tt, slow and fast (limit 2 C)
+     - planted, caught at slow only, by 0.08 C
+   * - ``rppd_segment_shorted``, the same patch
+     - ``own_iptat_nominal``
+     - +13.5 % at tt and 27 C (limit 3 %)
+     - planted, caught
+   * - ``hbt_outer_unit_open``: corner unit of the 8x group open
+     - ``temp_error``
+     - 0.74, 1.32 and 0.56 C at tt, slow and fast
+     - not planted: it passes the row, and signoff fails an entry that passes (``signoff/pending``)
+   * - ``hbt_outer_unit_open``, the same patch
+     - ``own_iptat_nominal``
+     - -7.0 % at tt and 27 C
+     - planted, caught
+
+The shorted segment is a thin catch of ``temp_error``: it meets the limit at tt and fast, and the row catches it only at slow and 90 C. ``own_iptat_nominal`` is the row that catches both scale faults with a wide margin.
+
 Rows still open
 ---------------
 
-Every binding row of the block and every own row is met on the extracted block, the loop rows included since the operating-point mend (see Operating points): at least 57.7 degrees for the PTAT loop and 54.9 degrees for the CTAT loop, both at fast and -40 C (``signoff run signoff/tsfe.toml`` of the work tree committed as d618201). The fault entries against the block's rows are not planted yet. All of them are listed in ``signoff/pending`` with their reasons. The stretch rows ``area`` and ``temp_error_mismatch`` miss, and a stretch row gates nothing (see Block layout and Readout).
+Every binding row of the block and every own row is met on the extracted block, the loop rows included since the operating-point mend (see Operating points): at least 57.7 degrees for the PTAT loop and 54.9 degrees for the CTAT loop, both at fast and -40 C (``signoff run signoff/tsfe.toml`` of the work tree committed as d618201). The fault entries against the block's rows are planted (Planted faults on the extracted block), except the open HBT unit against ``temp_error``, which passes that row and is listed in ``signoff/pending`` with its figures. The stretch rows ``area`` and ``temp_error_mismatch`` miss, and a stretch row gates nothing (see Block layout and Readout).
