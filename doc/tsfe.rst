@@ -785,6 +785,466 @@ Figures on the extracted block
 
 Every bench of the block runs on the extracted netlists: the dc, startup and tempsense benches on ``tsfe``, the loop bench on ``tsfe_core``, ``a1amp`` and ``a2amp``. The figures below come from the CI run of ``.ci/run`` at commit 9598fc9, a whole ``signoff run signoff/tsfe.toml``. Sigmas are over 40 fixed-seed mismatch samples at the row's corners. The figures on the schematic follow in the next section, with their run.
 
+Every row of ``signoff/tsfe.toml``, the cells' own rows included, on the schematic beside the extracted netlist, each at its worst point, with the extracted margin to the limit. Schematic: ``signoff sim signoff/tsfe.toml qsense_vbe res mirror pair amp amp_offset dc startup loop tempsense --schematic`` with the benches of 7bb71b4 and the cells drawn in the CI run of c37fdbc (25 December 2026). Extracted: the clean-clone CI run of a5e26a0 (``.ci/run``, 25 December 2026). Rows marked stretch gate nothing.
+
+.. list-table:: Every row on the schematic and on the extracted netlist, worst point
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Margin, extracted
+     - Status, extracted
+   * - ``supply_current``
+     - at most 25 uA
+     - 21.99 at fast temp=90
+     - 21.81 at fast temp=90
+     - 3.189 uA
+     - met
+   * - ``line_regulation``
+     - at most 0.5 %
+     - 0.2197 at fast temp=-40
+     - 0.2237 at fast temp=-40
+     - 0.2763 %
+     - met
+   * - ``mirror_error``
+     - at most 0.5 %
+     - 0.195 at fast temp=90
+     - 0.201 at slow temp=-40
+     - 0.299 %
+     - met
+   * - ``mirror_sigma_ptat``
+     - at most 0.5 %
+     - not measured (5 of 360 runs failed)
+     - 0.3482 at slow temp=-40, sigma of 40 samples
+     - 0.1518 %
+     - met
+   * - ``mirror_sigma_ctat``
+     - at most 0.5 %
+     - not measured (5 of 360 runs failed)
+     - 0.2983 at slow temp=-40, sigma of 40 samples
+     - 0.2017 %
+     - met
+   * - ``offset_sigma_ptat``
+     - at most 2 mV
+     - not measured (5 of 360 runs failed)
+     - 0.3492 at slow temp=90, sigma of 40 samples
+     - 1.651 mV
+     - met
+   * - ``offset_sigma_ctat``
+     - at most 2 mV
+     - not measured (5 of 360 runs failed)
+     - 0.8972 at slow temp=90, sigma of 40 samples
+     - 1.103 mV
+     - met
+   * - ``temp_error``
+     - at most 2 C
+     - 1.027 at slow
+     - 1.555 at slow
+     - 0.4452 C
+     - met
+   * - ``startup``
+     - at most 1 %
+     - not measured (1 of 9 runs failed)
+     - 0.111 at slow temp=27
+     - 0.889 %
+     - met
+   * - ``slope``
+     - at least 2 counts/C
+     - 2.031 at slow
+     - 2.023 at slow
+     - 0.0231 counts/C
+     - met (stretch)
+   * - ``area``
+     - at most 40000 um2
+     - not run
+     - 8.351e+04 at the bounding box of tsfe
+     - -4.351e+04 um2
+     - missed (stretch)
+   * - ``mean_current``
+     - at most 1 uA
+     - not measured (1 of 9 runs failed)
+     - 0.03081 at fast temp=90
+     - 0.9692 uA
+     - met (stretch)
+   * - ``temp_error_mismatch``
+     - at most 2 C
+     - 2.083 at tt sample 1
+     - 3.664 at tt sample 22
+     - -1.664 C
+     - missed (stretch)
+   * - ``own_qsense_dvbe``
+     - at least -5, at most 5 %
+     - 3.519 at slow temp=90
+     - 3.518 at slow temp=90
+     - 1.482 %
+     - met
+   * - ``own_startup_vdd_ends``
+     - at most 1 %
+     - not measured (2 of 18 runs failed)
+     - 0.5773 at slow temp=90 vdd=1.14
+     - 0.4227 %
+     - met
+   * - ``own_temp_error_transient``
+     - at most 2 C
+     - 1.027 at slow
+     - 1.555 at slow
+     - 0.4452 C
+     - met
+   * - ``own_res_rptat_hand``
+     - at least -3, at most 3 %
+     - 1.058 at tt temp=27
+     - 1.058 at tt temp=27
+     - 1.942 %
+     - met
+   * - ``own_res_rctat_hand``
+     - at least -3, at most 3 %
+     - 1.058 at tt temp=27
+     - 1.058 at tt temp=27
+     - 1.942 %
+     - met
+   * - ``own_res_ratio``
+     - at least -1, at most 1 %
+     - -0.000123 at fast temp=-40
+     - -0.000123 at fast temp=-40
+     - 0.9999 %
+     - met
+   * - ``own_res_ref_ratio``
+     - at least -1, at most 1 %
+     - -0.000123 at fast temp=-40
+     - -0.000123 at fast temp=-40
+     - 0.9999 %
+     - met
+   * - ``own_res_ref_ratio_sigma``
+     - at most 0.5 %
+     - 0.1805 at tt temp=27, sigma of 40 samples
+     - 0.201 at tt temp=27, sigma of 40 samples
+     - 0.299 %
+     - met
+   * - ``own_mirror_src_ptat_err``
+     - at least -0.1, at most 0.1 %
+     - 5.684e-13 at slow temp=27
+     - 0.02113 at fast temp=-40
+     - 0.07887 %
+     - met
+   * - ``own_mirror_src_ctat_err``
+     - at least -0.1, at most 0.1 %
+     - 5.684e-13 at slow temp=27
+     - 0.01057 at fast temp=-40
+     - 0.08943 %
+     - met
+   * - ``own_mirror_snk_ptat_err``
+     - at least -0.1, at most 0.1 %
+     - 4.832e-13 at tt temp=90
+     - -0.0001869 at fast temp=-40
+     - 0.09981 %
+     - met
+   * - ``own_mirror_snk_ctat_err``
+     - at least -0.1, at most 0.1 %
+     - -5.258e-13 at slow temp=27
+     - -0.0001869 at fast temp=-40
+     - 0.09981 %
+     - met
+   * - ``own_mirror_src_ptat_b_sigma``
+     - at most 0.3 %
+     - 0.1584 at tt temp=-40, sigma of 40 samples
+     - 0.1912 at tt temp=-40, sigma of 40 samples
+     - 0.1088 %
+     - met
+   * - ``own_mirror_src_ptat_c_sigma``
+     - at most 0.3 %
+     - 0.1691 at tt temp=-40, sigma of 40 samples
+     - 0.1759 at tt temp=-40, sigma of 40 samples
+     - 0.1241 %
+     - met
+   * - ``own_mirror_src_ptat_d_sigma``
+     - at most 0.3 %
+     - 0.2 at tt temp=-40, sigma of 40 samples
+     - 0.1604 at tt temp=-40, sigma of 40 samples
+     - 0.1396 %
+     - met
+   * - ``own_mirror_src_ctat_b_sigma``
+     - at most 0.3 %
+     - 0.1741 at tt temp=-40, sigma of 40 samples
+     - 0.1966 at tt temp=-40, sigma of 40 samples
+     - 0.1034 %
+     - met
+   * - ``own_mirror_src_ctat_c_sigma``
+     - at most 0.3 %
+     - 0.1678 at tt temp=-40, sigma of 40 samples
+     - 0.2053 at tt temp=-40, sigma of 40 samples
+     - 0.09468 %
+     - met
+   * - ``own_mirror_snk_ptat_b_sigma``
+     - at most 0.3 %
+     - 0.2395 at tt temp=-40, sigma of 40 samples
+     - 0.214 at tt temp=-40, sigma of 40 samples
+     - 0.08596 %
+     - met
+   * - ``own_mirror_snk_ctat_b_sigma``
+     - at most 0.3 %
+     - 0.2165 at tt temp=-40, sigma of 40 samples
+     - 0.1918 at tt temp=-40, sigma of 40 samples
+     - 0.1082 %
+     - met
+   * - ``own_mirror_mp_err``
+     - at least -0.1, at most 0.1 %
+     - -0.01207 at fast temp=90
+     - -0.0105 at fast temp=90
+     - 0.0895 %
+     - met (stretch)
+   * - ``own_mirror_mp_b_sigma``
+     - at most 0.3 %
+     - 0.8215 at tt temp=-40, sigma of 40 samples
+     - 0.6907 at tt temp=-40, sigma of 40 samples
+     - -0.3907 %
+     - missed (stretch)
+   * - ``own_mirror_mp_c_sigma``
+     - at most 0.3 %
+     - 0.876 at tt temp=-40, sigma of 40 samples
+     - 0.833 at tt temp=-40, sigma of 40 samples
+     - -0.533 %
+     - missed (stretch)
+   * - ``own_mirror_mp_d_sigma``
+     - at most 0.3 %
+     - 0.8157 at tt temp=-40, sigma of 40 samples
+     - 0.8231 at tt temp=-40, sigma of 40 samples
+     - -0.5231 %
+     - missed (stretch)
+   * - ``own_pair_a1_offset``
+     - at least -0.05, at most 0.05 mV
+     - 4.312e-13 at slow temp=27
+     - -2.001e-05 at tt temp=90
+     - 0.04998 mV
+     - met
+   * - ``own_pair_a1_sigma``
+     - at most 0.5 mV
+     - 0.3518 at tt temp=90, sigma of 40 samples
+     - 0.3099 at tt temp=90, sigma of 40 samples
+     - 0.1901 mV
+     - met
+   * - ``own_pair_a2_offset``
+     - at least -0.05, at most 0.05 mV
+     - -0 at tt temp=-40
+     - -1.084e-05 at fast temp=90
+     - 0.04999 mV
+     - met
+   * - ``own_pair_a2_sigma``
+     - at most 1.4 mV
+     - 0.8682 at tt temp=-40, sigma of 40 samples
+     - 1.013 at tt temp=90, sigma of 40 samples
+     - 0.3869 mV
+     - met
+   * - ``own_pair_ain_offset``
+     - at least -0.05, at most 0.05 mV
+     - -0 at tt temp=-40
+     - -3.397e-05 at fast temp=90
+     - 0.04997 mV
+     - met (stretch)
+   * - ``own_pair_ain_sigma``
+     - at most 1.4 mV
+     - 1.463 at tt temp=90, sigma of 40 samples
+     - 1.411 at tt temp=90, sigma of 40 samples
+     - -0.0105 mV
+     - missed (stretch)
+   * - ``own_a1_gain``
+     - at least 66 dB
+     - 73.43 at slow temp=90 vdd=1.14
+     - 73.84 at slow temp=90 vdd=1.14
+     - 7.842 dB
+     - met
+   * - ``own_a1_out_low``
+     - at least 100 mV
+     - 124.9 at slow temp=90 vdd=1.14
+     - 125 at slow temp=90 vdd=1.14
+     - 24.98 mV
+     - met
+   * - ``own_a1_cm_gain``
+     - at least 66 dB
+     - 71.29 at slow temp=90 vdd=1.14
+     - 71.74 at slow temp=90 vdd=1.14
+     - 5.736 dB
+     - met
+   * - ``own_a1_vos_sigma``
+     - at most 0.6 mV
+     - 0.4438 at tt temp=27, sigma of 40 samples
+     - 0.4605 at tt temp=27, sigma of 40 samples
+     - 0.1395 mV
+     - met
+   * - ``own_a1_idd``
+     - at most 2 uA
+     - 1.865 at fast temp=90 vdd=1.32
+     - 1.863 at fast temp=90 vdd=1.32
+     - 0.137 uA
+     - met
+   * - ``own_a1_vos``
+     - at least -0.3, at most 0.3 mV
+     - -0.02532 at slow temp=90 vdd=1.14
+     - -0.02473 at slow temp=90 vdd=1.14
+     - 0.2753 mV
+     - met
+   * - ``own_a2_gain``
+     - at least 50 dB
+     - 67.14 at slow temp=90 vdd=1.14
+     - 67.61 at slow temp=90 vdd=1.14
+     - 17.61 dB
+     - met
+   * - ``own_a2_out_low``
+     - at least 100 mV
+     - 299.8 at slow temp=90 vdd=1.14
+     - 299.7 at slow temp=27 vdd=1.14
+     - 199.7 mV
+     - met
+   * - ``own_a2_cm_gain``
+     - at least 50 dB
+     - 65.1 at slow temp=90 vdd=1.14
+     - 65.56 at slow temp=90 vdd=1.14
+     - 15.56 dB
+     - met
+   * - ``own_a2_vos_sigma``
+     - at most 2 mV
+     - 0.9652 at tt temp=27, sigma of 40 samples
+     - 1.023 at tt temp=27, sigma of 40 samples
+     - 0.9769 mV
+     - met
+   * - ``own_a2_idd``
+     - at most 2 uA
+     - 1.38 at fast temp=90 vdd=1.32
+     - 1.375 at fast temp=90 vdd=1.32
+     - 0.6245 uA
+     - met
+   * - ``own_temp_error_at_m40``
+     - at least -2, at most 2 C
+     - 0 at tt
+     - 0 at tt
+     - 2 C
+     - met (stretch)
+   * - ``own_temp_error_at_m30``
+     - at least -2, at most 2 C
+     - 0.401 at fast
+     - -0.5098 at slow
+     - 1.49 C
+     - met (stretch)
+   * - ``own_temp_error_at_m20``
+     - at least -2, at most 2 C
+     - 0.0368 at tt
+     - -0.425 at slow
+     - 1.575 C
+     - met (stretch)
+   * - ``own_temp_error_at_m10``
+     - at least -2, at most 2 C
+     - 0.274 at tt
+     - -0.6626 at slow
+     - 1.337 C
+     - met (stretch)
+   * - ``own_temp_error_at_0``
+     - at least -2, at most 2 C
+     - -0.2928 at slow
+     - -0.7673 at slow
+     - 1.233 C
+     - met (stretch)
+   * - ``own_temp_error_at_10``
+     - at least -2, at most 2 C
+     - -0.2582 at slow
+     - -0.7391 at slow
+     - 1.261 C
+     - met (stretch)
+   * - ``own_temp_error_at_20``
+     - at least -2, at most 2 C
+     - -0.578 at slow
+     - -0.578 at slow
+     - 1.422 C
+     - met (stretch)
+   * - ``own_temp_error_at_30``
+     - at least -2, at most 2 C
+     - -0.2839 at slow
+     - -0.7771 at slow
+     - 1.223 C
+     - met (stretch)
+   * - ``own_temp_error_at_40``
+     - at least -2, at most 2 C
+     - 0.6429 at fast
+     - -0.8557 at slow
+     - 1.144 C
+     - met (stretch)
+   * - ``own_temp_error_at_50``
+     - at least -2, at most 2 C
+     - -0.8137 at slow
+     - -0.8137 at slow
+     - 1.186 C
+     - met (stretch)
+   * - ``own_temp_error_at_60``
+     - at least -2, at most 2 C
+     - -0.6512 at slow
+     - -1.162 at slow
+     - 0.8378 C
+     - met (stretch)
+   * - ``own_temp_error_at_70``
+     - at least -2, at most 2 C
+     - -0.8851 at slow
+     - -0.8851 at slow
+     - 1.115 C
+     - met (stretch)
+   * - ``own_temp_error_at_80``
+     - at least -2, at most 2 C
+     - -1.01 at slow
+     - -1.01 at slow
+     - 0.9897 C
+     - met (stretch)
+   * - ``own_temp_error_at_90``
+     - at least -2, at most 2 C
+     - -1.027 at slow
+     - -1.555 at slow
+     - 0.4452 C
+     - met (stretch)
+   * - ``own_iptat_nominal``
+     - at least -3, at most 3 %
+     - 0.08974 at tt temp=27
+     - -0.6291 at tt temp=27
+     - 2.371 %
+     - met
+   * - ``own_mirror_error_vdd_ends``
+     - at most 0.5 %
+     - 0.2164 at fast temp=90 vdd=1.32
+     - 0.217 at slow temp=-40 vdd=1.14
+     - 0.283 %
+     - met
+   * - ``own_ptat_vos``
+     - at least -0.3, at most 0.3 mV
+     - -0.05045 at fast temp=90 vdd=1.14
+     - -0.04853 at fast temp=90 vdd=1.14
+     - 0.2515 mV
+     - met
+   * - ``own_su_gate_margin``
+     - at least 20 mV
+     - 50.15 at fast temp=-40 vdd=1.32
+     - 48.3 at fast temp=-40 vdd=1.32
+     - 28.3 mV
+     - met
+   * - ``own_su_leak``
+     - at most 0.05 %
+     - 0.007868 at fast temp=90 vdd=1.32
+     - 0.008336 at fast temp=90 vdd=1.32
+     - 0.04166 %
+     - met
+   * - ``own_ptat_loop_pm``
+     - at least 45 deg
+     - 58.61 at fast temp=-40
+     - 57.69 at fast temp=-40
+     - 12.69 deg
+     - met
+   * - ``own_ctat_loop_pm``
+     - at least 45 deg
+     - 63.07 at fast temp=-40
+     - 54.87 at fast temp=-40
+     - 9.869 deg
+     - met
+
+On the schematic the dc bench failed at 5 of its 360 mismatch samples, all at slow and -40 C, and the startup bench at slow and -40 C: every sweep stopped between 0.03 and 0.23 V, where gmin stepping failed, at every step and with both solvers. The benches of ae9a41b fail the same dc point the same way (sample 14), so it is not the change of ``low_v``. The extracted block, which sign-off judges, converged at every point in both CI runs and in the re-ordering study. The sigma rows and the start-up rows therefore have no schematic figure in this run; the schematic figures of 5a73796 below have them.
+
+The table below is the earlier one, from the CI run of 9598fc9.
+
 .. list-table:: Rows of the block on the extracted netlist, worst point
    :header-rows: 1
 
