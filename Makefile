@@ -102,6 +102,7 @@ test: build/gds/tsfe.gds cells
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF)
 	$(MAKE) build/doc/temp_error.svg
+	$(MAKE) study-offset CORNERS=tt CASES=zero
 
 # dc, startup and loop benches at the crossing corners sf and fs; signoff sim
 # exits 1 on any row it misses, and own_iptat_nominal is a tt figure
@@ -112,6 +113,16 @@ study-crossings: cells
 	-$(CROSSINGS) startup --schematic --samples 0 --corner sf,fs > build/study/crossings_startup.txt 2>&1
 	-$(CROSSINGS) loop --schematic --samples 0 --corner sf,fs > build/study/crossings_loop.txt 2>&1
 	@grep -h "^row" build/study/crossings_dc.txt build/study/crossings_startup.txt build/study/crossings_loop.txt
+
+# The offset study (doc/offset.rst) on the extracted tsfe of the last
+# sign-off run: its check at tt and 27 C, then 0, 5 and 10 mV at each
+# amplifier input at each corner of CORNERS. CI runs the check and the case
+# of 0 and 0 mV at tt.
+CORNERS ?= tt slow fast
+CASES ?= all
+.PHONY: study-offset
+study-offset:
+	tclsh studies/offset_study.tcl --corners "$(CORNERS)" --cases "$(CASES)"
 
 mc:
 	@echo "make mc: the 500-sample study is not written yet (signoff/pending: lismat:study:mc500)"; exit 1

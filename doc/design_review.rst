@@ -29,7 +29,7 @@ Design review of the plan
      - Once I_CTAT exceeds 2 I_PTAT the loop stops counting and returns 0 as a valid reading (ratio 1.1 with A1 10 mV off, at -40 C).
      - serious
      - The loop refuses 0 and 512 counts as clipped. The design keeps N(-40 C) at or above 32 and N(90 C) at or below 480 at every corner. The offset study applies its offsets with the polarity that raises the PTAT current.
-     - On the schematic. ``readout/sigma_delta.tcl`` refuses a count of 0 or 512, and a loop whose integrator has run away (a loop clipped at the top reads 511). ``tests/readout.test`` holds a clipped reading at each end (``clipped_low``, ``clipped_high``), a reading just inside each end, and the clip test itself at 0, 1, 511 and 512 counts. N(-40 C) is 114 to 116 and N(90 C) 377 to 383 at tt, slow and fast. The offset study of step 7 is not run yet.
+     - On the schematic. ``readout/sigma_delta.tcl`` refuses a count of 0 or 512, and a loop whose integrator has run away (a loop clipped at the top reads 511). ``tests/readout.test`` holds a clipped reading at each end (``clipped_low``, ``clipped_high``), a reading just inside each end, and the clip test itself at 0, 1, 511 and 512 counts. N(-40 C) is 114 to 116 and N(90 C) 377 to 383 at tt, slow and fast. The offset study (doc/offset.rst) applies its offsets with the polarity that raises the currents, and none of its 27 cases on the extracted block clipped: N(-40 C) 109 to 194 and N(90 C) 371 to 432.
    * - DR4
      - An injector that never releases is also present in the DC solution the start-up bench compares with. ``settle_pct`` reads 0 % while 100 nA into ``ptat_a`` moves the calibrated error by -2.0 C at 90 C.
      - serious

@@ -1,5 +1,6 @@
-# tclsh readout/tempsense.tcl
-# The tempsense bench of signoff/tsfe.toml, run once for each corner and
+# tclsh readout/tempsense.tcl ?dc?
+# The tempsense bench of signoff/tsfe.toml (dc: without the transients, for
+# studies/offset_study.tcl), run once for each corner and
 # sample with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. A sweep
 # of VDD at -40 C (benches/solve.tcl) sets every node for one operating
 # point at each temperature, both on the netlist without its capacitors
@@ -246,7 +247,9 @@ proc tempsense::errors {counts constants} {
     return $errors
 }
 
-proc tempsense::run {} {
+# TRANSIENT: 1 or 0 runs the transients or not; auto runs them at a corner
+# point and not for a mismatch sample
+proc tempsense::run {{transient auto}} {
     variable temps
     global env here
     lassign [solve::environment] header netlist folder
@@ -254,7 +257,11 @@ proc tempsense::run {} {
     set config [file join $root blocks tsfe monitor_1u.tcl]
     # A mismatch sample skips the transients, since only the rows at the
     # corners read tran_error_c; it saves a third of each sample's time.
-    set transient [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}]
+    if {$transient eq "auto"} {
+        set transient [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}]
+    } elseif {$transient ni {0 1}} {
+        error "tempsense: transient is '$transient', not 0, 1 or auto"
+    }
     set includes [list $header $netlist]
     lassign [circuit] title body
     cd $folder
@@ -348,7 +355,8 @@ proc tempsense::run {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {tempsense::run} message]} {
+    # "tclsh readout/tempsense.tcl dc" leaves the transients out
+    if {[catch {tempsense::run [expr {[lindex $argv 0] eq "dc" ? 0 : "auto"}]} message]} {
         puts stderr $message
         exit 1
     }

@@ -57,4 +57,5 @@ The python3 must have the `klayout` module. The deck exits with 0 even when the 
 | `make plot` | draws `doc/temp_error.svg` from the last whole run's `spec/values.csv` (needs gnuplot) |
 | `make study-crossings` | runs the dc, startup and loop benches on the schematic at the crossing corners `sf` and `fs` (`studies/crossings.toml`); the logs go to `build/study` |
 | `make study-reorder` | reruns the block's benches of the last sign-off run on four fixed re-orderings of the extracted netlists (`JOBS=N` at a time) and lists every point that fails in `build/reorder/report.txt`; outside CI |
+| `make study-offset` | the offset study on the extracted tsfe of the last sign-off run: its check at tt and 27 C, then 0, 5 and 10 mV in series with each amplifier input at tt, slow and fast (`CORNERS=`, `CASES=zero`), report in `build/study_offset/report.txt` and `doc/offset.rst`; CI runs the check and the case of 0 and 0 mV at tt |
 | `make mc N=500` | not available yet (`lismat:study:mc500` in `signoff/pending`) |
