@@ -94,7 +94,7 @@ Design review of the plan
      - The CI estimate leaves out the 560 operating points of the mismatch stretch row and the whole-block rebuild for every fault against a spec row.
      - minor
      - The first recorded full run sets the figures.
-     - Covered. Every CI run prints the time of each check. The clean clone of c37fdbc took 2,220 s on two cores with the 40 mismatch samples of the tempsense bench and the cell faults (spec 1,798 s, faults 98 s, doc/tsfe.rst, Run time); the block faults, four entries that each draw the whole block again, come on top and their run is given in doc/tsfe.rst (Run time).
+     - Covered. Every CI run prints the time of each check. The clean clone of c37fdbc took 2,220 s on two cores with the 40 mismatch samples of the tempsense bench and the cell faults (spec 1,798 s, faults 98 s, doc/tsfe.rst, Run time); the block faults, four entries that each draw the whole block again, brought the clean clone of 7bb71b4 to 2,624 s (faults 480 s), under the 50 minutes of the budget (doc/tsfe.rst, Run time).
    * - DR17
      - ``mean_ua`` leaves out the leakage of the supply switch.
      - minor

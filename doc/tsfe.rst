@@ -730,7 +730,7 @@ Every run of one bench has the same element lines and seed, so a mismatch sample
 Run time
 ~~~~~~~~
 
-``.ci/run`` on a clean clone of c37fdbc (empty HOME, ``taskset -c 0,1``) passed in 2,220 s (37.0 minutes): installing, drawing and the tests 331 s, then signoff: drc 27 s, lvs 42 s and pex 54 s as it reports them, spec 1,798 s, faults 98 s. The clean clone of ae9a41b before it took 2,733 s with spec 2,369 s and faults 87 s, and that of d996826 6,029 s. The study ``make study-reorder`` and scratch simulations shared the machine's other six cores during both runs. The spec check's time by bench, as the sum over its points of each point's time from its first input file to its last output (two points run at a time):
+``.ci/run`` on a clean clone of c37fdbc (empty HOME, ``taskset -c 0,1``) passed in 2,220 s (37.0 minutes): installing, drawing and the tests 331 s, then signoff: drc 27 s, lvs 42 s and pex 54 s as it reports them, spec 1,798 s, faults 98 s. The clean clone of ae9a41b before it took 2,733 s with spec 2,369 s and faults 87 s, and that of d996826 6,029 s. The block faults (Planted faults on the extracted block) came next: the clean clone of 7bb71b4, with the four entries that each draw the whole block again, passed in 2,624 s (43.7 minutes): installing, drawing and the tests 336 s, drc 32 s, lvs 51 s, pex 65 s, spec 1,808 s, faults 480 s (12 entries; the four block entries about 6.5 minutes of it). The offset study's check and its case of 0 and 0 mV, which CI runs after the sign-off since 76aa3ea, took about 35 s on one core. The study ``make study-reorder`` and scratch simulations shared the machine's other six cores during both runs. The spec check's time by bench, as the sum over its points of each point's time from its first input file to its last output (two points run at a time):
 
 .. list-table::
    :header-rows: 1
