@@ -23,9 +23,9 @@ namespace eval solve {
     # -40, 27 and 90 C; tests/cases/vbe_1na.sp), less 40 mV and rounded down to
     # 10 mV; between and beyond the table, straight lines through it. The
     # limit was 0.3 V at every temperature before: in a CI run of ae9a41b,
-    # 29 of the 41 dc points of tt at -40 C were swept more than once, and in
-    # 11 of the 12 of them rerun to 0.55 V the extra gmin stepping lay
-    # between 0.4 and 0.55 V.
+    # 29 of the 41 dc points of tt at -40 C were swept more than once; in 10
+    # of the 11 of them rerun with the check sweep stopped at 0.55 V, the
+    # extra gmin stepping lay between 0.3 and 0.55 V.
     variable low_table {-40 0.57 27 0.43 90 0.30}
     variable sweep_start "optran 0 1 0 0 0 0"
 

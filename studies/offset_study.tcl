@@ -111,9 +111,7 @@ proc offsetstudy::table {path} {
     if {![file readable $path]} {
         error "offset: the readout table $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [solve::slurp $path]
     set table [dict create]
     foreach line [split $text \n] {
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
@@ -187,16 +185,6 @@ proc offsetstudy::inputs_of {corner} {
     return [list [file join $folder header.spice] [file join $folder cells.spice]]
 }
 
-proc offsetstudy::slurp {path} {
-    if {![file readable $path]} {
-        error "offset: $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Run BODY with the SIGNOFF_ variables of a run in FOLDER, back in the
 # working folder afterwards
 proc offsetstudy::in_run {folder header netlist temp body} {
@@ -230,7 +218,7 @@ proc offsetstudy::prepare {folder header netlist a1_mv a2_mv} {
     file mkdir $folder
     file copy $header [file join $folder header.spice]
     set channel [open [file join $folder cells.spice] w]
-    puts -nonewline $channel [insert [slurp $netlist] $a1_mv $a2_mv]
+    puts -nonewline $channel [insert [solve::slurp $netlist] $a1_mv $a2_mv]
     close $channel
 }
 
@@ -322,7 +310,7 @@ proc offsetstudy::run_case {folder header netlist a1_mv a2_mv} {
     in_run $folder [file join $folder header.spice] [file join $folder cells.spice] -40 {
         if {[catch {exec tclsh [file join $root readout tempsense.tcl] dc \
                 > [file join $folder tempsense.txt] 2> [file join $folder tempsense.err]}]} {
-            set reason [string trim [slurp [file join $folder tempsense.err]]]
+            set reason [string trim [solve::slurp [file join $folder tempsense.err]]]
             error [expr {$reason eq "" ? "the tempsense bench exited with an error" : $reason}]
         }
     }

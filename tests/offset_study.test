@@ -60,8 +60,11 @@ test insert_garbled_offset {an offset that is no number fails} -body {
 } -returnCodes error -result {offset: the offset '5mV' is not a number of mV}
 
 test netlist_missing {a missing netlist fails} -body {
-    offsetstudy::slurp [file join [temporaryDirectory] none cells.spice]
-} -returnCodes error -match glob -result {offset: *none/cells.spice is missing}
+    offsetstudy::prepare [file join [temporaryDirectory] case] [makeFile "* header\n" header.spice] \
+        [file join [temporaryDirectory] none cells.spice] 5 5
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] case]
+} -returnCodes error -match glob -result {solve: *none/cells.spice is missing}
 
 # readout tables
 proc points {{changes {}}} {
