@@ -171,6 +171,11 @@ Findings made while building
      - serious
      - Mended at the root (issue 26). Every operating point of the block's benches is reached by a sweep of VDD from 0 V, with gmin stepping allowed only below ``low_v`` (0.57, 0.43 and 0.30 V at -40, 27 and 90 C: Vbe of one npn13G2 unit at 1 nA, less 40 mV), where the block has one solution, and every later point converged by Newton from the point before. A sweep that stops short or needs a homotopy above ``low_v`` is repeated with the other linear solver and in 2, 1 and 0.5 mV steps instead of 5 mV. Runs that need more than the sweep (the loop bench's AC runs, the tempsense bench's op at each temperature) start from the sweep's solution as node sets, written by ``wrnodev``, with Newton alone, given again after each ``reset``; the amplifier bench starts every analysis from its first op the same way. Runs without an AC or transient analysis read the netlist without its capacitors. No run may use ngspice's transient operating point. The transients start from the unpowered block. ``benches/solve.tcl`` holds the method and doc/tsfe.rst (Operating points) describes it. Tried first and dropped: Newton alone at the sweep's first point (NaN at 90 C on the loop bench, with every output at 0 V too), gmin stepping at the first point only (three samples at slow and -40 C needed it between 10 and 50 mV at every step), node sets from an operating point at 0 V (the sweep's first point still failed), and ngspice's DC sweep of temperature (failed at its second point at every step down to 0.5 C).
      - Covered. Every sign-off run prints the sweep step that each dc point used, and ``tests/solve.test`` holds the retry rules on stand-in ngspice runs. ``make study-reorder`` (doc/reorder.rst) ran four fixed re-orderings of the extracted netlists, three permutations of the element lines and one with every wire piece renamed; all 656 points of dc, startup, loop, tempsense, amp and amp_offset (corner points and the mismatch samples of slow and -40 C) converged without an error and without the transient operating point, and every figure was printed (study run of 25 December 2026 on the sign-off build of the CI run of ae9a41b, benches of c37fdbc). Nineteen corner figures moved past the study's tolerance without a failed point: dc offsets by 1.4 to 19.9 uV, a second sweep in 2 mV steps at three startup points, two amplifier output margins by one step of the servo sweep, and the amplifiers' unity-gain frequencies, which no row reads, by 0.15 to 0.34 % at three points.
+   * - B8
+     - Slow HBT with fast resistors, MOS typical: the extracted block reads -2.61 C at 90 C against the 2 C of ``temp_error``.
+     - serious
+     - Listed, not mended.
+     - ``lismat:study:crossings`` in ``signoff/pending``, and doc/tsfe.rst (Crossing corners).
 
 Review of the block layout plan
 -------------------------------

@@ -1576,7 +1576,9 @@ The dc and startup decks were run outside CI at two crossings that the specifica
      - 69.3
      - 0.0104
 
-Every row passes at 1.2 V at both crossings. At sf, 90 C and 1.14 V the sunk PTAT output was 0.76 % below the sourced one (finding B4), because the slow NMOS and 2.93 uA raised the cascode gate and left the feed unit 0.43 V. The same effect gave the 0.444 % of line regulation there. The sink bias was mended for it (see the section on the sink bias), and the crossing case of the mirror error now stays in this study rather than in an own row, because a corner added to ``signoff/tsfe.toml`` would put every row of the specification there. ``make study-crossings`` runs the dc, startup and loop benches at sf and fs with ``studies/crossings.toml``. After the mend the dc bench gives 0.23 % of mirror error at worst at the crossings (fs, -40 C, 1.14 V), line regulation of 0.212 % at worst (sf, -40 C) and start-up within 0.24 % at both supply ends (sf, 90 C, 1.14 V). The loop bench gives phase margins of 59.1 and 63.2 degrees at worst (sf, -40 C). These figures are from ``make study-crossings`` at commit 5a73796. The study has not been run on the extracted block.
+Every row passes at 1.2 V at both crossings. At sf, 90 C and 1.14 V the sunk PTAT output was 0.76 % below the sourced one (finding B4), because the slow NMOS and 2.93 uA raised the cascode gate and left the feed unit 0.43 V. The same effect gave the 0.444 % of line regulation there. The sink bias was mended for it (see the section on the sink bias), and the crossing case of the mirror error now stays in this study rather than in an own row, because a corner added to ``signoff/tsfe.toml`` would put every row of the specification there. ``make study-crossings`` runs the dc, startup and loop benches at sf and fs with ``studies/crossings.toml``. After the mend the dc bench gives 0.23 % of mirror error at worst at the crossings (fs, -40 C, 1.14 V), line regulation of 0.212 % at worst (sf, -40 C) and start-up within 0.24 % at both supply ends (sf, 90 C, 1.14 V). The loop bench gives phase margins of 59.1 and 63.2 degrees at worst (sf, -40 C). These figures are from ``make study-crossings`` at commit 5a73796. The study has not been run on the extracted block, and it does not run the tempsense bench at sf and fs.
+
+The HBT crossed against the resistors fails the temperature error row on the extracted block. At slow HBT with fast resistors (``hbt_wcs``, ``res_bcs``, MOS and capacitors typical, 1.2 V, outputs at 0.6 V) the calibrated error is -2.05 C at 80 C and -2.61 C at 90 C against the 2 C of ``temp_error``, and ``own_temp_error_transient`` reads the same 2.61 C. The count's slope there is 2.008 counts/C against the fixed G of 2.046 in ``readout/constants.tcl``, and the calibration at -40 C removes only an offset, so the error grows towards 90 C. The opposite crossing (fast HBT with slow resistors) reads 1.62 C. These figures are from ``signoff sim`` of the tempsense bench on the extracted tsfe of commit e0aa1ac, with both crossings as corners of a scratch configuration that includes ``signoff/tsfe.toml`` (25 December 2026). The case is not mended and stands in ``signoff/pending`` under ``lismat:study:crossings``.
 
 Readout
 -------
