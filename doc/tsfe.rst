@@ -716,7 +716,7 @@ Operating points
 
 The block has a zero-current state beside its running one, and the npn13G2 model limits its thermal node's temperature, so an operating point started from the kit's initial junction voltages can fail or land on the wrong state. Which point failed also moved from one extraction to the next, because Magic names the pieces of a wire differently each time and the matrix order follows the names (finding B7). A clean clone of commit 30f779c lost dc sample 19 at slow and -40 C at 1.03 V of its 10 mV sweep, where the same deck passed in 2 mV steps and I_PTAT is smooth through that point, and the loop bench lost its operating point at 90 C at every corner. Every operating point of the block's benches is therefore reached the same way:
 
-* The supply is swept from 0 V, where the block has one solution. Up to a limit ``low_v`` ngspice may use gmin stepping where Newton fails: Newton from the kit's initial junction voltages sent the npn13G2's thermal node to NaN at 90 C, and three mismatch samples at slow and -40 C needed gmin stepping between 10 and 50 mV at every step down to 0.5 mV. Below ``low_v`` no HBT junction of the block carries 1 nA, so the running state cannot exist there. ``low_v`` is Vbe of one npn13G2 unit at 1 nA, the least of the hbt corners (bcs: 0.6117, 0.4763 and 0.3433 V at -40, 27 and 90 C), less 40 mV and rounded down to 10 mV: 0.57, 0.43 and 0.30 V, on straight lines between those temperatures (``tests/cases/vbe_1na.sp``, run by ``tests/solve.test`` against the table). It was 0.3 V at every temperature before: in the CI run of ae9a41b, 29 of the 41 dc points of tt at -40 C were swept more than once; 11 of them were rerun by hand with the check sweep stopped at 0.55 V instead of 0.3 V, and in 10 the extra gmin stepping lay between 0.3 and 0.55 V (in sample 2, between 0.4 and 0.5 V). Above ``low_v`` every point must converge by Newton from the point before (``optran 0 1 0 0 0 0``: no source stepping and no transient operating point), because a homotopy where the block has two solutions may land on its zero-current state.
+* The supply is swept from 0 V, where the block has one solution. Up to a limit ``low_v`` ngspice may use gmin stepping where Newton fails: Newton from the kit's initial junction voltages sent the npn13G2's thermal node to NaN at 90 C, and three mismatch samples at slow and -40 C needed gmin stepping between 10 and 50 mV at every step down to 0.5 mV. Below ``low_v`` no HBT junction of the block carries 1 nA, so the running state cannot exist there. ``low_v`` is Vbe of one npn13G2 unit at 1 nA, the least of the hbt corners (bcs: 0.6117, 0.4763 and 0.3433 V at -40, 27 and 90 C), less 40 mV and rounded down to 10 mV: 0.57, 0.43 and 0.30 V, on straight lines between those temperatures (``tests/cases/vbe_1na.sp``, run by ``tests/solve.test`` against the table). It was 0.3 V at every temperature before: in the CI run of ae9a41b, 29 of the 41 dc points of tt at -40 C were swept more than once; 11 of them were rerun outside sign-off with the check sweep stopped at 0.55 V instead of 0.3 V, and in 10 the extra gmin stepping lay between 0.3 and 0.55 V (in sample 2, between 0.4 and 0.5 V). Above ``low_v`` every point must converge by Newton from the point before (``optran 0 1 0 0 0 0``: no source stepping and no transient operating point), because a homotopy where the block has two solutions may land on its zero-current state.
 * The sweeps and operating points, every run without an AC or transient analysis, read the extracted netlist without its capacitors (``solve::dc_netlist``): a capacitor is open at DC, yet each of the 4,900 wire capacitances of the extracted ``tsfe`` adds entries to the matrix. The 5 mV sweep of one dc point took 2.4 s without them against 4.1 s with them, and its currents agreed within 2e-5 of themselves (tt, -40 C, sample 1); ``tests/amp.test`` compares the two forms at one point on the kit's models. The AC runs of the loop bench and every transient read the whole netlist.
 * A sweep that stops short, or whose log has more homotopy notes than the same sweep stopped at ``low_v`` (which runs the same points first), is run again with the other linear solver (KLU where the deck has ngspice's default one, and the reverse), then in 2 mV, 1 mV and 0.5 mV steps with each solver. KLU found the matrix singular at 0.69 V at every step on the dc bench's fast, 27 C, sample 1, where the default solver went through in 5 mV steps. Any other error ends the bench with the list of its attempts, which ``NAME.txt`` in the run's folder also keeps. The dc bench prints the step that was used as ``sweep_step_mv``.
 * Where a bench needs more than the sweep, the sweep's last point is written with ngspice's ``wrnodev`` and read back as ``.nodeset`` lines by the runs that follow, which use Newton alone (``optran 1 0 0 0 0 0``). The loop bench's AC runs start there, and the bench fails unless their operating point gives the sweep's I_PTAT within 1e-3 (``loop_op_error`` was 0 at all nine points in the sign-off run of the work tree committed as d618201). The tempsense bench takes its op at each temperature from the sweep at -40 C and sweeps from 0 V only at a temperature whose op failed. Each of those ops follows a ``reset``, which also takes back ``optran``, so the bench gives ``optran 1 0 0 0 0 0`` again after each one. The amplifier bench starts the same way from its own first op (``solve::warm``): that op may use gmin stepping, because the open-loop amplifier has one solution, and every later op, AC point and DC sweep starts next to its solution, which took 22 to 25 s a point on the extracted cells against 80 to 107 s when each analysis stepped gmin from the kit's initial voltages. If the run from the node sets fails, the deck runs as written.
@@ -1356,7 +1356,7 @@ The table below is the earlier one, from the CI run of 9598fc9.
 
 The loop rows, which the run above could not measure at 90 C, are met at all nine points since the operating-point mend: least ``own_ptat_loop_pm`` 57.69 degrees and least ``own_ctat_loop_pm`` 54.87 degrees, both at fast and -40 C, with the AC runs' operating point equal to the sweep's at every point (``signoff run signoff/tsfe.toml`` of the work tree committed as d618201). Over the 40 mismatch samples ``temp_error_mismatch`` has a mean of 1.16 C, a sigma of 0.76 C and a worst of 3.66 C (sample 22), with 8 samples above 2 C (the same in the signoff run at b311885), against a mean of 1.04 C, a sigma of 0.54 C and 3 samples above 2 C on the schematic at 5a73796. In the CI run of c37fdbc the row read the same (mean 1.16 C, sigma 0.77 C, worst 3.66 C at sample 22, 8 samples above 2 C). Each sample's in-circuit offset of A1 (``ptat_vos_mv`` of the dc bench at tt and 27 C, the same draw, since both benches read the same netlist and seed; sigma 0.35 mV) explains 48 % of the variance of the sample's signed worst error over temperature, at -2.8 C per mV (least squares over the 40 samples); A2's (``ctat_vos_mv``, sigma 0.89 mV) explains 5 %, and both together 51 %. Sample 22, the worst, has 0.64 mV at A1. The rest follows the other mismatch of the block: the sourced-to-sunk mirror ratios (``mirror_sigma_ptat`` 0.35 %), the resistors and the HBT units. The script of this fit is not in the repository; it read ``build/signoff/tsfe/spec/tempsense/tt_sample_N/command.log`` and ``dc/tt_temp_27_sample_N/command.log``.
 
-I_PTAT at tt and 27 C is 2.1703 uA on the extracted block (``own_iptat_nominal`` -0.63 %, CI run of c37fdbc), 2.186 uA on the schematic (+0.09 %) and 2.184 uA by hand, so the extraction lowers it by 0.72 %. The wire resistance in the PTAT resistor's path takes it: the seven tracks that join the eight segments of resistor A in ``rref`` carry about 33 ohm of extracted wire each, 233 ohm in series with about 24.8 kohm (0.9 %). The dc bench of c37fdbc rerun by hand at that point on the same extracted netlist with only those wire pieces at 1 % of their value read +0.28 %, and with every wire piece of the block at 1 % +0.33 %; with the pieces of ``ptat_b`` alone at 1 %, -0.57 %. The 0.2 % left against the schematic is not traced. The limit is 3 %.
+I_PTAT at tt and 27 C is 2.1703 uA on the extracted block (``own_iptat_nominal`` -0.63 %, CI run of c37fdbc), 2.186 uA on the schematic (+0.09 %) against a hand figure of 2.184 uA, so the extraction lowers it by 0.72 %. The wire resistance in the PTAT resistor's path takes it: the seven tracks that join the eight segments of resistor A in ``rref`` carry about 33 ohm of extracted wire each, 233 ohm in series with about 24.8 kohm (0.9 %). The dc bench of c37fdbc rerun outside sign-off at that point on the same extracted netlist with only those wire pieces at 1 % of their value read +0.28 %, and with every wire piece of the block at 1 % +0.33 %; with the pieces of ``ptat_b`` alone at 1 %, -0.57 %. The 0.2 % left against the schematic is not traced. The limit is 3 %.
 
 Figures on the schematic
 ------------------------
