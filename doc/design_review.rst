@@ -175,7 +175,7 @@ Findings made while building
      - Slow HBT with fast resistors, MOS typical: the extracted block reads -2.61 C at 90 C against the 2 C of ``temp_error``.
      - serious
      - Listed, not mended.
-     - ``lismat:study:crossings`` in ``signoff/pending``, and doc/tsfe.rst (Crossing corners).
+     - ``lismat:study:crossings`` in ``signoff/pending``, and doc/tsfe.rst (Crossing corners), from ``signoff sim`` at e0aa1ac.
 
 Review of the block layout plan
 -------------------------------
